@@ -1,0 +1,47 @@
+dac8_msb cell bench
+
+VDD VDD 0 {vdd}
+IREF VDD IREF 16u
+Xdut VDD 0 IREF OUTP OUTN CAL OUTP_ON OUTN_ON CAL_ON dac8_msb
+
+* switch gates, OUTP on
+VON_P OUTP_ON 0 {vdd}
+VON_N OUTN_ON 0 0
+VON_C CAL_ON 0 0
+
+* outputs held below VDD
+VOUTP VDD OUTP 0.255
+VOUTN VDD OUTN 0.255
+VCAL VDD CAL 0.255
+
+.control
+* output at VDD, at mid swing and at VDD - 0.51 V
+dc VOUTP 0 0.51 0.255
+let i_high = i(VOUTP)[0]
+let i_mid = i(VOUTP)[1]
+let i_low = i(VOUTP)[2]
+let unit_ua = i_mid / 16 * 1e6
+let rout_unit_mohm = (i_low + i_high) / 2 * 0.51 / (i_high - i_low) / 4e-6 / 1e6
+let i_low_ua = i_low * 1e6
+let delta_na = (i_high - i_low) * 1e9
+echo "unit_ua = $&unit_ua"
+echo "rout_unit_mohm = $&rout_unit_mohm"
+echo "i_low_ua = $&i_low_ua"
+echo "delta_na = $&delta_na"
+
+* calibration select, CAL on and both outputs off (design review L1)
+let gate_high = v(VDD)[0]
+alter VON_P dc = 0
+alter VON_C dc = gate_high
+op
+let cal_ua = i(VCAL) * 1e6
+let leak_outp_na = abs(i(VOUTP)) * 1e9
+let leak_outn_na = abs(i(VOUTN)) * 1e9
+echo "cal_ua = $&cal_ua"
+echo "leak_outp_na = $&leak_outp_na"
+echo "leak_outn_na = $&leak_outn_na"
+
+* cost report, read by benches/cost.py
+rusage all
+.endc
+.end

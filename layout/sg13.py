@@ -1,0 +1,339 @@
+"""Drawing helpers for SG13G2 layout generators, run under klayout -zz with the kit's PCells."""
+
+import math
+
+import klayout.db as db
+
+# layer numbers from the kit's sg13g2.lyp
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "ThickGateOx": (44, 0),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2"}
+
+# design rules used below, in um
+GRID = 0.005
+CONT = 0.16
+CONT_SPACE = 0.18
+CONT_IN_POLY = 0.07
+CONT_IN_ACTIV = 0.07
+CONT_M1_END = 0.05
+# 0.09 um of poly around the gate contacts keeps their 0.31 um Via1 pads 0.195 um from the strips
+GATE_BAR = CONT + 2 * 0.09
+VIA = 0.19
+VIA_SPACE = 0.22
+VIA_END = 0.05
+METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
+METAL_SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
+METAL_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144}
+PSD_OVER_TAP = 0.03
+
+# MOS PCell outline: contact strip, gate spacing and Activ end
+STRIP = 0.16
+STRIP_TO_GATE = 0.11
+ACTIV_END = 0.07
+
+# the kit's ntap1 draws nBuLay, which must be 1 um wide (NBL.a)
+NTAP_MIN = 1.0
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def um(value):
+    """A PCell parameter string such as '3u' from a value in um."""
+    if isinstance(value, str):
+        return value
+    return f"{snap(value):g}u"
+
+
+def to_um(value):
+    if not isinstance(value, str):
+        return float(value)
+    text = value.strip().lower()
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
+def finger_pitch(l):
+    return STRIP + 2 * STRIP_TO_GATE + to_um(l)
+
+
+def active_width(l, ng):
+    """Width of the Activ that nmosHV or pmosHV draws."""
+    return int(ng) * finger_pitch(l) + STRIP + 2 * ACTIV_END
+
+
+def strip_offset(l, index):
+    """Centre of strip index from the left edge of the Activ."""
+    return ACTIV_END + STRIP / 2 + index * finger_pitch(l)
+
+
+class Mos:
+    """A placed nmosHV or pmosHV with its strips and fingers in top-cell um.
+
+    Strips alternate source and drain from the left, so strip 0 is a source
+    and the last one is a source when ng is even.
+    """
+
+    def __init__(self, model, w, l, ng, active, strips, fingers, outline):
+        self.model = model
+        self.w = w
+        self.l = l
+        self.ng = ng
+        self.active = active
+        self.strips = strips
+        self.fingers = fingers
+        self.outline = outline
+        self.gate = None
+
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+    @property
+    def finger_width(self):
+        return self.w / self.ng
+
+
+class Drawing:
+    def __init__(self, top_name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(top_name)
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.variants = {}
+        self.nets = []
+
+    # shapes
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(self.index[layer]).insert(shape)
+        if net:
+            self.nets.append((layer, net, shape))
+        return shape
+
+    def wire(self, layer, x1, y1, x2, y2, width=None, net=None):
+        """A straight horizontal or vertical wire, its ends extended by half its width."""
+        if x1 != x2 and y1 != y2:
+            raise ValueError(f"wire on {layer} is not straight: ({x1}, {y1}) to ({x2}, {y2})")
+        half = (width or METAL_WIDTH.get(layer, 0.2)) / 2
+        return self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half, net)
+
+    def path(self, layer, points, width=None, net=None):
+        return [self.wire(layer, *a, *b, width, net) for a, b in zip(points, points[1:])]
+
+    def label(self, layer, text, x, y):
+        """A port label, text on the metal's text layer in the top cell."""
+        self.top.shapes(self.index[f"{layer}.text"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+    # kit PCells
+
+    def pcell(self, name, params, x, y):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"PCell {name} of SG13_dev not found; run under klayout with KLAYOUT_PATH set")
+            self.variants[key] = cell
+        cell = self.variants[key]
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+        return cell
+
+    def shapes_of(self, cell, layer, x, y):
+        boxes = [s.dbbox().moved(db.DVector(x, y)) for s in cell.each_shape(self.index[layer]) if s.is_box() or s.is_polygon()]
+        return sorted(boxes, key=lambda b: (b.left, b.bottom))
+
+    def mos(self, model, w, l, ng, x, y):
+        """An nmosHV or pmosHV with the lower left corner of its Activ at (x, y).
+
+        The PCell draws a finger under 0.3 um that is no multiple of 10 nm without contacts,
+        and KLayout goes on, so such a finger is refused here, as is one off the 5 nm grid.
+        """
+        if model not in ("nmosHV", "pmosHV"):
+            raise ValueError(f"unknown device {model}")
+        w_um, l_um, ng = to_um(w), to_um(l), int(ng)
+        finger = w_um / ng
+        if abs(finger / GRID - round(finger / GRID)) > 1e-6:
+            raise ValueError(f"{model} finger width {finger:g} um is off the 5 nm grid")
+        if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+            raise ValueError(f"{model} finger width {finger:g} um is under 0.3 um and no multiple of 10 nm")
+        params = {"w": um(w_um), "ws": um(finger), "l": um(l_um), "ng": str(ng)}
+        cell = self.pcell(model, params, x, y)
+        actives = self.shapes_of(cell, "Activ", x, y)
+        active = max(actives, key=lambda b: b.area())
+        strips = self.shapes_of(cell, "Metal1", x, y)
+        fingers = self.shapes_of(cell, "GatPoly", x, y)
+        if len(strips) != ng + 1 or len(fingers) != ng:
+            raise RuntimeError(f"{model} {params} drew {len(strips)} strips and {len(fingers)} fingers")
+        if abs(active.width() - active_width(l_um, ng)) > 1e-6:
+            raise RuntimeError(f"{model} {params} drew Activ {active.width():g} um wide, not {active_width(l_um, ng):g} um")
+        outline = cell.dbbox().moved(db.DVector(x, y))
+        return Mos(model, w_um, l_um, ng, active, strips, fingers, outline)
+
+    def terminals(self, mos, source, drain):
+        """Name the nets of a device's strips for check_shorts."""
+        for strip in mos.sources:
+            self.nets.append(("Metal1", source, strip))
+        for strip in mos.drains:
+            self.nets.append(("Metal1", drain, strip))
+
+    def gate_contact(self, mos, side="bottom", span=None, net=None):
+        """Tie all fingers of a device with a poly bar and contact it to a Metal1 bar.
+
+        The bar lies beyond the poly end caps, so its contacts keep 0.27 um from Activ.
+        Returns the Metal1 bar, which reaches from span[0] to span[1] in x when given.
+        """
+        left, right = mos.fingers[0].left, mos.fingers[-1].right
+        if side == "bottom":
+            edge = mos.fingers[0].bottom
+            bar = self.box("GatPoly", left, edge - GATE_BAR, right, edge)
+        else:
+            edge = mos.fingers[0].top
+            bar = self.box("GatPoly", left, edge, right, edge + GATE_BAR)
+        y = bar.center().y
+        pitch = CONT + CONT_SPACE
+        for finger in mos.fingers:
+            count = max(1, int((finger.width() - 2 * CONT_IN_POLY + CONT_SPACE) / pitch + 1e-6))
+            start = finger.center().x - (count * pitch - CONT_SPACE) / 2
+            for i in range(count):
+                cx = start + i * pitch
+                self.box("Cont", cx, y - CONT / 2, cx + CONT, y + CONT / 2)
+        half = CONT / 2 + CONT_M1_END
+        x1, x2 = span if span else (left, right)
+        metal = self.box("Metal1", min(x1, left), y - half, max(x2, right), y + half, net)
+        mos.gate = metal
+        return metal
+
+    def ptap(self, x, y, w, l):
+        cell = self.pcell("ptap1", {"w": um(w), "l": um(l)}, x, y)
+        return self.shapes_of(cell, "Metal1", x, y)
+
+    def ntap(self, x, y, w, l):
+        if min(to_um(w), to_um(l)) < NTAP_MIN:
+            raise ValueError("ntap1 under 1 um draws a narrow nBuLay (NBL.a)")
+        cell = self.pcell("ntap1", {"w": um(w), "l": um(l)}, x, y)
+        return self.shapes_of(cell, "Metal1", x, y)
+
+    # vias
+
+    def via(self, x, y, bottom="Metal1", top="Metal2", columns=1, rows=1, net=None):
+        """Via arrays from bottom to top metal, centred at (x, y), with a pad on every metal.
+
+        Pads enclose the vias by 0.05 um on all sides and are grown to the metal's minimum
+        area, so a stack built in two calls stays legal.
+        """
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        pitch = VIA + VIA_SPACE
+        width = columns * pitch - VIA_SPACE
+        height = rows * pitch - VIA_SPACE
+        pads = {}
+        for metal in levels:
+            pad_w, pad_h = width + 2 * VIA_END, height + 2 * VIA_END
+            if pad_w * pad_h < METAL_AREA[metal] + 1e-4:
+                side = math.sqrt(METAL_AREA[metal]) + 0.01
+                pad_w, pad_h = max(pad_w, side), max(pad_h, side)
+            pads[metal] = self.box(metal, x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2, net)
+        for metal in levels[:-1]:
+            for i in range(columns):
+                for j in range(rows):
+                    vx = x - width / 2 + i * pitch
+                    vy = y - height / 2 + j * pitch
+                    self.box(VIAS[metal], vx, vy, vx + VIA, vy + VIA)
+        return pads
+
+    def strip_vias(self, strip, y1, y2, top="Metal2", net=None):
+        """Vias up the Metal1 strip of a device between y1 and y2, as many as fit."""
+        pitch = VIA + VIA_SPACE
+        rows = max(1, int((y2 - y1 - 2 * VIA_END + VIA_SPACE) / pitch + 1e-6))
+        return self.via(strip.center().x, (y1 + y2) / 2, "Metal1", top, 1, rows, net)
+
+    # wells and rings
+
+    def thick_oxide(self, x1, y1, x2, y2):
+        return self.box("ThickGateOx", x1, y1, x2, y2)
+
+    def ptap_ring(self, x1, y1, x2, y2, width=0.6, net="VSS"):
+        """A closed substrate ring of ptap1 bars, outer edge on the given box.
+
+        The side bars stop short of the top and bottom bars so that their contact arrays
+        keep Cnt.b, and drawn Activ, pSD and Metal1 close the corners. Returns the four
+        Metal1 sides (bottom, top, left, right).
+        """
+        gap = 0.1
+        inner = (x1 + width, y1 + width, x2 - width, y2 - width)
+        self.ptap(x1, y1, x2 - x1, width)
+        self.ptap(x1, y2 - width, x2 - x1, width)
+        side = (y2 - y1) - 2 * width - 2 * gap
+        self.ptap(x1, y1 + width + gap, width, side)
+        self.ptap(x2 - width, y1 + width + gap, width, side)
+        edge = CONT_IN_ACTIV
+        sides = []
+        for ax1, ay1, ax2, ay2 in [(x1, y1, x2, inner[1]), (x1, inner[3], x2, y2),
+                                   (x1, y1, inner[0], y2), (inner[2], y1, x2, y2)]:
+            self.box("Activ", ax1, ay1, ax2, ay2)
+            self.box("pSD", ax1 - PSD_OVER_TAP, ay1 - PSD_OVER_TAP, ax2 + PSD_OVER_TAP, ay2 + PSD_OVER_TAP)
+            sides.append(self.box("Metal1", ax1 + edge, ay1 + edge, ax2 - edge, ay2 - edge, net))
+        return sides
+
+    def nwell(self, x1, y1, x2, y2):
+        return self.box("NWell", x1, y1, x2, y2)
+
+    # checks
+
+    def check_shorts(self):
+        """Refuse shapes of different named nets that touch or come closer than the metal space.
+
+        Only shapes drawn with a net, and strips named by terminals(), take part.
+        """
+        problems = []
+        by_layer = {}
+        for layer, net, shape in self.nets:
+            by_layer.setdefault(layer, []).append((net, shape))
+        for layer, shapes in by_layer.items():
+            space = METAL_SPACE.get(layer, 0.0)
+            shapes.sort(key=lambda item: item[1].left)
+            for i, (net_a, a) in enumerate(shapes):
+                for net_b, b in shapes[i + 1:]:
+                    if b.left - a.right >= space:
+                        break
+                    if net_a == net_b:
+                        continue
+                    dx = max(0.0, b.left - a.right, a.left - b.right)
+                    dy = max(0.0, b.bottom - a.top, a.bottom - b.top)
+                    if math.hypot(dx, dy) < space - 1e-6:
+                        problems.append(f"{layer}: {net_a} {a} and {net_b} {b}")
+        if problems:
+            raise RuntimeError("shapes of different nets too close:\n" + "\n".join(problems))
+
+    # output
+
+    def write(self, path):
+        import os
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        self.layout.write(path)

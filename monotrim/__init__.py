@@ -1,0 +1,1 @@
+"""Sizing of segmented current-steering DACs on IHP SG13G2."""

@@ -1,0 +1,37 @@
+"""Schematic netlists from a design file. Reads the design file and never writes it."""
+
+import json
+from pathlib import Path
+
+from monotrim import spice
+
+CELLS = {"dac8_msb": "dac8_msb.spice.j2"}
+
+
+class BuildError(ValueError):
+    pass
+
+
+def read_design(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"design file not found: {path}")
+    try:
+        design = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BuildError(f"{path}: {error}") from None
+    if not isinstance(design, dict) or not isinstance(design.get("devices"), dict):
+        raise BuildError(f"{path}: no devices table")
+    return design
+
+
+def netlists(design_path, folder):
+    design = read_design(design_path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell, template in CELLS.items():
+        path = folder / f"{cell}.spice"
+        path.write_text(spice.render(template, {"devices": design["devices"]}))
+        written.append(path)
+    return written

@@ -1,0 +1,47 @@
+# Monotrim and dac8
+
+Monotrim sizes segmented current-steering DACs on IHP SG13G2 with the 3.3 V devices, and this repository holds the blocks it sizes. The first block is dac8, an 8-bit DAC with 4 thermometer MSBs, 4 binary LSBs and a 4 uA unit current into 500 ohm loads. Today the repository builds dac8_msb, the bias with one 16-unit MSB cell, from sizing through layout to sign-off. The rest of dac8 is listed as open in signoff/pending.
+
+## Set-up
+
+On a fresh machine with the tools below, two commands do everything.
+
+```
+make          # build netlists and layouts from design/dac8.json, then signoff run signoff/dac8.toml
+make test     # the same build, signoff run whole, then every pytest test
+```
+
+The Makefile sets PDK=ihp-sg13g2 and takes the kit from PDK_ROOT. `make size` rewrites design/dac8.json from design/dac8.in.toml with `monotrim size`. The build only reads that file. .ci/run installs the Python packages into .venv and calls `make test`.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, benches over corners and mismatch, faults and the lock |
+| ngspice | benches and the sizing runs, with the kit's OSDI models |
+| klayout | layout generators, run as `klayout -zz -r` |
+| magic, netgen | extraction and LVS inside signoff |
+| iverilog, verilator | decoder and calibration engine tests (later issues) |
+| IHP SG13G2 kit | under PDK_ROOT as ihp-sg13g2 |
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end.
+
+The Python packages are numpy, scipy, jinja2, spicelib, matplotlib and pytest, all installed from PyPI as named in pyproject.toml.
+
+## Specification and open items
+
+signoff/dac8.limits.toml is the locked specification, copied unchanged with `rsync -rl --exclude pending ../shared/lock/ .`, and signoff/pending started as a copy of the locked pending list with `cp ../shared/lock/signoff/pending signoff/pending`. `signoff run` compares both with the lock. We drop a pending row once nothing fails under it and add only rows whose reason starts with 'tool:'.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| monotrim/ | the Python package: kit paths, ngspice runs, brute-force Monte Carlo, relations, sizing, netlist build |
+| design/ | sizing inputs and the design file written by `monotrim size` |
+| templates/ | jinja2 netlist templates |
+| netlist/ | generated schematic netlists |
+| layout/ | KLayout Python generators |
+| benches/ | ngspice decks and their post scripts |
+| signoff/ | dac8.toml, the locked limits and the pending list |
+| doc/ | design notes, the review table and the cost report |
+| tests/ | pytest tests, tests/cases/, tests/fixtures/ and the planted faults in tests/faults/ |
