@@ -39,4 +39,4 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
 
-test: signoff pytest pending
+test: signoff pytest

@@ -18,7 +18,7 @@ The ids follow the sections of the review. O rows come from "Ordinary operation"
      - serious
      - About 765 extracted devices and 57 static runs at 15,000 timepoints take about 60 minutes of CI on 2 cores before DRC and LVS even start.
      - Run time is a measured budget ("Monotrim and dac8", Run time). Every bench reports its devices, events, timepoints and CPU time. A dummy row is one multi-finger device, the static bench takes its slot time and maximum step from a measured settling time, and CI is held to 45 minutes.
-     - ``doc/cost.rst``, the cost report of the cell bench (``benches/cell.sp``) on the extracted dac8_msb netlist. It gives devices, timepoints and CPU time per corner and per sample, and projects them to the extracted dac8 static bench. The static bench's own cost report is not built yet (static bench, full dac8 work).
+     - ``doc/cost.rst``, the cost report of the cell bench (``benches/cell.sp``) on the extracted dac8_msb netlist. It gives devices, timepoints and CPU time per corner and per sample, measures the cost of a timepoint with the switching bench, and projects both to the extracted dac8 static bench, which misses the 45 s budget at either device count. The static bench's own cost report is not built yet (static bench, full dac8 work).
    * - O2, supply figure without the reference and calibration currents
      - minor
      - With REF and CAL held by sources to ground, the 64 uA of the reference cell never shows in idd_ma, although in normal operation it comes from VDD.
@@ -43,7 +43,7 @@ The ids follow the sections of the review. O rows come from "Ordinary operation"
      - serious
      - With s = 1 and one output switch still on, the 64 uA splits about evenly, the comparator never asserts and every trim runs to code 15, while the nominal INL and DNL rows can still pass.
      - The three switches of an MSB cell are driven one-hot (OUTP = t and not s, OUTN = not t and not s, CAL = s), with make-before-break over all three ("Monotrim and dac8", Cell).
-     - ``benches/cell.sp`` has a second case with CAL on and both outputs off, which prints cal_ua, leak_outp_na and leak_outn_na on the extracted netlist at every corner. ``tests/test_cell_bench.py`` asserts on the schematic that the outputs carry only leakage and CAL carries the cell current. The one-hot drivers and the static bench's check that the trim codes after calibration are not all at one end are not built yet (trim and calibration work).
+     - ``benches/cell.sp`` has a second case with CAL on and both outputs off, which prints cal_ua, leak_outp_na and leak_outn_na on the extracted netlist at every corner. ``tests/test_cell_bench.py`` runs the same case on Magic's extracted netlist at all five corners and asserts that both outputs carry under 1 nA and CAL the whole cell current. The one-hot drivers and the static bench's check that the trim codes after calibration are not all at one end are not built yet (trim and calibration work).
    * - L2, planted faults missing the simulated view
      - serious
      - A cascode tie patched only into the schematic template fails LVS instead of spec:msb_rout, and a decoder patch changes nothing unless the fault build re-runs vlnggen and loads its library by a relative path.

@@ -269,11 +269,21 @@ def headroom(design, folder, workers=2):
             "m2_margin_v": round(y - x - values[vdss["cascode"]], 3),
             "switch_margin_v": round(out - y - values[vdss["switch"]], 3),
         }
-    short = [f"{corner} {key} {value} V" for corner, row in table.items()
-             for key, value in row.items() if key.endswith("margin_v") and value < SATURATION_MARGIN_V]
+    short = short_margins(table)
     if short:
         raise SizingError("saturation margin under 100 mV: " + ", ".join(short))
     return table
+
+
+def short_margins(table, limit=SATURATION_MARGIN_V):
+    """Margins under the limit, as 'corner name value V', for every corner and device."""
+    short = []
+    for corner, row in table.items():
+        margins = {key: value for key, value in row.items() if key.endswith("margin_v")}
+        if len(margins) != 3:
+            raise SizingError(f"{corner}: expected three saturation margins, got {sorted(margins)}")
+        short += [f"{corner} {key} {value} V" for key, value in margins.items() if value < limit]
+    return short
 
 
 def write(design, path):

@@ -1,44 +1,61 @@
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from monotrim import kit as kits
-from monotrim import spice
+from monotrim import sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("unit_ua", "rout_unit_mohm", "i_low_ua", "delta_na", "cal_ua", "leak_outp_na", "leak_outn_na")
 
 
-@pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    # The bench on the schematic at tt, with the models and the cell that signoff would supply.
+def run_bench(folder, netlist, corner):
+    """The cell bench with the models, corner and cell that signoff would supply."""
+    process, vdd, temp = sizing.CORNERS[corner]
     deck = "\n".join([
-        "dac8_msb cell bench on the schematic",
-        f".lib cornerMOShv.lib {kits.corner_section('tt')}",
-        ".temp 27",
-        ".param vdd=3.3",
-        (ROOT / "netlist" / "dac8_msb.spice").read_text(),
+        f"dac8_msb cell bench at {corner}",
+        f".lib cornerMOShv.lib {kits.corner_section(process)}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        netlist,
         *(ROOT / "benches" / "cell.sp").read_text().splitlines()[1:],
     ])
-    run = spice.run_decks({"cell": deck}, tmp_path_factory.mktemp("cell"), workers=1)["cell"]
+    run = spice.run_decks({"cell": deck}, folder, workers=1)["cell"]
     return run.values(*FIGURES)
 
 
-def test_rout_against_hand_calculation(figures):
-    # V_A = I_cell / (dI / dV) over the 0.51 V swing, referred to one 4 uA unit.
-    i_low = figures["i_low_ua"] * 1e-6
-    delta = figures["delta_na"] * 1e-9
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    netlist = (ROOT / "netlist" / "dac8_msb.spice").read_text()
+    return run_bench(tmp_path_factory.mktemp("schematic"), netlist, "tt")
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    # Magic's netlist of the built layout, as signoff simulates it
+    subprocess.run(["signoff", "extract", "signoff/dac8.toml", "dac8_msb"], cwd=ROOT, check=True,
+                   capture_output=True)
+    return (ROOT / "build" / "extracted" / "dac8_msb.spice").read_text()
+
+
+def test_rout_against_hand_calculation(schematic):
+    # V_A = I_cell / (dI / dV) over the 0.51 V swing, referred to one 4 uA unit
+    i_low = schematic["i_low_ua"] * 1e-6
+    delta = schematic["delta_na"] * 1e-9
     hand = (i_low + delta / 2) * 0.51 / delta / 4e-6 / 1e6
-    assert figures["rout_unit_mohm"] == pytest.approx(hand, rel=2e-3)
-    assert figures["delta_na"] > 0
+    assert schematic["rout_unit_mohm"] == pytest.approx(hand, rel=2e-3)
+    assert schematic["delta_na"] > 0
 
 
-def test_unit_is_cell_current_over_sixteen(figures):
-    assert figures["unit_ua"] * 16 == pytest.approx(figures["i_low_ua"], rel=1e-3)
+def test_unit_is_cell_current_over_sixteen(schematic):
+    assert schematic["unit_ua"] * 16 == pytest.approx(schematic["i_low_ua"], rel=1e-3)
 
 
-def test_calibration_select_leaves_outputs_with_leakage(figures):
-    # design review L1: CAL takes the whole cell current and both outputs only leak
+@pytest.mark.parametrize("corner", sizing.CORNERS)
+def test_calibration_select_leaves_outputs_with_leakage(tmp_path, extracted, corner):
+    # design review L1: with CAL on, CAL takes the whole cell current and both outputs only leak
+    figures = run_bench(tmp_path, extracted, corner)
     assert figures["cal_ua"] == pytest.approx(16 * figures["unit_ua"], rel=1e-3)
     assert figures["leak_outp_na"] < 1
     assert figures["leak_outn_na"] < 1

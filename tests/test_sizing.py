@@ -112,3 +112,23 @@ def test_design_keeps_saturation_margin(design):
     margins = [row[key] for row in design["operating_points"].values() for key in row if key.endswith("margin_v")]
     assert len(margins) == 15
     assert min(margins) >= sizing.SATURATION_MARGIN_V
+
+
+def test_margin_just_under_the_limit_refused():
+    table = {"tt": {"m1_margin_v": 0.3, "m2_margin_v": 0.9, "switch_margin_v": 0.4},
+             "ss_hot": {"m1_margin_v": 0.099, "m2_margin_v": 0.9, "switch_margin_v": 0.4}}
+    assert sizing.short_margins(table) == ["ss_hot m1_margin_v 0.099 V"]
+    table["ss_hot"]["m1_margin_v"] = 0.1
+    assert sizing.short_margins(table) == []
+
+
+def test_worst_margin_found_in_either_corner_order():
+    low = {"m1_margin_v": 0.05, "m2_margin_v": 0.9, "switch_margin_v": 0.4}
+    high = {"m1_margin_v": 0.3, "m2_margin_v": 0.9, "switch_margin_v": 0.4}
+    assert sizing.short_margins({"a": low, "b": high}) == ["a m1_margin_v 0.05 V"]
+    assert sizing.short_margins({"b": high, "a": low}) == ["a m1_margin_v 0.05 V"]
+
+
+def test_missing_margin_refused():
+    with pytest.raises(sizing.SizingError, match="three saturation margins"):
+        sizing.short_margins({"tt": {"m1_margin_v": 0.3, "m2_margin_v": 0.9}})
