@@ -3,18 +3,19 @@ Simulation cost
 
 The plan treats run time as a budget that we measure. This page gives what the benches of dac8_msb cost on the extracted netlist, what the CI run of this issue took, and what that tells us about the static bench of the whole dac8.
 
-Every bench ends with ``rusage all``, and its post script ``benches/cost.py`` prints the device count of the netlist it ran (``bench_devices``), the elapsed time of the run (``bench_seconds``), the time spent in the analyses (``bench_analysis_seconds``), the Newton iterations and the transient timepoints. Each run uses one thread, so we take its elapsed time as its CPU time.
+Every bench ends with ``rusage all``, and its post script ``benches/cost.py`` prints the device count of the netlist it ran (``bench_devices``), the stimulus edges inside the transient window (``bench_events``), the elapsed time of the run (``bench_seconds``), the time spent in the analyses (``bench_analysis_seconds``), the Newton iterations and the transient timepoints. Each run uses one thread, so we take its elapsed time as its CPU time.
 
 Cell bench
 ----------
 
-The cell bench solves three DC points and one operating point, so it has no timepoints and no events. The figures below come from ``signoff run signoff/dac8.toml`` on 2026-12-22, on an 8-core machine with nothing else running. Magic extracts one device per finger, so the 14 drawn devices of dac8_msb become 35 extracted ones, with 56 coupling capacitors.
+The cell bench solves three DC points and one operating point, so it has no timepoints and no events. The figures below come from ``signoff run signoff/dac8.toml`` in a clean clone on 2026-12-22, held to two cores of the machine with ``taskset -c 0,1``. Magic extracts one device per finger, so the 14 drawn devices of dac8_msb become 35 extracted ones, with 56 coupling capacitors.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Devices
+     - Events
      - Timepoints
      - Iterations
      - Analysis (s)
@@ -22,40 +23,45 @@ The cell bench solves three DC points and one operating point, so it has no time
    * - tt
      - 35
      - 0
+     - 0
      - 389
-     - 0.082
-     - 0.44
+     - 0.056
+     - 0.27
    * - ss_hot
      - 35
      - 0
+     - 0
      - 389
-     - 0.097
-     - 0.46
+     - 0.051
+     - 0.25
    * - ff_cold
      - 35
      - 0
+     - 0
      - 605
-     - 0.135
-     - 0.46
+     - 0.078
+     - 0.29
    * - sf
      - 35
      - 0
+     - 0
      - 397
-     - 0.101
-     - 0.44
+     - 0.096
+     - 0.42
    * - fs
      - 35
      - 0
+     - 0
      - 393
-     - 0.058
-     - 0.28
+     - 0.100
+     - 0.43
 
-The 40 mismatch samples at tt took 0.25 s to 0.50 s each (median 0.40 s) and 15.2 s together, of which 2.9 s was analysis. Most of a run is loading the kit's model files, so the cell bench is no guide to transient cost.
+The 40 mismatch samples at tt took 0.22 s to 0.47 s each (median 0.26 s) and 11.8 s together, of which 2.2 s was analysis. Most of a run is loading the kit's model files, so the cell bench is no guide to transient cost.
 
 Transient cost per device
 -------------------------
 
-To get the cost of a timepoint we ran the switching bench (``benches/switching.sp``), which steers the 64 uA cell between OUTP and OUTN into 500 ohm loads with a 50 ps maximum step. No row uses it yet, so ``signoff run`` skips it and we ran it with ``signoff sim signoff/dac8.toml switching --corner tt``.
+To get the cost of a timepoint we ran the switching bench (``benches/switching.sp``), which steers the 64 uA cell between OUTP and OUTN into 500 ohm loads. It has four gate edges and a 50 ps maximum step, so its 4,033 timepoints are set by the step and not by the edges. No row uses it yet, so ``signoff run`` skips it, and we ran it with ``taskset -c 2 signoff sim signoff/dac8.toml switching --corner tt``, three times on the extracted netlist and twice on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -68,20 +74,20 @@ To get the cost of a timepoint we ran the switching bench (``benches/switching.s
    * - schematic
      - 14
      - 4033
-     - 0.50
-     - 8.9 us
+     - 0.48 to 0.49
+     - 8.5 to 8.7 us
    * - extracted
      - 35
      - 4033
-     - 2.1 to 2.3
-     - 15 to 16 us
+     - 1.20 to 1.31
+     - 8.5 to 9.3 us
 
-The plan assumed 11.5 us. On the extracted netlist, with its coupling capacitors, we measure about 15 us, and we use that below.
+The plan assumed 11.5 us, and we measure about 9 us. Runs that shared the cores with other jobs gave up to 15 us, so the figure holds only for a core of its own.
 
 Projection to the static bench of dac8
 --------------------------------------
 
-The dac8 design review (Budgets, B4) counts about 6,150 timepoints for the static bench. At 15 us per device and timepoint, a run costs 0.092 s for each extracted device.
+The dac8 design review (Budgets, B4) counts about 6,150 timepoints for the static bench. At 9.3 us per device and timepoint, a run costs 0.057 s for each extracted device.
 
 .. list-table::
    :header-rows: 1
@@ -90,16 +96,18 @@ The dac8 design review (Budgets, B4) counts about 6,150 timepoints for the stati
      - One static run
      - 57 runs on 2 cores
    * - 765, a tile counted as one device as in the plan
-     - 71 s
-     - 34 min
+     - 44 s
+     - 21 min
    * - 1,300, every finger counted as Magic extracts it
-     - 120 s
-     - 57 min
+     - 74 s
+     - 35 min
 
-The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of the reference cell and a dummy ring of 38 tiles at four fingers each already give 423 devices, before cascodes, switches, trim sources and drivers. Both lines miss the plan's 45 s for one static run, and the second would use up the whole 45 minutes of CI on the static runs alone. This is the finding to carry into the array work. The levers are the ones the plan names (dummies, slot time and maximum step), and one more: Magic splits a multi-finger dummy row into one device a finger, so a dummy row drawn as one device does not stay one device after extraction. We must check what the extracted array really holds before we set the slot time.
+The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of the reference cell and a dummy ring of 38 tiles at four fingers each already give 423 devices, before cascodes, switches, trim sources and drivers. The first line just meets the plan's 45 s for one static run. The second misses it by 29 s and would take most of the 45 minutes of CI for the static runs alone. This is the finding to carry into the array work. The levers are the ones the plan names (dummies, slot time and maximum step), but one of them is weaker than the plan thinks. Magic splits a multi-finger device into one device a finger, as it did with our tiles, so a dummy row drawn as one device does not stay one device after extraction. We must count what the extracted array really holds before we set the slot time.
 
 CI of this issue
 ----------------
+
+These times come from ``.ci/run`` in a clean clone on 2026-12-22, with an empty HOME and held to two cores with ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -107,10 +115,8 @@ CI of this issue
    * - Step
      - Time
    * - ``signoff run signoff/dac8.toml`` whole, with the fault run
-     - 14 s
-   * - ``make test`` (build, sign-off, 71 tests)
-     - 35 s
-   * - ``.ci/run`` on a clean clone, venv included
-     - 2 min
-
-These are from runs on 2026-12-22 on the 8-core machine. On 2 cores the sign-off takes longer, because it runs the 45 cell bench runs in parallel.
+     - 22 s
+   * - ``make test`` (build, sign-off, 79 tests)
+     - 44 s
+   * - ``.ci/run`` with the venv and its packages
+     - 68 s

@@ -18,7 +18,7 @@ The ids follow the sections of the review. O rows come from "Ordinary operation"
      - serious
      - About 765 extracted devices and 57 static runs at 15,000 timepoints take about 60 minutes of CI on 2 cores before DRC and LVS even start.
      - Run time is a measured budget ("Monotrim and dac8", Run time). Every bench reports its devices, events, timepoints and CPU time. A dummy row is one multi-finger device, the static bench takes its slot time and maximum step from a measured settling time, and CI is held to 45 minutes.
-     - ``doc/cost.rst``, the cost report of the cell bench (``benches/cell.sp``) on the extracted dac8_msb netlist. It gives devices, timepoints and CPU time per corner and per sample, measures the cost of a timepoint with the switching bench, and projects both to the extracted dac8 static bench, which misses the 45 s budget at either device count. The static bench's own cost report is not built yet (static bench, full dac8 work).
+     - ``doc/cost.rst``, the cost report of the cell bench (``benches/cell.sp``) on the extracted dac8_msb netlist. It gives devices, timepoints and CPU time per corner and per sample, measures the cost of a timepoint with the switching bench, and projects both to the extracted dac8 static bench, which meets the plan's 45 s at 765 devices and misses it at the 1,300 that Magic's one device a finger gives. The static bench's own cost report is not built yet (static bench, full dac8 work).
    * - O2, supply figure without the reference and calibration currents
      - minor
      - With REF and CAL held by sources to ground, the 64 uA of the reference cell never shows in idd_ma, although in normal operation it comes from VDD.

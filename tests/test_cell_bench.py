@@ -1,3 +1,4 @@
+import json
 import subprocess
 from pathlib import Path
 
@@ -59,3 +60,9 @@ def test_calibration_select_leaves_outputs_with_leakage(tmp_path, extracted, cor
     assert figures["cal_ua"] == pytest.approx(16 * figures["unit_ua"], rel=1e-3)
     assert figures["leak_outp_na"] < 1
     assert figures["leak_outn_na"] < 1
+
+
+def test_sizing_operating_point_against_the_bench(schematic):
+    # The sizing's own run at tt holds OUTP at VDD - 0.51 V, like the bench's low point.
+    design = json.loads((ROOT / "design" / "dac8.json").read_text())
+    assert design["operating_points"]["tt"]["unit_ua"] == pytest.approx(schematic["i_low_ua"] / 16, rel=1e-4)

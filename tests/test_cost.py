@@ -109,3 +109,8 @@ def test_netlist_without_devices_fails(tmp_path):
 def test_missing_environment_fails():
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "cost.py")], env={}, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_device_count_of_the_schematic_against_hand_count():
+    # six bias devices, four tiles, the cascode and three switches
+    assert cost.device_count(ROOT / "netlist" / "dac8_msb.spice") == 6 + 4 + 1 + 3
