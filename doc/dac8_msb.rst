@@ -144,3 +144,5 @@ These come from ``signoff run signoff/dac8.toml`` in a clean clone on 2026-12-22
      - tt sample 22, 0.11 uA inside
 
 With CAL selected, CAL carries 64.07 uA to 64.13 uA over the five corners and each output carries at most 0.19 pA, at ss_hot. ``tests/test_cell_bench.py`` runs that case on the extracted netlist at every corner.
+
+The switching bench (``benches/switching.sp``) steers the cell between OUTP and OUTN into 500 ohm loads with 0.2 ns gate edges and 0.3 ns of overlap. On the extracted netlist, ``signoff sim signoff/dac8.toml switching`` gave a 32.0 mV output step that settles to 0.5 LSB (1 mV) within 0.58 ns to 0.63 ns when OUTP turns on and 0.42 ns to 0.48 ns when it turns off, over the five corners. That is the cell alone, without the wiring and the switches of the other cells on the output, so it is a floor for the dynamic rows and not a figure for them. No row uses this bench yet, so ``signoff run`` does not run it.

@@ -44,6 +44,9 @@ TRACK = 0.3
 TRACK_PITCH = 0.8
 GATE_TAP = 0.8
 DEVICE_GAP = 1.6
+WELL_EDGE = 0.7
+# NWell to the switch row: the NMOS thick oxide's 0.4 um over Activ and the 0.86 um TGO.e space
+WELL_GAP = 1.3
 
 
 def load_devices(path):
@@ -172,15 +175,8 @@ def build(devices, cascode_gate=CASCODE_GATE):
     y_label = y_vbp + 1.0
     y_top = y_label + 0.8 + RING
 
-    # pmos block, left of the ring
-    pmos = devices["XMP1"]
-    finger_p = pmos.w / pmos.ng
-    well_edge = 0.7
-    x_ntap = well_edge
-    x_mp1 = x_ntap + 1.0 + 1.0
-    x_mp2 = x_mp1 + sg13.active_width(pmos.l, pmos.ng) + GATE_TAP + DEVICE_GAP
-    well_right = x_mp2 + sg13.active_width(devices["XMP2"].l, devices["XMP2"].ng) + well_edge
-    x_ring = well_right + 1.5
+    # ring, left edge
+    x_ring = 0.0
     x_inner = x_ring + RING
 
     # bias row, left part of the switch row
@@ -210,13 +206,25 @@ def build(devices, cascode_gate=CASCODE_GATE):
     for name in row:
         mos[name] = place(d, devices[name], x, y_switch)
         x = mos[name].active.right + DEVICE_GAP + GATE_TAP + 0.6
-    x_right = max(x_tiles + 5 * pitch_x + MARGIN, mos["XSC"].active.right + 1.5)
     mos.update(bias)
 
-    # ring, thick oxide
+    # pmos block, right of the switch row above the tiles
+    pmos = devices["XMP1"]
+    finger_p = pmos.w / pmos.ng
+    well_left = sg13.snap(mos["XSC"].active.right + WELL_GAP)
+    x_ntap = well_left + WELL_EDGE
+    x_mp1 = x_ntap + 1.0 + 1.0
+    x_mp2 = x_mp1 + sg13.active_width(pmos.l, pmos.ng) + GATE_TAP + DEVICE_GAP
+    well_right = x_mp2 + sg13.active_width(devices["XMP2"].l, devices["XMP2"].ng) + WELL_EDGE
+    well = (well_left, y_switch - WELL_EDGE, well_right, y_switch + finger_p + 0.46 + WELL_EDGE)
+    x_right = max(x_tiles + 5 * pitch_x + MARGIN, well_right + MARGIN)
+
+    # ring, thick oxide of the nmos around the well
     x_outer = x_right + RING
     d.ptap_ring(x_ring, 0.0, x_outer, y_top, RING)
-    d.thick_oxide(x_inner + 0.4, RING + 0.4, x_right - 0.4, y_top - RING - 0.4)
+    oxide_space = WELL_GAP - 0.4
+    d.thick_oxide(x_inner + 0.4, RING + 0.4, x_right - 0.4, well[1] - oxide_space)
+    d.thick_oxide(x_inner + 0.4, RING + 0.4, well_left - oxide_space, y_top - RING - 0.4)
     d.label("Metal1", "VSS", x_ring + RING / 2, y_top / 2)
 
     # tile sources to the ring on both sides
@@ -331,7 +339,6 @@ def build(devices, cascode_gate=CASCODE_GATE):
     xmp2 = place(d, devices["XMP2"], x_mp2, y_switch)
     d.terminals(xmp1, "VDD", "VBP")
     d.terminals(xmp2, "VDD", "VBC")
-    well = (0.0, y_switch - well_edge, well_right, y_switch + finger_p + 0.46 + well_edge)
     d.nwell(*well)
     d.thick_oxide(*well)
     d.ntap(x_ntap, y_switch, 1.0, finger_p)
@@ -352,8 +359,10 @@ def build(devices, cascode_gate=CASCODE_GATE):
     r.riser("VBC", xmp2.drains[0].center().x, top - 0.5, y_vbc)
     d.via(xmp2.drains[0].center().x, y_vbc, "Metal2", "Metal3", net="VBC")
 
-    r.track("VBC", y_vbc, xmp2.drains[0].center().x, x_vbc)
-    r.track("VBP", y_vbp, xmp1.drains[0].center().x, xmr.drains[0].center().x)
+    ends = [xmd.drains[0].center().x, gate_tap_x(xmbc), x_vbc, xmp2.drains[0].center().x]
+    r.track("VBC", y_vbc, min(ends), max(ends))
+    ends = [xmr.drains[0].center().x, xmp1.drains[0].center().x, gate_tap_x(xmp2)]
+    r.track("VBP", y_vbp, min(ends), max(ends))
 
     d.check_shorts()
     return d
