@@ -8,7 +8,7 @@ Every bench ends with ``rusage all``, and its post script ``benches/cost.py`` pr
 Cell bench
 ----------
 
-The cell bench solves three DC points and one operating point, so it has no timepoints and no events. The figures below come from ``signoff run signoff/dac8.toml`` in a clean clone on 2026-12-22, held to two cores of the machine with ``taskset -c 0,1``. Magic extracts one device per finger, so the 14 drawn devices of dac8_msb become 35 extracted ones, with 56 coupling capacitors.
+The cell bench solves three DC points and one operating point, so it has no timepoints and no events. The figures below come from ``signoff run signoff/dac8.toml`` in a clean clone on 2026-12-22, held to two cores of the machine with ``taskset -c 0,1``. Magic extracts one device per finger, so the 14 drawn devices of dac8_msb become 35 extracted ones, with 71 coupling capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -25,43 +25,43 @@ The cell bench solves three DC points and one operating point, so it has no time
      - 0
      - 0
      - 389
-     - 0.056
-     - 0.27
+     - 0.099
+     - 0.46
    * - ss_hot
      - 35
      - 0
      - 0
      - 389
-     - 0.051
-     - 0.25
+     - 0.092
+     - 0.45
    * - ff_cold
      - 35
      - 0
      - 0
      - 605
-     - 0.078
-     - 0.29
+     - 0.083
+     - 0.31
    * - sf
      - 35
      - 0
      - 0
      - 397
-     - 0.096
-     - 0.42
+     - 0.055
+     - 0.27
    * - fs
      - 35
      - 0
      - 0
      - 393
-     - 0.100
+     - 0.097
      - 0.43
 
-The 40 mismatch samples at tt took 0.22 s to 0.47 s each (median 0.26 s) and 11.8 s together, of which 2.2 s was analysis. Most of a run is loading the kit's model files, so the cell bench is no guide to transient cost.
+The 40 mismatch samples at tt took 0.25 s to 0.49 s each (median 0.34 s) and 14.3 s together, of which 2.9 s was analysis. Most of a run is loading the kit's model files, so the cell bench is no guide to transient cost.
 
 Transient cost per device
 -------------------------
 
-To get the cost of a timepoint we ran the switching bench (``benches/switching.sp``), which steers the 64 uA cell between OUTP and OUTN into 500 ohm loads. It has four gate edges and a 50 ps maximum step, so its 4,033 timepoints are set by the step and not by the edges. No row uses it yet, so ``signoff run`` skips it, and we ran it with ``taskset -c 2 signoff sim signoff/dac8.toml switching --corner tt``, three times on the extracted netlist and twice on the schematic.
+To get the cost of a timepoint we ran the switching bench (``benches/switching.sp``), which steers the 64 uA cell between OUTP and OUTN into 500 ohm loads. It has four gate edges and a 50 ps maximum step, so its 4,033 timepoints are set by the step and not by the edges. No row uses it yet, so ``signoff run`` skips it, and we ran it with ``taskset -c 2 signoff sim signoff/dac8.toml switching --corner tt``, three times on the extracted netlist and twice on the schematic, on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -79,15 +79,15 @@ To get the cost of a timepoint we ran the switching bench (``benches/switching.s
    * - extracted
      - 35
      - 4033
-     - 1.20 to 1.31
-     - 8.5 to 9.3 us
+     - 1.28 to 1.76
+     - 9.1 to 12.5 us
 
-The plan assumed 11.5 us, and we measure about 9 us. Runs that shared the cores with other jobs gave up to 15 us, so the figure holds only for a core of its own.
+The plan assumed 11.5 us. Two of the three extracted runs gave 9.1 us and the first gave 12.5 us, and runs that shared their core with other jobs gave up to 15 us. We take 9.1 us for a core of its own, and keep in mind that a loaded machine costs a third more.
 
 Projection to the static bench of dac8
 --------------------------------------
 
-The dac8 design review (Budgets, B4) counts about 6,150 timepoints for the static bench. At 9.3 us per device and timepoint, a run costs 0.057 s for each extracted device.
+The dac8 design review (Budgets, B4) counts about 6,150 timepoints for the static bench. At 9.1 us per device and timepoint, a run costs 0.056 s for each extracted device.
 
 .. list-table::
    :header-rows: 1
@@ -96,13 +96,13 @@ The dac8 design review (Budgets, B4) counts about 6,150 timepoints for the stati
      - One static run
      - 57 runs on 2 cores
    * - 765, a tile counted as one device as in the plan
-     - 44 s
+     - 43 s
      - 21 min
    * - 1,300, every finger counted as Magic extracts it
-     - 74 s
+     - 73 s
      - 35 min
 
-The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of the reference cell and a dummy ring of 38 tiles at four fingers each already give 423 devices, before cascodes, switches, trim sources and drivers. The first line just meets the plan's 45 s for one static run. The second misses it by 29 s and would take most of the 45 minutes of CI for the static runs alone. This is the finding to carry into the array work. The levers are the ones the plan names (dummies, slot time and maximum step), but one of them is weaker than the plan thinks. Magic splits a multi-finger device into one device a finger, as it did with our tiles, so a dummy row drawn as one device does not stay one device after extraction. We must count what the extracted array really holds before we set the slot time.
+The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of the reference cell and a dummy ring of 38 tiles at four fingers each already give 423 devices, before cascodes, switches, trim sources and drivers. The first line just meets the plan's 45 s for one static run, and at 12.5 us it would not. The second misses it by 28 s and would take most of the 45 minutes of CI for the static runs alone. This is the finding to carry into the array work. The levers are the ones the plan names (dummies, slot time and maximum step), but one of them is weaker than the plan thinks. Magic splits a multi-finger device into one device a finger, as it did with our tiles, so a dummy row drawn as one device does not stay one device after extraction. We must count what the extracted array really holds before we set the slot time.
 
 CI of this issue
 ----------------
@@ -115,8 +115,8 @@ These times come from ``.ci/run`` in a clean clone on 2026-12-22, with an empty 
    * - Step
      - Time
    * - ``signoff run signoff/dac8.toml`` whole, with the fault run
-     - 22 s
-   * - ``make test`` (build, sign-off, 79 tests)
-     - 44 s
+     - 27 s
+   * - ``make test`` (build, sign-off, 81 tests)
+     - 57 s
    * - ``.ci/run`` with the venv and its packages
-     - 68 s
+     - 81 s

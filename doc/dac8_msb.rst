@@ -112,12 +112,12 @@ The sizing checks the headroom at every corner with OUTP at VDD - 0.51 V. The ma
 Layout
 ------
 
-``layout/dac8_msb.py`` draws the cell with the kit's nmosHV and pmosHV PCells. XMB and the four cell tiles sit side by side at the tile pitch of the array, 14.5 um by 4.5 um. The switch row with XM2, the switches and the NMOS bias devices sits above them, and the PMOS mirror sits in its own NWell with an ntap to VDD. A closed ptap ring on VSS surrounds all NMOS devices. The outputs and the switch gates leave on Metal3 to labels at the top, away from the bias lines. The cell is 1631 um2 with 77.7 fF of extracted wiring capacitance.
+``layout/dac8_msb.py`` draws the cell with the kit's nmosHV and pmosHV PCells. XMB and the four cell tiles sit side by side at the tile pitch of the array, 14.5 um by 4.5 um. The switch row with XM2, the switches and the NMOS bias devices sits above them, and the PMOS mirror sits to the right of the switches in its own NWell with an ntap to VDD. One closed ptap ring on VSS surrounds every device, the PMOS well included. The outputs and the switch gates leave on Metal3 to labels at the top, away from the bias lines. The cell is 1346 um2 with 82.5 fF of extracted wiring capacitance.
 
 Results
 -------
 
-These come from ``signoff run signoff/dac8.toml`` in a clean clone on 2026-12-22, on Magic's extracted netlist. DRC, LVS, extraction and the cascode_gate_tied fault pass.
+These come from ``signoff run signoff/dac8.toml`` in a clean clone of commit "dac8_msb layout: guard ring around the PMOS well as well" on 2026-12-22, on Magic's extracted netlist. DRC, LVS, extraction and the cascode_gate_tied fault pass.
 
 .. list-table::
    :header-rows: 1
@@ -139,9 +139,9 @@ These come from ``signoff run signoff/dac8.toml`` in a clean clone on 2026-12-22
      - ff_cold
    * - msb_unit_current_mc
      - 3.8 uA to 4.2 uA
-     - 3.9405 uA
-     - 4.0860 uA
-     - tt sample 22, 0.11 uA inside
+     - 3.9285 uA
+     - 4.0850 uA
+     - tt sample 19, 0.11 uA inside
 
 With CAL selected, CAL carries 64.07 uA to 64.13 uA over the five corners and each output carries at most 0.19 pA, at ss_hot. ``tests/test_cell_bench.py`` runs that case on the extracted netlist at every corner.
 
