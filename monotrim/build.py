@@ -25,13 +25,17 @@ def read_design(path):
     return design
 
 
+def netlist(cell, devices):
+    return spice.render(CELLS[cell], {"devices": devices})
+
+
 def netlists(design_path, folder):
     design = read_design(design_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell, template in CELLS.items():
+    for cell in CELLS:
         path = folder / f"{cell}.spice"
-        path.write_text(spice.render(template, {"devices": design["devices"]}))
+        path.write_text(netlist(cell, design["devices"]))
         written.append(path)
     return written

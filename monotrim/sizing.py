@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from monotrim import build, montecarlo, relations, spice
 from monotrim import kit as kits
-from monotrim import montecarlo, relations, spice
 
 # Model range of sg13_hv_nmos, per finger (cornerMOShv.lib header)
 L_RANGE_UM = (0.45, 10.0)
@@ -184,6 +184,8 @@ def size(inputs, folder, kit=None):
 
     # cascodes and switches
     cascode, switch, bias = inputs["cascode"], inputs["switch"], inputs["bias"]
+    if cascode["fingers"] != cell_current / tile_current:
+        raise SizingError("the bias cascode is one finger of the cell cascode, so the cascode needs 4 fingers")
     if cascode["l_um"] not in curves or switch["l_um"] not in curves:
         raise SizingError(f"cascode and switch lengths must be among the reference lengths {REFERENCE_LENGTHS_UM}")
     cascode_w = width_for(curves, cascode["l_um"], cell_current / cascode["fingers"], cascode["overdrive_v"])
@@ -199,8 +201,6 @@ def size(inputs, folder, kit=None):
         "bias_pmos": device(pmos, bias["pmos_w_um"], bias["pmos_l_um"], 1, "bias pmos"),
         "cascode_diode": device(nmos, bias["diode_w_um"], bias["diode_l_um"], 1, "cascode diode"),
     }
-    if cascode["fingers"] * tile_current / cell_current != 1:
-        raise SizingError("the bias cascode is one finger of the cell cascode, so the cascode needs 4 fingers")
 
     return {
         "generated_by": "monotrim size design/dac8.in.toml (make size)",
@@ -227,12 +227,17 @@ def size(inputs, folder, kit=None):
 
 
 # headroom over corners
+def saturation_probes(design):
+    """The model's saturation voltage of M1, M2 and the OUTP switch, by device kind."""
+    return {kind: f"@n.xdut.x{name}.n{design['devices'][kind]['model']}[vdss]"
+            for name, kind in (("m1a", "tile"), ("m2", "cascode"), ("sp", "switch"))}
+
+
 def headroom_deck(design, corner):
     process, vdd, temp = CORNERS[corner]
-    netlist = spice.render("dac8_msb.spice.j2", {"devices": design["devices"]})
+    netlist = build.netlist("dac8_msb", design["devices"])
     swing = design["dac"]["load_ohm"] * 255 * design["dac"]["unit_current_ua"] * 1e-6
-    probes = " ".join(f"@n.xdut.x{name}.n{design['devices'][kind]['model']}[vdss]"
-                      for name, kind in (("m1a", "tile"), ("m2", "cascode"), ("sp", "switch")))
+    probes = " ".join(saturation_probes(design).values())
     return "\n".join([
         f"* headroom of dac8_msb at {corner}",
         f".lib cornerMOShv.lib {kits.corner_section(process)}",
@@ -257,8 +262,7 @@ def headroom(design, folder, workers=2):
     table = {}
     for corner, run in runs.items():
         names = ["v(outp)", "v(xdut.x)", "v(xdut.y)", "v(xdut.vbc)", "v(iref)", "i(vp)"]
-        vdss = {kind: f"v(@n.xdut.x{name}.n{design['devices'][kind]['model']}[vdss])"
-                for name, kind in (("m1a", "tile"), ("m2", "cascode"), ("sp", "switch"))}
+        vdss = {kind: f"v({probe})" for kind, probe in saturation_probes(design).items()}
         values = {name: float(wave[0]) for name, wave in run.traces(*names, *vdss.values()).items()}
         x, y, out = values["v(xdut.x)"], values["v(xdut.y)"], values["v(outp)"]
         table[corner] = {

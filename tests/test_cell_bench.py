@@ -4,30 +4,23 @@ from pathlib import Path
 
 import pytest
 
-from monotrim import kit as kits
 from monotrim import sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("unit_ua", "rout_unit_mohm", "i_low_ua", "delta_na", "cal_ua", "leak_outp_na", "leak_outn_na")
 
 
-def run_bench(folder, netlist, corner):
-    """The cell bench with the models, corner and cell that signoff would supply."""
-    process, vdd, temp = sizing.CORNERS[corner]
-    deck = "\n".join([
-        f"dac8_msb cell bench at {corner}",
-        f".lib cornerMOShv.lib {kits.corner_section(process)}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        netlist,
-        *(ROOT / "benches" / "cell.sp").read_text().splitlines()[1:],
-    ])
-    run = spice.run_decks({"cell": deck}, folder, workers=1)["cell"]
-    return run.values(*FIGURES)
+@pytest.fixture(scope="module")
+def run_bench(bench_deck):
+    def run(folder, netlist, corner):
+        deck = bench_deck("cell.sp", netlist, corner)
+        return spice.run_decks({"cell": deck}, folder, workers=1)["cell"].values(*FIGURES)
+
+    return run
 
 
 @pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
+def schematic(tmp_path_factory, run_bench):
     netlist = (ROOT / "netlist" / "dac8_msb.spice").read_text()
     return run_bench(tmp_path_factory.mktemp("schematic"), netlist, "tt")
 
@@ -54,7 +47,7 @@ def test_unit_is_cell_current_over_sixteen(schematic):
 
 
 @pytest.mark.parametrize("corner", sizing.CORNERS)
-def test_calibration_select_leaves_outputs_with_leakage(tmp_path, extracted, corner):
+def test_calibration_select_leaves_outputs_with_leakage(tmp_path, extracted, run_bench, corner):
     # design review L1: with CAL on, CAL takes the whole cell current and both outputs only leak
     figures = run_bench(tmp_path, extracted, corner)
     assert figures["cal_ua"] == pytest.approx(16 * figures["unit_ua"], rel=1e-3)

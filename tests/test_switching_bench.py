@@ -1,12 +1,8 @@
 import math
-from pathlib import Path
 
 import pytest
 
-from monotrim import kit as kits
 from monotrim import spice
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # A stand-in cell: 64 uA steered by the gate voltage into the output, 2 pF on the output.
 # With the 500 ohm load the output settles with a time constant of 1 ns.
@@ -20,19 +16,17 @@ RI IREF VSS 1k
 """
 
 
-def run_bench(folder, cell):
-    deck = "\n".join([
-        "switching bench on a stand-in cell",
-        f".lib cornerMOShv.lib {kits.corner_section('tt')}",
-        ".param vdd=3.3",
-        cell,
-        *(ROOT / "benches" / "switching.sp").read_text().splitlines()[1:],
-    ])
-    run = spice.run_decks({"switching": deck}, folder, workers=1)["switching"]
-    return run.values("settle_on_ns", "settle_off_ns", "step_mv")
+@pytest.fixture
+def run_bench(bench_deck):
+    def run(folder, cell):
+        deck = bench_deck("switching.sp", cell)
+        return spice.run_decks({"switching": deck}, folder, workers=1)["switching"].values(
+            "settle_on_ns", "settle_off_ns", "step_mv")
+
+    return run
 
 
-def test_settling_of_a_known_exponential(tmp_path):
+def test_settling_of_a_known_exponential(tmp_path, run_bench):
     figures = run_bench(tmp_path, STAND_IN)
 
     # 32 mV step into a 1 mV band, 1 ns time constant, after a 0.2 ns gate ramp
@@ -42,6 +36,6 @@ def test_settling_of_a_known_exponential(tmp_path):
     assert figures["settle_off_ns"] == pytest.approx(hand, rel=0.05)
 
 
-def test_slower_output_settles_later(tmp_path):
+def test_slower_output_settles_later(tmp_path, run_bench):
     slow = run_bench(tmp_path / "slow", STAND_IN.replace("2p", "4p"))
     assert slow["settle_on_ns"] == pytest.approx(2.0 * math.log(32) + 0.1, rel=0.05)
