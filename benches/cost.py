@@ -1,9 +1,14 @@
-"""Cost figures of one bench run, from ngspice's rusage report and the netlist of the run."""
+"""Cost figures of one bench run, from ngspice's rusage report, the netlist and the stimulus of the run."""
 
+import argparse
 import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
+
+from monotrim.spice import SpiceError, read_traces
 
 DEVICE = re.compile(r"^\s*[xmn]\S*\s.*\bsg13_(hv|lv)_(nmos|pmos)\b", re.IGNORECASE)
 FIELDS = {
@@ -12,56 +17,36 @@ FIELDS = {
     "bench_iterations": r"Total iterations = (\S+)",
     "bench_timepoints": r"Transient timepoints = (\S+)",
 }
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+# A trace must swing this much before its transitions count, so a held line gives none.
+LEAST_SWING = 1e-3
 
 
 class CostError(RuntimeError):
     pass
 
 
-def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
-    if not match:
-        raise CostError(f"not a number: {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def pulse_edges(fields, stop):
-    """Edges of PULSE(v1 v2 td tr tf pw per) before the stop time."""
-    if len(fields) < 6:
-        raise CostError(f"PULSE with {len(fields)} fields")
-    delay, rise, _, width = (number(field) for field in fields[2:6])
-    period = number(fields[6]) if len(fields) > 6 else 0.0
-    starts = [delay]
-    while period > 0 and starts[-1] + period < stop:
-        starts.append(starts[-1] + period)
-    return sum((start < stop) + (start + rise + width < stop) for start in starts)
-
-
-def pwl_edges(fields, stop):
-    """Changes of value between the points of PWL(t1 v1 t2 v2 ...) before the stop time."""
-    if len(fields) < 2 or len(fields) % 2:
-        raise CostError(f"PWL with {len(fields)} fields")
-    points = list(zip(fields[0::2], fields[1::2]))
-    return sum(1 for (t0, v0), (_, v1) in zip(points, points[1:]) if v0 != v1 and number(t0) < stop)
-
-
-def events(deck):
-    """Stimulus edges inside the transient window, 0 for a deck without one."""
-    if not deck.is_file():
-        raise CostError(f"deck of the run not found: {deck}")
-    text = deck.read_text()
-    tran = re.findall(r"^\s*\.?tran\s+(\S+)\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)
-    if len(tran) > 1:
-        raise CostError(f"{deck}: {len(tran)} transient analyses")
-    if not tran:
+def transitions(wave):
+    """Moves between the lower and the upper quarter of a trace's range."""
+    low, high = float(np.min(wave)), float(np.max(wave))
+    if high - low < LEAST_SWING:
         return 0
-    stop = number(tran[0][1])
-    count = 0
-    for kind, body in re.findall(r"\b(pulse|pwl)\s*\(([^)]*)\)", text, re.IGNORECASE):
-        fields = body.replace(",", " ").split()
-        count += pulse_edges(fields, stop) if kind.lower() == "pulse" else pwl_edges(fields, stop)
+    lower, upper = low + 0.25 * (high - low), low + 0.75 * (high - low)
+    state, count = None, 0
+    for value in wave:
+        level = "high" if value >= upper else "low" if value <= lower else state
+        if state is not None and level != state:
+            count += 1
+        state = level
     return count
+
+
+def events(raw):
+    """Transitions of every stimulus trace that the run wrote, as the simulator saw them."""
+    try:
+        traces = read_traces(raw)
+    except SpiceError as error:
+        raise CostError(str(error)) from None
+    return sum(transitions(wave) for wave in traces.values())
 
 
 def device_count(netlist):
@@ -89,19 +74,25 @@ def rusage(log):
     return figures
 
 
-def main(folder):
-    folder = Path(folder)
-    figures = {"bench_devices": device_count(folder / "cells.spice"), "bench_events": events(folder / "run.sp"),
-               **rusage(folder / "run.log")}
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cost.py")
+    parser.add_argument("--stimulus", help="raw file of the stimulus traces that the deck writes into its run folder")
+    arguments = parser.parse_args(argv)
+    if "SIGNOFF_DIR" not in os.environ:
+        raise CostError("SIGNOFF_DIR is not set")
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    figures = {"bench_devices": device_count(folder / "cells.spice")}
+    if arguments.stimulus:
+        figures["bench_events"] = events(folder / arguments.stimulus)
+    figures.update(rusage(folder / "run.log"))
     for name, value in figures.items():
         print(f"{name} = {value:g}")
     return 0
 
 
 if __name__ == "__main__":
-    if "SIGNOFF_DIR" not in os.environ:
-        sys.exit("cost.py: SIGNOFF_DIR is not set")
     try:
-        sys.exit(main(os.environ["SIGNOFF_DIR"]))
+        sys.exit(main())
     except CostError as error:
         sys.exit(f"cost.py: {error}")

@@ -162,7 +162,8 @@ def read_text(path: str | Path) -> str:
     return path.read_text(errors="replace")
 
 
-def read_traces(raw: str | Path, names) -> dict[str, np.ndarray]:
+def read_traces(raw: str | Path, names=None) -> dict[str, np.ndarray]:
+    """Traces of a raw file by name, or every trace but the time axis when names is None."""
     raw = Path(raw)
     if not raw.is_file():
         raise SpiceError(f"raw file not found: {raw}")
@@ -183,6 +184,11 @@ def read_traces(raw: str | Path, names) -> dict[str, np.ndarray]:
     # A raw file cut inside its header reads as zero points with one junk value.
     if points < 1:
         raise SpiceError(f"raw file holds no points: {raw}")
+
+    if names is None:
+        names = [trace for trace in found.values() if trace.lower() != "time"]
+        if not names:
+            raise SpiceError(f"raw file holds no traces but time: {raw}")
 
     traces = {}
     for name in names:
