@@ -15,6 +15,8 @@ VOUTN VDD OUTN 0.255
 VCAL VDD CAL 0.255
 
 .control
+* rout is a difference of about 1 nA in 64 uA, which the default reltol leaves 2 percent off
+option reltol = 1e-6
 * output at VDD, at mid swing and at VDD - 0.51 V
 dc VOUTP 0 0.51 0.255
 let i_high = i(VOUTP)[0]

@@ -1,8 +1,12 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from monotrim import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -21,66 +25,86 @@ C1 VDD VSS 1f
 .ends
 """
 
-
-DECK = """switching
-VON_P OUTP_ON 0 PULSE(0 {vdd} 20n 0.2n 0.2n 100n 200n)
-VON_N OUTN_ON 0 PULSE({vdd} 0 20.3n 0.2n 0.2n 99.4n 200n)
-VSTEP STEP 0 PWL(0 0 1u 0 1.001u 1 2u 1 2.001u 0)
+# Sources that the old deck-text parser misread: PULSE without parentheses, SIN, a comment
+# holding PULSE, PWL levels written 1.0 and 1, and a time in mil (25.4 um as a number, 25.4 ns here).
+STIMULUS = """* stimulus sources
+* PULSE(0 1 1n 1n 1n 1n 2n) in a comment drives nothing
+VA a 0 PULSE 0 1 10n 1n 1n 20n 100n
+VB b 0 SIN(0 1 10meg)
+VC c 0 PWL(0 0 10n 0 11n 1.0 50n 1 51n 0)
+VE e 0 PULSE(0 1 0.001mil 1n 1n 20n)
+VF f 0 DC 1
 .control
-tran 20p 1.5u 0 50p
+tran 0.1n 250n
+write stimulus.raw v(a) v(b) v(c) v(e) v(f)
 .endc
+.end
 """
+# In 250 ns: a rises and falls 3 times, b swings through 2.5 periods (4 moves between its
+# quarter levels after the first peak), c and e rise and fall once, f is held.
+STIMULUS_EVENTS = {"v(a)": 6, "v(b)": 4, "v(c)": 2, "v(e)": 2, "v(f)": 0}
 
 
-def run(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "cost.py")], env={"SIGNOFF_DIR": str(folder)},
-                          capture_output=True, text=True)
+@pytest.fixture(scope="module")
+def stimulus(tmp_path_factory):
+    run = spice.run_decks({"sources": STIMULUS}, tmp_path_factory.mktemp("stimulus"), workers=1)["sources"]
+    return run.deck.parent / "stimulus.raw"
 
 
-def test_figures_of_a_run(tmp_path):
+def run(folder, *arguments):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "cost.py"), *arguments],
+                          env={"SIGNOFF_DIR": str(folder), "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+
+
+def test_figures_of_a_run(tmp_path, stimulus):
     (tmp_path / "run.log").write_text(LOG)
     (tmp_path / "cells.spice").write_text(NETLIST)
-    (tmp_path / "run.sp").write_text(DECK.replace("tran 20p 1.5u", "tran 20p 200n"))
-    result = run(tmp_path)
-    assert result.returncode == 0
-    assert result.stdout.split("\n")[:6] == [
-        "bench_devices = 2", "bench_events = 4", "bench_seconds = 0.31", "bench_analysis_seconds = 0.0363",
+    shutil.copy(stimulus, tmp_path / "stimulus.raw")
+    result = run(tmp_path, "--stimulus", "stimulus.raw")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "bench_devices = 2", "bench_events = 14", "bench_seconds = 0.31", "bench_analysis_seconds = 0.0363",
         "bench_iterations = 399", "bench_timepoints = 0"]
 
 
-def test_events_of_periodic_pulses_and_a_step(tmp_path):
-    # In 1.5 us each pulse starts 8 times, the last one falling after the window ends,
-    # and the step rises once inside the window and falls after it.
-    deck = tmp_path / "run.sp"
-    deck.write_text(DECK)
-    assert cost.events(deck) == 15 + 15 + 1
+def test_dc_bench_reports_no_events(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert not any(line.startswith("bench_events") for line in result.stdout.splitlines())
 
 
-def test_events_just_inside_and_outside_the_window():
-    assert cost.pulse_edges("0 1 10n 1n 1n 5n".split(), 10.001e-9) == 1
-    assert cost.pulse_edges("0 1 10n 1n 1n 5n".split(), 10e-9) == 0
-    assert cost.pulse_edges("0 1 10n 1n 1n 5n".split(), 16.001e-9) == 2
+def test_events_of_each_stimulus_trace(stimulus):
+    traces = spice.read_traces(stimulus)
+    assert {name: cost.transitions(wave) for name, wave in traces.items()} == STIMULUS_EVENTS
+    assert cost.events(stimulus) == 14
 
 
-def test_deck_without_transient_has_no_events(tmp_path):
-    deck = tmp_path / "run.sp"
-    deck.write_text("cell\n.control\ndc VOUTP 0 0.51 0.255\n.endc\n")
-    assert cost.events(deck) == 0
+def test_transitions_between_quarter_levels():
+    # A move into the middle half and back is no transition.
+    assert cost.transitions(np.array([0, 0.6, 0.4, 0.6, 1, 0])) == 2
+    assert cost.transitions(np.array([0, 1, 0.3, 1])) == 1
+    assert cost.transitions(np.array([0, 1, 0.25, 1])) == 3
 
 
-def test_garbled_stimulus_fails(tmp_path):
-    deck = tmp_path / "run.sp"
-    deck.write_text(DECK.replace("20.3n", "soon"))
-    with pytest.raises(cost.CostError, match="not a number"):
-        cost.events(deck)
-    deck.write_text(DECK.replace("PWL(0 0 1u 0", "PWL(0 0 1u"))
-    with pytest.raises(cost.CostError, match="PWL with"):
-        cost.events(deck)
+def test_held_line_has_no_transitions():
+    swing = cost.LEAST_SWING
+    assert cost.transitions(np.array([0, 0.99 * swing, 0, 0.99 * swing])) == 0
+    assert cost.transitions(np.array([0, 1.01 * swing, 0, 1.01 * swing])) == 3
 
 
-def test_missing_deck_fails(tmp_path):
-    with pytest.raises(cost.CostError, match="deck of the run not found"):
-        cost.events(tmp_path / "run.sp")
+def test_missing_stimulus_fails(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    result = run(tmp_path, "--stimulus", "stimulus.raw")
+    assert result.returncode != 0
+    assert "raw file not found" in result.stderr
+
+
+def test_garbled_stimulus_fails(cases):
+    with pytest.raises(cost.CostError, match="not an ngspice raw file"):
+        cost.events(cases / "garbled.raw")
 
 
 def test_missing_log_fails(tmp_path):
@@ -107,8 +131,10 @@ def test_netlist_without_devices_fails(tmp_path):
 
 
 def test_missing_environment_fails():
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "cost.py")], env={}, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "cost.py")], env={"PYTHONPATH": str(ROOT)},
+                            capture_output=True, text=True)
     assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
 
 
 def test_device_count_of_the_schematic_against_hand_count():
