@@ -5,34 +5,55 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 # The package is taken from this folder, so a patched copy builds from its own sources.
 export PYTHONPATH := $(CURDIR)
 
-PYTHON ?= python3
+# A fault copy that signoff builds inherits MONOTRIM_VENV, so it uses this venv and does not make its own.
+MONOTRIM_VENV ?= $(CURDIR)/.venv
+export MONOTRIM_VENV
+# signoff runs the benches' post scripts with the python3 it finds on PATH.
+export PATH := $(MONOTRIM_VENV)/bin:$(PATH)
+PYTHON := $(MONOTRIM_VENV)/bin/python
+INSTALLED := $(MONOTRIM_VENV)/.installed
 MONOTRIM := $(PYTHON) -m monotrim.cli
+TOOLS := ngspice klayout magic netgen iverilog verilator signoff
 
-.PHONY: all size netlist layout build signoff test pytest pending check-pdk
+.PHONY: all venv check-tools check-pdk size netlist layout build signoff test pytest pending
 
 all: signoff
+
+# Python packages, installed once when the venv is missing
+$(INSTALLED):
+	python3 -m venv $(MONOTRIM_VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
+
+venv: $(INSTALLED)
+
+check-tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "$$tool is not on PATH, and the project needs it (see README)"; exit 1; }; \
+	done
 
 check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "kit $(PDK) not found under PDK_ROOT"; exit 1; }
 
 # sizing, a target of its own: the build reads design/dac8.json and never writes it
-size: check-pdk
+size: check-pdk $(INSTALLED)
 	$(MONOTRIM) size design/dac8.in.toml -o design/dac8.json --work build/size
 
-netlist: check-pdk
+netlist: check-pdk $(INSTALLED)
 	$(MONOTRIM) build design/dac8.json -o netlist
 
-layout: check-pdk
+layout: check-pdk check-tools
 	mkdir -p build/layout
 	klayout -zz -r layout/dac8_msb.py
 
-build: netlist layout
+build: check-tools netlist layout
 
 signoff: build
 	signoff run signoff/dac8.toml
 
-pytest:
+pytest: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 pending:

@@ -11,7 +11,7 @@ make          # build netlists and layouts from design/dac8.json, then signoff r
 make test     # the same build, signoff run whole, then every pytest test
 ```
 
-The Makefile sets PDK=ihp-sg13g2 and takes the kit from PDK_ROOT. `make size` rewrites design/dac8.json from design/dac8.in.toml with `monotrim size`. The build only reads that file. .ci/run installs the Python packages into .venv and calls `make test`.
+The first call of either makes .venv and installs the Python packages into it, and every later call uses it. The Makefile puts .venv/bin first on PATH for everything it runs, because signoff runs the benches' post scripts with the python3 it finds there. It sets PDK=ihp-sg13g2 and takes the kit from PDK_ROOT. `make size` rewrites design/dac8.json from design/dac8.in.toml with `monotrim size`, and the build only reads that file. .ci/run installs the system packages that are missing and calls `make test`.
 
 ## Tools the project needs
 
@@ -26,7 +26,7 @@ The Makefile sets PDK=ihp-sg13g2 and takes the kit from PDK_ROOT. `make size` re
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end.
 
-The Python packages are numpy, scipy, jinja2, spicelib, matplotlib and pytest, all installed from PyPI as named in pyproject.toml.
+The Python packages are numpy, scipy, jinja2, spicelib, matplotlib and pytest, all installed from PyPI as named in pyproject.toml. The Makefile installs them into .venv.
 
 ## Specification and open items
 
@@ -45,3 +45,9 @@ signoff/dac8.limits.toml is the locked specification, copied unchanged with `rsy
 | signoff/ | dac8.toml, the locked limits and the pending list |
 | doc/ | design notes, the review table and the cost report |
 | tests/ | pytest tests, tests/cases/, tests/fixtures/ and the planted faults in tests/faults/ |
+
+## Adding a cell or a bench
+
+A new cell starts as a jinja2 template in templates/ that takes its sizes from the `devices` table of design/dac8.json. We add it to `CELLS` in monotrim/build.py, so that `make netlist` writes netlist/CELL.spice with the others, and commit that netlist. Its layout is a KLayout script in layout/ built on layout/sg13.py, with a line of its own under the `layout` target of the Makefile that writes build/layout/CELL.gds. The cell then gets a `[[cell]]` entry in signoff/dac8.toml with its layout, schematic and ports. While it has no layout yet, `layout = ""` holds its rows on the schematic.
+
+A bench is a plain ngspice deck in benches/ that instantiates the cell by name, takes its supply from `{vdd}` and prints each figure as `name = number`. It ends with `rusage all`, and its `[[bench]]` entry in signoff/dac8.toml runs `python3 benches/cost.py` as its post script (with `--stimulus FILE` when the deck writes its stimulus traces to FILE), so every run reports its cost. A figure that the bench cannot decide is not printed at all, so its row fails rather than passes. Each bench gets a pytest test that runs it on a stand-in or on the real cell through the `bench_deck` fixture of tests/conftest.py and holds one figure against a hand calculation or a second simulation. For example, tests/test_switching_bench.py checks the settling time against the exact response of an RC to a current ramp, and tests/test_cross_checks.py checks the cell bench's output resistance with a deck of its own.
