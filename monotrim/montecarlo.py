@@ -3,6 +3,7 @@
 import numpy as np
 
 DEFAULT_SEED = 20261222
+SIGMA_SEARCH = (1e-4, 0.2)
 
 
 def segment_weights(msb_bits, lsb_bits):
@@ -82,9 +83,14 @@ def sigma_for_yield(target, msb_bits, lsb_bits, limit_lsb=0.5, samples=20000, se
     if not 0 < target < 1:
         raise ValueError(f"yield target {target} is not between 0 and 1")
     draws = unit_draws(samples, msb_bits, lsb_bits, seed)
-    low, high = 1e-4, 0.2
+    low, high = SIGMA_SEARCH
     if inl_yield(low, msb_bits, lsb_bits, limit_lsb, draws=draws) < target:
         raise ValueError(f"yield {target} is out of reach even at a unit sigma of {low}")
+
+    # The bisection would return its upper bound here, which is no answer.
+    if inl_yield(high, msb_bits, lsb_bits, limit_lsb, draws=draws) >= target:
+        raise ValueError(f"yield {target} is still met at the search bound, a unit sigma of {high}, "
+                         f"so the largest sigma is not found")
     for _ in range(30):
         middle = 0.5 * (low + high)
         if inl_yield(middle, msb_bits, lsb_bits, limit_lsb, draws=draws) >= target:

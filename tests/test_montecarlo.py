@@ -25,12 +25,20 @@ def test_ideal_cells_give_no_error():
 
 
 def test_worst_is_picked_in_either_order():
-    low = montecarlo.transfer([4, 4, 5, 2, 1], 2, 2)
-    high = montecarlo.transfer([4, 4, 6, 2, 1], 2, 2)
-    for pair in (np.vstack([low, high]), np.vstack([high, low])):
-        inl, _ = montecarlo.endpoint_inl(pair)
-        worst = np.abs(inl).max(axis=1)
-        assert worst.max() == pytest.approx(np.abs(montecarlo.endpoint_inl(high)[0]).max())
+    # Two thermometer and two binary bits, 15 units, at a unit sigma of 1 a draw of 1 doubles a unit.
+    # Sample a: the third thermometer cell is 5 units, worst at code 11, |11 - 11 x 16/15| / (16/15) = 11/16.
+    # Sample b: the binary cell of weight 2 is 3 units, worst at codes 2 and 13, (3 - 2 x 16/15) / (16/15) = 13/16.
+    heavy_thermometer = np.zeros(15)
+    heavy_thermometer[8] = 1
+    heavy_binary = np.zeros(15)
+    heavy_binary[12] = 1
+    draws = np.vstack([heavy_thermometer, heavy_binary])
+    assert montecarlo.worst_inl(1, 2, 2, draws=draws) == pytest.approx([11 / 16, 13 / 16])
+    assert montecarlo.worst_inl(1, 2, 2, draws=draws[::-1]) == pytest.approx([13 / 16, 11 / 16])
+
+    inl, _ = montecarlo.endpoint_inl(montecarlo.transfer([4, 4, 4, 3, 1], 2, 2))
+    assert inl[0, 2] == pytest.approx(13 / 16)
+    assert inl[0, 13] == pytest.approx(-13 / 16)
 
 
 def test_wrong_cell_count_refused():
@@ -48,3 +56,21 @@ def test_garbled_transfer_refused():
 def test_yield_target_outside_range_refused():
     with pytest.raises(ValueError):
         montecarlo.sigma_for_yield(1.0, 4, 4, samples=100)
+
+
+def test_yield_still_met_at_the_search_bound_refused():
+    # The bisection used to return its upper bound, 0.19999, here.
+    with pytest.raises(ValueError, match="still met at the search bound"):
+        montecarlo.sigma_for_yield(0.5, 1, 1, limit_lsb=4)
+
+
+def test_yield_target_each_side_of_the_search_bound():
+    # 2 + 2 bits, 1 LSB, 2000 samples of seed 1: 1928 samples pass at the bound sigma of 0.2
+    bound = montecarlo.SIGMA_SEARCH[1]
+    at_bound = montecarlo.inl_yield(bound, 2, 2, 1, samples=2000, seed=1)
+    assert at_bound == 0.964
+    with pytest.raises(ValueError, match="still met at the search bound"):
+        montecarlo.sigma_for_yield(0.964, 2, 2, 1, samples=2000, seed=1)
+    sigma = montecarlo.sigma_for_yield(0.9645, 2, 2, 1, samples=2000, seed=1)
+    assert sigma < bound
+    assert montecarlo.inl_yield(sigma, 2, 2, 1, samples=2000, seed=1) >= 0.9645
