@@ -18,8 +18,9 @@ def show_kit(arguments: argparse.Namespace) -> int:
 
 def size(arguments: argparse.Namespace) -> int:
     inputs = sizing.read_inputs(arguments.inputs)
-    design = sizing.size(inputs, arguments.work)
-    design["operating_points"] = sizing.headroom(design, f"{arguments.work}/headroom")
+    corners = sizing.corners_of(inputs)
+    design = sizing.size(inputs, corners, arguments.work)
+    design["operating_points"] = sizing.headroom(design, corners, f"{arguments.work}/headroom")
     sizing.write(design, arguments.output)
     print(f"wrote {arguments.output}: unit {design['devices']['unit']['w_um']}/{design['devices']['unit']['l_um']} um, "
           f"sigma {design['unit']['sigma_pct']} percent")

@@ -4,6 +4,7 @@ import json
 import math
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -15,15 +16,16 @@ L_RANGE_UM = (0.45, 10.0)
 W_RANGE_UM = (0.3, 10.0)
 GRID_UM = 0.05
 
-CORNERS = {
-    "tt": ("tt", 3.3, 27),
-    "ss_hot": ("ss", 3.0, 125),
-    "ff_cold": ("ff", 3.6, -40),
-    "sf": ("sf", 3.3, 27),
-    "fs": ("fs", 3.3, 27),
-}
 SATURATION_MARGIN_V = 0.1
 REFERENCE_LENGTHS_UM = (0.5, 1, 1.5, 2, 3, 4, 6, 8, 10)
+
+# Project root, for the limits file the sizing input names
+ROOT = Path(__file__).resolve().parent.parent
+
+# What templates/dac8_msb.spice.j2 draws: a tile is one ng = 4 device, an MSB cell four tiles
+TILE_UNITS = 4
+TEMPLATE_CELL_UNITS = 16
+TEMPLATE = f"templates/{build.CELLS['dac8_msb']}"
 
 INPUT_KEYS = {
     "dac": ("name", "thermometer_bits", "binary_bits", "unit_current_ua", "load_ohm", "vdd"),
@@ -32,7 +34,9 @@ INPUT_KEYS = {
     "cascode": ("overdrive_v", "l_um", "fingers"),
     "switch": ("overdrive_v", "l_um", "fingers"),
     "bias": ("pmos_w_um", "pmos_l_um", "diode_w_um", "diode_l_um"),
+    "signoff": ("limits",),
 }
+TEXT_KEYS = ("name", "limits")
 
 
 class SizingError(ValueError):
@@ -55,9 +59,124 @@ def read_inputs(path):
             if key not in inputs[table]:
                 raise SizingError(f"{path}: [{table}] has no {key}")
             value = inputs[table][key]
-            if key != "name" and (isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0):
+            if key in TEXT_KEYS:
+                if not isinstance(value, str) or not value.strip():
+                    raise SizingError(f"{path}: [{table}] {key} = {value!r} is not a name")
+            elif not is_number(value) or value <= 0:
                 raise SizingError(f"{path}: [{table}] {key} = {value!r} is not a positive number")
     return inputs
+
+
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+# corners from the locked limits file
+class Corner(NamedTuple):
+    process: str
+    vdd: float
+    temp: float
+
+
+def limits_path(inputs):
+    return ROOT / inputs["signoff"]["limits"]
+
+
+def read_corners(path):
+    """The [[corner]] entries of a limits file, by name, in the order of the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"limits file not found: {path}")
+    try:
+        limits = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    entries = limits.get("corner")
+    if not entries:
+        raise SizingError(f"{path}: no [[corner]] entries")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SizingError(f"{path}: corner is not a list of [[corner]] tables")
+
+    corners = {}
+    for number, entry in enumerate(entries, 1):
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise SizingError(f"{path}: corner {number} has no name")
+        if name in corners:
+            raise SizingError(f"{path}: corner {name} is listed twice")
+        for key in ("process", "vdd", "temp"):
+            if key not in entry:
+                raise SizingError(f"{path}: corner {name} has no {key}")
+        process, vdd, temp = entry["process"], entry["vdd"], entry["temp"]
+        if process not in kits.PROCESSES:
+            raise SizingError(f"{path}: corner {name} has unknown process {process!r}, "
+                              f"expected one of {', '.join(kits.PROCESSES)}")
+        if not is_number(vdd) or vdd <= 0:
+            raise SizingError(f"{path}: corner {name} has vdd = {vdd!r}, not a positive number")
+        if not is_number(temp):
+            raise SizingError(f"{path}: corner {name} has temp = {temp!r}, not a number")
+        corners[name] = Corner(process, vdd, temp)
+    return corners
+
+
+def corners_of(inputs):
+    return read_corners(limits_path(inputs))
+
+
+# numbers taken from the input
+def derive(inputs, corners):
+    """Cell, code, bias and swing figures of the input, refused where the template or the headroom cannot serve."""
+    dac = inputs["dac"]
+    for key in ("thermometer_bits", "binary_bits"):
+        if not float(dac[key]).is_integer():
+            raise SizingError(f"[dac] {key} = {dac[key]} is not a whole number of bits")
+    thermometer_bits, binary_bits = int(dac["thermometer_bits"]), int(dac["binary_bits"])
+    unit_current_ua = dac["unit_current_ua"]
+
+    # cell and codes
+    cell_units = 2 ** binary_bits
+    if cell_units != TEMPLATE_CELL_UNITS:
+        raise SizingError(
+            f"{thermometer_bits} + {binary_bits} bits ask for MSB cells of {cell_units} units, but {TEMPLATE} "
+            f"draws {TEMPLATE_CELL_UNITS}-unit cells of {TEMPLATE_CELL_UNITS // TILE_UNITS} tiles, "
+            f"so binary_bits must be {TEMPLATE_CELL_UNITS.bit_length() - 1}")
+    cell_tiles = cell_units // TILE_UNITS
+    if inputs["cascode"]["fingers"] != cell_tiles:
+        raise SizingError(f"the bias cascode is one finger of the cell cascode, so the cascode needs "
+                          f"{cell_tiles} fingers, one a tile")
+    codes = 2 ** (thermometer_bits + binary_bits)
+    full_scale_units = codes - 1
+    swing = dac["load_ohm"] * full_scale_units * unit_current_ua * 1e-6
+
+    # headroom at the lowest supply
+    # This stack bound is a necessary condition only, since it takes the input overdrives for the
+    # saturation voltages. The simulated run in headroom() decides the rest and raises on any margin under 100 mV.
+    if not corners:
+        raise SizingError("no corners to hold the headroom against")
+    lowest = min(corners, key=lambda name: corners[name].vdd)
+    stack = (inputs["unit"]["overdrive_v"] + inputs["cascode"]["overdrive_v"] + inputs["switch"]["overdrive_v"]
+             + 3 * SATURATION_MARGIN_V)
+    low_output = corners[lowest].vdd - swing
+    if low_output < stack:
+        raise SizingError(
+            f"no headroom: a full-scale swing of {swing:.4g} V ({full_scale_units} units of {unit_current_ua} uA "
+            f"into {dac['load_ohm']} ohm) leaves the output at {low_output:.4g} V at {lowest} "
+            f"({corners[lowest].vdd} V), below the {stack:.4g} V that the unit source, the cascode and the switch "
+            f"need at their overdrives with {SATURATION_MARGIN_V * 1000:.0f} mV saturation margin each")
+
+    return {
+        "msb_cell_units": cell_units,
+        "tile_units": TILE_UNITS,
+        "cell_tiles": cell_tiles,
+        "codes": codes,
+        "full_scale_units": full_scale_units,
+        "iref_ua": TILE_UNITS * unit_current_ua,
+        "cell_current_ua": cell_units * unit_current_ua,
+        "swing_v": round(swing, 6),
+        "headroom_corner": lowest,
+        "low_output_v": round(low_output, 6),
+        "stack_v": round(stack, 6),
+    }
 
 
 def check_finger(w_um, l_um, what):
@@ -128,22 +247,53 @@ def overdrive_curves(folder, lengths_um=REFERENCE_LENGTHS_UM):
     run = spice.run_decks({"density": density_deck(lengths_um)}, folder, workers=1)["density"]
     names = ["v(g)"] + [f"i(vd{index})" for index in range(len(lengths_um))]
     traces = run.traces(*names)
+    return curves_from_sweep(traces["v(g)"], {length: -traces[f"i(vd{index})"]
+                                              for index, length in enumerate(lengths_um)})
+
+
+def curves_from_sweep(gate_v, currents):
+    """Overdrive curves from a gate sweep and the drain current of each length, A/um by length in um."""
+    gate_v = np.asarray(gate_v, dtype=float)
+    if gate_v.ndim != 1 or gate_v.size < 3 or not np.all(np.isfinite(gate_v)) or np.any(np.diff(gate_v) <= 0):
+        raise SizingError("the gate sweep is not a rising series of finite voltages")
+    if not currents:
+        raise SizingError("no reference lengths in the sweep")
     curves = {}
-    for index, length in enumerate(lengths_um):
-        current = -traces[f"i(vd{index})"]
-        gm = np.gradient(current, traces["v(g)"])
+    for length, current in currents.items():
+        current = np.asarray(current, dtype=float)
+
+        # The mask below would drop a NaN without a word, so garbled points are refused first.
+        if current.shape != gate_v.shape or not np.all(np.isfinite(current)):
+            raise SizingError(f"the current of the {length} um reference finger is missing points "
+                              f"or holds a non-finite value")
+        gm = np.gradient(current, gate_v)
+
         # Weak inversion flattens 2 Id / gm near 2 n UT, so only strong inversion is kept.
         keep = (current > 1e-8) & (gm > 0)
         keep[keep] = 2 * current[keep] / gm[keep] > 0.12
         overdrive = 2 * current[keep] / gm[keep]
-        if keep.sum() < 10 or np.any(np.diff(overdrive) <= 0):
+        if keep.sum() < 10:
+            raise SizingError(f"the {length} um reference finger has {keep.sum()} strong-inversion points, "
+                              f"fewer than 10")
+        if np.any(np.diff(overdrive) <= 0):
             raise SizingError(f"overdrive of the {length} um reference finger is not monotonic")
         curves[length] = (overdrive, current[keep])
     return curves
 
 
+def positive(value, what):
+    if not is_number(value) or value <= 0:
+        raise SizingError(f"{what} = {value!r} is not a positive number")
+
+
 def density_at(curves, length_um, overdrive_v):
+    if length_um not in curves:
+        raise SizingError(f"no overdrive curve at L = {length_um} um, the reference lengths are "
+                          f"{', '.join(str(length) for length in sorted(curves))} um")
+    positive(overdrive_v, "overdrive")
     overdrive, current = curves[length_um]
+    if len(overdrive) == 0 or len(overdrive) != len(current):
+        raise SizingError(f"the overdrive curve at L = {length_um} um is empty or uneven")
     if not overdrive[0] <= overdrive_v <= overdrive[-1]:
         raise SizingError(f"overdrive {overdrive_v} V is outside the simulated range at L = {length_um} um")
     return float(np.exp(np.interp(overdrive_v, overdrive, np.log(current))))
@@ -151,8 +301,14 @@ def density_at(curves, length_um, overdrive_v):
 
 def unit_geometry(curves, area_um2, current_a, overdrive_v):
     """Finger W and L with the given area that carry the current at the overdrive."""
+    positive(area_um2, "unit area")
+    positive(current_a, "unit current")
+    if not curves:
+        raise SizingError("no overdrive curves")
     lengths = np.array(sorted(curves))
     areas = np.array([current_a / density_at(curves, length, overdrive_v) * length for length in lengths])
+    if np.any(np.diff(areas) <= 0):
+        raise SizingError(f"the unit area at {overdrive_v} V does not grow with L over the reference lengths")
     if not areas[0] <= area_um2 <= areas[-1]:
         raise SizingError(f"a unit of {area_um2:.2f} um2 at {overdrive_v} V needs L outside "
                           f"{lengths[0]} to {lengths[-1]} um")
@@ -165,11 +321,11 @@ def width_for(curves, length_um, current_a, overdrive_v):
 
 
 # sizes
-def size(inputs, folder, kit=None):
+def size(inputs, corners, folder, kit=None):
+    numbers = derive(inputs, corners)
     dac = inputs["dac"]
     unit_current = dac["unit_current_ua"] * 1e-6
-    tile_current = 4 * unit_current
-    cell_current = 4 * tile_current
+    cell_current = numbers["cell_current_ua"] * 1e-6
     mismatch = kit_mismatch(kit)
     target = unit_sigma_target(inputs)
     curves = overdrive_curves(Path(folder) / "reference")
@@ -184,8 +340,6 @@ def size(inputs, folder, kit=None):
 
     # cascodes and switches
     cascode, switch, bias = inputs["cascode"], inputs["switch"], inputs["bias"]
-    if cascode["fingers"] != cell_current / tile_current:
-        raise SizingError("the bias cascode is one finger of the cell cascode, so the cascode needs 4 fingers")
     if cascode["l_um"] not in curves or switch["l_um"] not in curves:
         raise SizingError(f"cascode and switch lengths must be among the reference lengths {REFERENCE_LENGTHS_UM}")
     cascode_w = width_for(curves, cascode["l_um"], cell_current / cascode["fingers"], cascode["overdrive_v"])
@@ -194,7 +348,7 @@ def size(inputs, folder, kit=None):
     nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
     devices = {
         "unit": device(nmos, unit_w, unit_l, 1, "unit"),
-        "tile": device(nmos, unit_w, unit_l, 4, "tile"),
+        "tile": device(nmos, unit_w, unit_l, numbers["tile_units"], "tile"),
         "cascode": device(nmos, cascode_w, cascode["l_um"], cascode["fingers"], "cascode"),
         "bias_cascode": device(nmos, cascode_w, cascode["l_um"], 1, "bias cascode"),
         "switch": device(nmos, switch_w, switch["l_um"], switch["fingers"], "switch"),
@@ -207,6 +361,7 @@ def size(inputs, folder, kit=None):
         "block": dac["name"],
         "kit": kits.KIT_NAME,
         "dac": dac,
+        "derived": numbers,
         "mismatch": mismatch,
         "yield": target,
         "unit": {
@@ -233,20 +388,20 @@ def saturation_probes(design):
             for name, kind in (("m1a", "tile"), ("m2", "cascode"), ("sp", "switch"))}
 
 
-def headroom_deck(design, corner):
-    process, vdd, temp = CORNERS[corner]
+def headroom_deck(design, name, corner):
+    process, vdd, temp = corner
+    numbers = design["derived"]
     netlist = build.netlist("dac8_msb", design["devices"])
-    swing = design["dac"]["load_ohm"] * 255 * design["dac"]["unit_current_ua"] * 1e-6
     probes = " ".join(saturation_probes(design).values())
     return "\n".join([
-        f"* headroom of dac8_msb at {corner}",
+        f"* headroom of dac8_msb at {name}",
         f".lib cornerMOShv.lib {kits.corner_section(process)}",
         f".temp {temp}",
         netlist,
         f"VDD VDD 0 {vdd}",
-        "IREF VDD IREF 16u",
+        f"IREF VDD IREF {numbers['iref_ua']:g}u",
         "Xdut VDD 0 IREF OUTP OUTN CAL VDD 0 0 dac8_msb",
-        f"VP VDD OUTP {swing:.4f}",
+        f"VP VDD OUTP {numbers['swing_v']:.4f}",
         "VN VDD OUTN 0",
         "VC VDD CAL 0",
         f".save v(outp) v(xdut.x) v(xdut.y) v(xdut.vbc) v(iref) i(vp) {probes}",
@@ -256,9 +411,11 @@ def headroom_deck(design, corner):
     ])
 
 
-def headroom(design, folder, workers=2):
+def headroom(design, corners, folder, workers=2):
     """Saturation margins of M1, M2 and the output switch at the lowest output level, every corner."""
-    runs = spice.run_decks({corner: headroom_deck(design, corner) for corner in CORNERS}, folder, workers)
+    decks = {name: headroom_deck(design, name, corner) for name, corner in corners.items()}
+    runs = spice.run_decks(decks, folder, workers)
+    cell_units = design["derived"]["msb_cell_units"]
     table = {}
     for corner, run in runs.items():
         names = ["v(outp)", "v(xdut.x)", "v(xdut.y)", "v(xdut.vbc)", "v(iref)", "i(vp)"]
@@ -268,7 +425,7 @@ def headroom(design, folder, workers=2):
         table[corner] = {
             "x_v": round(x, 3), "y_v": round(y, 3), "vbc_v": round(values["v(xdut.vbc)"], 3),
             "vbn_v": round(values["v(iref)"], 3),
-            "unit_ua": round(values["i(vp)"] / 16 * 1e6, 4),
+            "unit_ua": round(values["i(vp)"] / cell_units * 1e6, 4),
             "m1_margin_v": round(x - values[vdss["tile"]], 3),
             "m2_margin_v": round(y - x - values[vdss["cascode"]], 3),
             "switch_margin_v": round(out - y - values[vdss["switch"]], 3),
@@ -286,6 +443,9 @@ def short_margins(table, limit=SATURATION_MARGIN_V):
         margins = {key: value for key, value in row.items() if key.endswith("margin_v")}
         if len(margins) != 3:
             raise SizingError(f"{corner}: expected three saturation margins, got {sorted(margins)}")
+        for key, value in margins.items():
+            if not is_number(value):
+                raise SizingError(f"{corner}: {key} = {value!r} is not a number")
         short += [f"{corner} {key} {value} V" for key, value in margins.items() if value < limit]
     return short
 

@@ -5,6 +5,8 @@ import pytest
 from monotrim import kit as kits
 from monotrim import sizing
 
+ROOT = Path(__file__).resolve().parent.parent
+
 
 @pytest.fixture(scope="session")
 def cases() -> Path:
@@ -17,11 +19,17 @@ def kit() -> kits.Kit:
 
 
 @pytest.fixture(scope="session")
-def bench_deck():
+def corners() -> dict[str, sizing.Corner]:
+    """dac8's corners, read from the limits file its sizing input names."""
+    return sizing.corners_of(sizing.read_inputs(ROOT / "design" / "dac8.in.toml"))
+
+
+@pytest.fixture(scope="session")
+def bench_deck(corners):
     """A bench deck with the models, corner and cell that signoff would supply."""
     def deck(bench, netlist, corner="tt"):
-        process, vdd, temp = sizing.CORNERS[corner]
-        lines = (Path(__file__).parent.parent / "benches" / bench).read_text().splitlines()
+        process, vdd, temp = corners[corner]
+        lines = (ROOT / "benches" / bench).read_text().splitlines()
         return "\n".join([
             f"{lines[0]} at {corner}",
             f".lib cornerMOShv.lib {kits.corner_section(process)}",

@@ -9,6 +9,9 @@ from monotrim import sizing, spice
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("unit_ua", "rout_unit_mohm", "i_low_ua", "delta_na", "cal_ua", "leak_outp_na", "leak_outn_na")
 
+# Parametrisation needs the corners at collection, before any fixture runs.
+CORNERS = sizing.corners_of(sizing.read_inputs(ROOT / "design" / "dac8.in.toml"))
+
 
 @pytest.fixture(scope="module")
 def run_bench(bench_deck):
@@ -46,7 +49,7 @@ def test_unit_is_cell_current_over_sixteen(schematic):
     assert schematic["unit_ua"] * 16 == pytest.approx(schematic["i_low_ua"], rel=1e-3)
 
 
-@pytest.mark.parametrize("corner", sizing.CORNERS)
+@pytest.mark.parametrize("corner", CORNERS)
 def test_calibration_select_leaves_outputs_with_leakage(tmp_path, extracted, run_bench, corner):
     # design review L1: with CAL on, CAL takes the whole cell current and both outputs only leak
     figures = run_bench(tmp_path, extracted, corner)

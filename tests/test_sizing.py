@@ -2,16 +2,35 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from monotrim import montecarlo, relations, sizing
+from monotrim import cli, montecarlo, relations, sizing, spice
+from monotrim.sizing import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
+INPUTS = ROOT / "design" / "dac8.in.toml"
 
 
 @pytest.fixture(scope="module")
 def design():
     return json.loads((ROOT / "design" / "dac8.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def inputs():
+    return sizing.read_inputs(INPUTS)
+
+
+def input_copy(folder, *changes):
+    """A copy of dac8's sizing input with (old line, new line) changes."""
+    text = INPUTS.read_text()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    path = folder / "copy.in.toml"
+    path.write_text(text)
+    return sizing.read_inputs(path)
 
 
 # unit sigma at one point
@@ -51,9 +70,20 @@ def test_unit_sized_for_all_forty_samples(design):
     assert "40 of 40" in design["unit"]["targets"]
 
 
-def test_every_size_names_its_target(design):
-    for part in ("unit", "cascode", "switch"):
-        assert design[part]["targets"]
+def test_every_size_names_its_target(design, inputs, corners):
+    target = inputs["yield"]
+    row = (f"inl_raw, {target['samples']} of {target['samples']} samples within {target['inl_limit_lsb']} LSB "
+           f"with probability {target['all_pass_probability']}")
+    assert design["unit"]["targets"] == row
+    assert design["yield"]["row"] == row
+
+    # Cascode and switch claim headroom, so they are held to their margins at every locked corner.
+    assert list(design["operating_points"]) == list(corners)
+    for part, margin in (("cascode", "m2_margin_v"), ("switch", "switch_margin_v")):
+        assert design[part]["targets"] == "no yield, sized for headroom"
+        assert design[part]["overdrive_v"] == inputs[part]["overdrive_v"]
+        for corner in corners:
+            assert design["operating_points"][corner][margin] >= sizing.SATURATION_MARGIN_V, (part, corner)
 
 
 def test_brute_force_yield_falls_with_sigma():
@@ -132,3 +162,310 @@ def test_worst_margin_found_in_either_corner_order():
 def test_missing_margin_refused():
     with pytest.raises(sizing.SizingError, match="three saturation margins"):
         sizing.short_margins({"tt": {"m1_margin_v": 0.3, "m2_margin_v": 0.9}})
+
+
+@pytest.mark.parametrize("value", [float("nan"), "0.3", None, True])
+def test_garbled_margin_refused(value):
+    # NaN < 0.1 is False, so a NaN margin would pass unless refused
+    with pytest.raises(sizing.SizingError, match="is not a number"):
+        sizing.short_margins({"tt": {"m1_margin_v": value, "m2_margin_v": 0.9, "switch_margin_v": 0.4}})
+
+
+# corners from the limits file
+LIMITS = """\
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 3.0
+temp = 125
+"""
+
+
+def limits_file(folder, text):
+    path = folder / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def test_corners_are_the_locked_ones(corners):
+    assert corners == {
+        "tt": ("tt", 3.3, 27),
+        "ss_hot": ("ss", 3.0, 125),
+        "ff_cold": ("ff", 3.6, -40),
+        "sf": ("sf", 3.3, 27),
+        "fs": ("fs", 3.3, 27),
+    }
+
+
+def test_corners_read_from_a_limits_file(tmp_path):
+    assert sizing.read_corners(limits_file(tmp_path, LIMITS)) == {"tt": ("tt", 3.3, 27), "ss_hot": ("ss", 3.0, 125)}
+
+
+def test_missing_limits_file_refused(tmp_path):
+    inputs = input_copy(tmp_path, ('limits = "signoff/dac8.limits.toml"', 'limits = "signoff/absent.limits.toml"'))
+    with pytest.raises(sizing.SizingError, match="limits file not found"):
+        sizing.corners_of(inputs)
+
+
+def test_garbled_limits_file_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="limits.toml"):
+        sizing.read_corners(limits_file(tmp_path, LIMITS.replace('vdd = 3.0', 'vdd = = 3.0')))
+
+
+@pytest.mark.parametrize("text", ['kind = "analog"\n', "corner = []\n"])
+def test_limits_without_corners_refused(tmp_path, text):
+    with pytest.raises(sizing.SizingError, match=r"no \[\[corner\]\] entries"):
+        sizing.read_corners(limits_file(tmp_path, text))
+
+
+@pytest.mark.parametrize("line", ['process = "ss"\n', "vdd = 3.0\n", "temp = 125\n"])
+def test_corner_without_a_key_refused(tmp_path, line):
+    key = line.split()[0]
+    with pytest.raises(sizing.SizingError, match=f"corner ss_hot has no {key}"):
+        sizing.read_corners(limits_file(tmp_path, LIMITS.replace(line, "")))
+
+
+def test_corner_with_unknown_process_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="corner ss_hot has unknown process 'nokit_ss'"):
+        sizing.read_corners(limits_file(tmp_path, LIMITS.replace('process = "ss"', 'process = "nokit_ss"')))
+
+
+def test_corner_with_garbled_supply_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="not a positive number"):
+        sizing.read_corners(limits_file(tmp_path, LIMITS.replace("vdd = 3.0", 'vdd = "3.0"')))
+
+
+# numbers derived from the input (design review C9, W5)
+def test_dac8_numbers(inputs, corners, design):
+    numbers = sizing.derive(inputs, corners)
+    assert numbers["msb_cell_units"] == 16
+    assert numbers["tile_units"] == 4
+    assert numbers["cell_tiles"] == 4
+    assert numbers["codes"] == 256
+    assert numbers["full_scale_units"] == 255
+    assert numbers["iref_ua"] == 16
+    assert numbers["cell_current_ua"] == 64
+    assert numbers["swing_v"] == pytest.approx(0.51)
+    assert numbers["headroom_corner"] == "ss_hot"
+    assert numbers["stack_v"] == pytest.approx(1.05)
+    assert numbers["low_output_v"] == pytest.approx(2.49)
+    assert design["derived"] == numbers
+
+
+def test_ten_bit_numbers(tmp_path, corners):
+    inputs = input_copy(tmp_path, ("thermometer_bits = 4", "thermometer_bits = 6"),
+                        ("unit_current_ua = 4", "unit_current_ua = 1"))
+    numbers = sizing.derive(inputs, corners)
+    assert numbers["msb_cell_units"] == 16
+    assert numbers["codes"] == 1024
+    assert numbers["full_scale_units"] == 1023
+    assert numbers["iref_ua"] == 4
+    assert numbers["cell_current_ua"] == 16
+    # 500 ohm x 1023 x 1 uA
+    assert numbers["swing_v"] == pytest.approx(0.5115)
+    assert numbers["low_output_v"] == pytest.approx(3.0 - 0.5115)
+
+
+def test_cells_the_template_does_not_draw_refused(tmp_path, corners):
+    inputs = input_copy(tmp_path, ("binary_bits = 4", "binary_bits = 6"))
+    with pytest.raises(sizing.SizingError, match="MSB cells of 64 units.*draws 16-unit cells"):
+        sizing.derive(inputs, corners)
+
+
+def test_cascode_fingers_other_than_tiles_refused(tmp_path, corners):
+    inputs = input_copy(tmp_path, ("fingers = 4", "fingers = 3"))
+    with pytest.raises(sizing.SizingError, match="cascode needs 4 fingers"):
+        sizing.derive(inputs, corners)
+
+
+def test_fractional_bits_refused(tmp_path, corners):
+    inputs = input_copy(tmp_path, ("thermometer_bits = 4", "thermometer_bits = 4.5"))
+    with pytest.raises(sizing.SizingError, match="not a whole number of bits"):
+        sizing.derive(inputs, corners)
+
+
+def test_ten_bit_at_four_microamps_refused(tmp_path, corners):
+    # 500 ohm x 1023 x 4 uA = 2.046 V, leaving 0.954 V at ss_hot against 1.05 V
+    inputs = input_copy(tmp_path, ("thermometer_bits = 4", "thermometer_bits = 6"))
+    with pytest.raises(sizing.SizingError, match=r"no headroom: .*2\.046 V.*0\.954 V at ss_hot .*1\.05 V"):
+        sizing.derive(inputs, corners)
+
+
+@pytest.mark.parametrize("low_output, refused", [(1.049, True), (1.051, False)])
+def test_headroom_bound_each_side(tmp_path, corners, low_output, refused):
+    # dac8 at ss_hot: 3.0 V less a swing of load x 255 x 4 uA, against 0.3 + 0.2 + 0.25 + 3 x 0.1 = 1.05 V
+    load = (3.0 - low_output) / (255 * 4e-6)
+    inputs = input_copy(tmp_path, ("load_ohm = 500", f"load_ohm = {load!r}"))
+    if refused:
+        with pytest.raises(sizing.SizingError, match="no headroom"):
+            sizing.derive(inputs, corners)
+    else:
+        assert sizing.derive(inputs, corners)["low_output_v"] == pytest.approx(low_output)
+
+
+def test_lowest_supply_found_in_either_corner_order(inputs):
+    # dac8 needs 0.51 + 1.05 = 1.56 V, so a 1.5 V corner is refused and a 1.6 V one passes
+    high = Corner("tt", 3.3, 27)
+    for low_vdd, refused in ((1.5, True), (1.6, False)):
+        low = Corner("ss", low_vdd, 125)
+        for corners in ({"high": high, "low": low}, {"low": low, "high": high}):
+            if refused:
+                with pytest.raises(sizing.SizingError, match=r"at low \(1\.5 V\)"):
+                    sizing.derive(inputs, corners)
+            else:
+                numbers = sizing.derive(inputs, corners)
+                assert numbers["headroom_corner"] == "low"
+                assert numbers["low_output_v"] == pytest.approx(1.09)
+
+
+def test_refused_input_fails_before_any_simulation(tmp_path, monkeypatch, capsys):
+    def no_run(*arguments, **keywords):
+        raise AssertionError("ngspice ran for an input that should have been refused")
+
+    monkeypatch.setattr(spice, "run_decks", no_run)
+    text = INPUTS.read_text().replace("binary_bits = 4", "binary_bits = 5")
+    path = tmp_path / "four_five.in.toml"
+    path.write_text(text)
+    output = tmp_path / "four_five.json"
+    assert cli.main(["size", str(path), "-o", str(output), "--work", str(tmp_path / "work")]) == 1
+    assert "4 + 5 bits ask for MSB cells of 32 units" in capsys.readouterr().err
+    assert not output.exists()
+    assert not (tmp_path / "work").exists()
+
+
+# overdrive curves from synthetic square-law data
+def square_law(points, threshold=0.5, step=0.01, scale=1e-4):
+    """Gate sweep and current with 2 Id / gm = 0.005 + 0.01 k, above 0.12 V from k = 12."""
+    gate = threshold + 0.005 + step * np.arange(-50, points)
+    return gate, scale * np.clip(gate - threshold, 0, None) ** 2
+
+
+def test_curve_of_square_law_data():
+    gate, current = square_law(40)
+    overdrive, kept = sizing.curves_from_sweep(gate, {1: current})[1]
+    assert overdrive[0] == pytest.approx(0.125)
+    assert overdrive[10] == pytest.approx(0.225)
+    assert kept[10] == pytest.approx(1e-4 * 0.225 ** 2)
+
+
+@pytest.mark.parametrize("points, refused", [(21, True), (22, False)])
+def test_strong_inversion_points_each_side(points, refused):
+    # points - 12 samples above 0.12 V of overdrive
+    gate, current = square_law(points)
+    if refused:
+        with pytest.raises(sizing.SizingError, match="9 strong-inversion points, fewer than 10"):
+            sizing.curves_from_sweep(gate, {1: current})
+    else:
+        assert len(sizing.curves_from_sweep(gate, {1: current})[1][0]) == 10
+
+
+@pytest.mark.parametrize("factor, refused", [(0.987, True), (0.988, False)])
+def test_overdrive_step_back_each_side(factor, refused):
+    # A dip of the current at 0.155 V lowers its own 2 Id / gm and raises that of the point before.
+    # By hand, 0.987 gives 0.15299 V after 0.15325 V, and 0.988 gives 0.15314 V after 0.15258 V.
+    gate, current = square_law(22)
+    current[50 + 15] *= factor
+    if refused:
+        with pytest.raises(sizing.SizingError, match="not monotonic"):
+            sizing.curves_from_sweep(gate, {1: current})
+    else:
+        sizing.curves_from_sweep(gate, {1: current})
+
+
+def test_nan_in_weak_inversion_refused():
+    # a NaN where the mask would drop the point anyway
+    gate, current = square_law(40)
+    current[10] = np.nan
+    with pytest.raises(sizing.SizingError, match="non-finite"):
+        sizing.curves_from_sweep(gate, {1: current})
+
+
+def test_negative_current_refused():
+    gate, current = square_law(40)
+    with pytest.raises(sizing.SizingError, match="0 strong-inversion points"):
+        sizing.curves_from_sweep(gate, {1: -current})
+
+
+def test_missing_sweep_data_refused():
+    gate, current = square_law(40)
+    with pytest.raises(sizing.SizingError, match="missing points"):
+        sizing.curves_from_sweep(gate, {1: current[:-1]})
+    with pytest.raises(sizing.SizingError, match="no reference lengths"):
+        sizing.curves_from_sweep(gate, {})
+    with pytest.raises(sizing.SizingError, match="gate sweep"):
+        sizing.curves_from_sweep(gate[::-1], {1: current})
+
+
+@pytest.fixture(scope="module")
+def curves():
+    # current density 1e-4 / L x overdrive^2 A/um, sampled from 0.125 V to 0.515 V
+    gate = square_law(52)[0]
+    return sizing.curves_from_sweep(gate, {length: square_law(52, scale=1e-4 / length)[1] for length in (1, 2, 4)})
+
+
+def test_density_against_square_law(curves):
+    assert sizing.density_at(curves, 2, 0.305) == pytest.approx(0.5e-4 * 0.305 ** 2, rel=1e-9)
+
+
+def test_density_overdrive_each_side_of_the_range(curves):
+    bottom, top = curves[1][0][0], curves[1][0][-1]
+    assert bottom == pytest.approx(0.125)
+    assert sizing.density_at(curves, 1, bottom) == pytest.approx(1e-4 * 0.125 ** 2)
+    assert sizing.density_at(curves, 1, top) == pytest.approx(curves[1][1][-1])
+    for overdrive in (top + 1e-6, bottom - 1e-6):
+        with pytest.raises(sizing.SizingError, match="outside the simulated range"):
+            sizing.density_at(curves, 1, overdrive)
+
+
+@pytest.mark.parametrize("overdrive", [float("nan"), -0.3, None])
+def test_density_garbled_overdrive_refused(curves, overdrive):
+    with pytest.raises(sizing.SizingError, match="not a positive number"):
+        sizing.density_at(curves, 1, overdrive)
+
+
+def test_density_unknown_length_refused(curves):
+    with pytest.raises(sizing.SizingError, match="no overdrive curve at L = 3 um"):
+        sizing.density_at(curves, 3, 0.305)
+
+
+def test_density_empty_curve_refused():
+    with pytest.raises(sizing.SizingError, match="empty"):
+        sizing.density_at({1: (np.array([]), np.array([]))}, 1, 0.305)
+
+
+def test_unit_area_each_side_of_the_lengths(curves):
+    # area = I L^2 / (1e-4 x 0.305^2), 0.42999 um2 at L = 1 um and 6.8798 um2 at L = 4 um for 4 uA
+    largest = 4e-6 * 16 / (1e-4 * 0.305 ** 2)
+    smallest = 4e-6 / (1e-4 * 0.305 ** 2)
+    assert largest == pytest.approx(6.8798, rel=1e-4)
+
+    # L is rounded up to the 50 nm grid, so just above 1 um gives 1.05 um
+    for area, length in ((largest * (1 - 1e-6), 4.0), (smallest * (1 + 1e-6), 1.05)):
+        assert sizing.unit_geometry(curves, area, 4e-6, 0.305)[1] == length
+    for area in (largest * (1 + 1e-6), smallest * (1 - 1e-6)):
+        with pytest.raises(sizing.SizingError, match="needs L outside 1 to 4 um"):
+            sizing.unit_geometry(curves, area, 4e-6, 0.305)
+
+
+def test_unit_geometry_at_a_middle_length(curves):
+    # 4 uA at 0.305 V and L = 2 um needs W = 4e-6 / (0.5e-4 x 0.305^2) = 0.86 um, up to the grid 0.9 um
+    assert sizing.unit_geometry(curves, 4e-6 * 4 / (1e-4 * 0.305 ** 2), 4e-6, 0.305) == (0.9, 2.0)
+
+
+@pytest.mark.parametrize("area, current", [(float("nan"), 4e-6), (-2.0, 4e-6), (2.0, -4e-6), (2.0, None)])
+def test_unit_geometry_garbled_input_refused(curves, area, current):
+    with pytest.raises(sizing.SizingError, match="not a positive number"):
+        sizing.unit_geometry(curves, area, current, 0.305)
+
+
+def test_unit_geometry_without_curves_refused():
+    with pytest.raises(sizing.SizingError, match="no overdrive curves"):
+        sizing.unit_geometry({}, 2.0, 4e-6, 0.305)
