@@ -69,6 +69,8 @@ The unit is sized for the stretch row inl_raw. That row asks all 40 samples to p
 
 The sizing checks the headroom at every corner with OUTP at VDD - 0.51 V. The margins are the drain-source voltage above the model's saturation voltage.
 
+The table is the ``operating_points`` section that ``make size`` writes into ``design/dac8.json``, and ``tests/test_rebuild.py`` holds the committed file against a fresh ``monotrim size``. The headroom bench of the crossings gives the same figures within 0.5 mV at all five corners ("Crossings of dac8_msb", Headroom).
+
 .. list-table::
    :header-rows: 1
 
@@ -146,3 +148,89 @@ These come from ``signoff run signoff/dac8.toml`` in a clean clone of commit "da
 With CAL selected, CAL carries 64.07 uA to 64.13 uA over the five corners and each output carries at most 0.19 pA, at ss_hot. ``tests/test_cell_bench.py`` runs that case on the extracted netlist at every corner.
 
 The switching bench (``benches/switching.sp``) steers the cell between OUTP and OUTN into 500 ohm loads with 0.2 ns gate edges and 0.3 ns of overlap. On the extracted netlist, ``signoff sim signoff/dac8.toml switching`` gave a 32.0 mV output step that settles to 0.5 LSB (1 mV) within 0.58 ns to 0.63 ns when OUTP turns on and 0.42 ns to 0.48 ns when it turns off, over the five corners. That is the cell alone, without the wiring and the switches of the other cells on the output, so it is a floor for the dynamic rows and not a figure for them. No row uses this bench yet, so ``signoff run`` does not run it.
+
+What the output resistance row measures
+---------------------------------------
+
+msb_rout divides V_A, the cell current over its slope across the 0.51 V swing, by the nominal unit current of 4 uA. A cell that carries less than its share therefore reads low through its missing current. The cascode_gate_tied fault fails the row that way, because its cell carries only leakage, and not through a larger output conductance. The row does not prove that the cascode works. With XM2's drain tied to its source the cell still reads 392 MOhm to 570 MOhm a unit, far above 82 MOhm, because the saturated switch XSP cascodes the tiles. The plan quotes 386 MOhm to 555 MOhm from an earlier run ("Monotrim and dac8", Output resistance figure). What does move is the current. The tile drains then sit at Y, about 2 V, and no longer match XMB, so the unit current rises by 3 to 6 percent and goes over the 4.2 uA limit of msb_unit_current at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit current (uA)
+     - Output resistance (MOhm)
+   * - tt
+     - 4.1825
+     - 486
+   * - ss_hot
+     - 4.1164
+     - 570
+   * - ff_cold
+     - 4.2489
+     - 392
+   * - sf
+     - 4.1780
+     - 495
+   * - fs
+     - 4.1874
+     - 477
+
+These come from the schematic with node Y renamed to X, so XM2's drain joins its source and the switches hang from X. We made that netlist and ran it on 2026-12-22 at commit "Crossings configuration and a full-scale headroom bench of dac8_msb" with
+
+.. code-block:: sh
+
+   sed 's/ Y / X /' netlist/dac8_msb.spice > build/dac8_msb_cascode_shorted.spice
+   signoff sim signoff/dac8_crossings.toml cell --schematic --corner tt,ss_hot,ff_cold,sf,fs --samples 0 \
+       -D msb_schematic=build/dac8_msb_cascode_shorted.spice -j 3 --out build/runs/cascode_shorted
+
+Mismatch and the bias tile
+--------------------------
+
+Most of the spread of msb_unit_current_mc comes from XMB, the 4-unit diode tile that sets VBN. Its error moves the current of every cell by the same factor, so in dac8 it is a gain error common to the whole array and not INL. We measured its share at tt on the schematic, once with every device varying and once with ``mm_ok=0`` on XMB, the kit's instance switch that holds one device at nominal while the others vary. Samples keep their seeds from run to run, so the first 150 samples of the 300-sample run have the seeds of the held run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - XMB
+     - Samples
+     - Least (uA)
+     - Greatest (uA)
+     - Sigma over mean
+   * - schematic
+     - varying
+     - 300
+     - 3.9118
+     - 4.1399
+     - 0.96 percent
+   * - schematic
+     - varying
+     - first 150 of the 300
+     - 3.9274
+     - 4.1093
+     - 0.89 percent
+   * - schematic
+     - held at nominal
+     - 150
+     - 3.9587
+     - 4.0597
+     - 0.44 percent
+   * - extracted
+     - varying
+     - 300
+     - 3.9192
+     - 4.1387
+     - 0.99 percent
+
+In quadrature XMB alone gives 0.78 percent against the 150 samples and 0.85 percent against the 300, which is about three quarters of the variance and close to the 0.85 percent that the plan expects of a 4-unit tile ("Monotrim and dac8", Bias). What is left, 0.44 percent, is the spread of the cell itself. Every sample of the four runs stays inside 3.8 uA to 4.2 uA. The held netlist and the runs come from these commands on 2026-12-22, at the same commit as above.
+
+.. code-block:: sh
+
+   sed 's/^XMB .*/& mm_ok=0/' netlist/dac8_msb.spice > build/dac8_msb_xmb_nominal.spice
+   signoff sim signoff/dac8_crossings.toml cell --schematic --corner tt --samples 300 -j 3 --out build/runs/mc300_schematic
+   signoff sim signoff/dac8_crossings.toml cell --schematic --corner tt --samples 150 \
+       -D msb_schematic=build/dac8_msb_xmb_nominal.spice -j 3 --out build/runs/mc150_xmb_nominal
+   signoff sim signoff/dac8.toml cell --corner tt --samples 300 -j 3 --out build/runs/mc300_extracted
+
+The sigma over mean is taken over the samples of the msb_unit_current_mc row in each run's ``spec/values.csv``.
