@@ -1,14 +1,14 @@
 Simulation cost
 ===============
 
-The plan treats run time as a budget that we measure. This page gives what the benches of dac8_msb cost on the extracted netlist, what the CI run of this issue took, and what that tells us about the static bench of the whole dac8.
+dac8_msb is the bias of dac8 with one 16-unit MSB cell, its cascode and its three switches. Magic extracts one device for every finger, so its 14 drawn devices become 35 extracted ones with 71 coupling capacitors. The static bench of the whole dac8 will simulate hundreds of such devices about 60 times in every CI run, so we treat run time as a budget that we measure ("Monotrim and dac8", Run time). This page gives what the benches of dac8_msb cost on the extracted netlist, what CI took, and what that tells us about the static bench of dac8.
 
-Every bench ends with ``rusage all``, and its post script ``benches/cost.py`` prints the device count of the netlist it ran (``bench_devices``), the stimulus edges inside the transient window (``bench_events``), the elapsed time of the run (``bench_seconds``), the time spent in the analyses (``bench_analysis_seconds``), the Newton iterations and the transient timepoints. Each run uses one thread, so we take its elapsed time as its CPU time.
+Every bench ends with ``rusage all``, and its post script ``benches/cost.py`` prints the device count of the netlist it ran (``bench_devices``), the elapsed time of the run (``bench_seconds``), the time spent in the analyses (``bench_analysis_seconds``), the Newton iterations and the transient timepoints. A transient bench also writes its stimulus traces, as the simulator saw them, to a raw file in its run folder and names that file to the post script with ``--stimulus``. The post script then prints ``bench_events``, the number of moves between the lower and upper quarter of each trace's range. We count events from the simulation and not from the deck's text, because the dac8 benches drive their codes through d_cosim and dac bridges, whose edges the deck does not show. A DC bench such as the cell bench prints no event count. Each run uses one thread, so we take its elapsed time as its CPU time.
 
 Cell bench
 ----------
 
-The cell bench solves three DC points and one operating point, so it has no timepoints and no events. The figures below come from ``signoff run signoff/dac8.toml`` in a clean clone on 2026-12-22, held to two cores of the machine with ``taskset -c 0,1``. Magic extracts one device per finger, so the 14 drawn devices of dac8_msb become 35 extracted ones, with 71 coupling capacitors.
+The cell bench solves three DC points and one operating point, so it has no timepoints and no events. The figures below come from ``signoff run signoff/dac8.toml`` in a clean clone on 2026-12-22, held to two cores of the machine with ``taskset -c 0,1``, before the bench tightened its reltol for the output resistance.
 
 .. list-table::
    :header-rows: 1

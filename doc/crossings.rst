@@ -62,7 +62,7 @@ The last two are ss_hot and ff_cold with the passive corners swapped. They have 
 Runs
 ----
 
-All figures below come from one session on 2026-12-22, in a clone at commit "Crossings configuration and a full-scale headroom bench of dac8_msb" after ``make build``, with ``.venv/bin`` on PATH. The cell and switching benches ran on Magic's extracted netlist (35 devices), the default of ``signoff sim``. The headroom bench probes devices by name, and signoff renumbers the extracted devices, so it ran on the schematic. The five sign-off corners ran in the same commands, so the tables hold them too for comparison.
+All figures below come from one session on 2026-12-22, in a clone at commit "Crossings configuration and a full-scale headroom bench of dac8_msb" after ``make build``, with ``.venv/bin`` on PATH. The cell bench then ran again, with the same commands, once it had tightened its reltol for the output resistance (commit "Second simulations behind rout and the headroom margins"), and its table holds those figures. The unit currents did not move in the printed digits, and the output resistances fell by 1 to 4 percent. The cell and switching benches ran on Magic's extracted netlist (35 devices), the default of ``signoff sim``. The headroom bench probes devices by name, and signoff renumbers the extracted devices, so it ran on the schematic. The five sign-off corners ran in the same commands, so the tables hold them too for comparison.
 
 .. code-block:: sh
 
@@ -90,70 +90,70 @@ The margin is the distance to the nearer limit of the row, msb_unit_current (3.8
    * - tt
      - 4.0057
      - 0.194
-     - 9381
-     - 9299
+     - 9203
+     - 9121
    * - ss_hot
      - 4.0043
      - 0.196
-     - 11577
-     - 11495
+     - 11256
+     - 11174
    * - ff_cold
      - 4.0082
      - 0.192
-     - 6353
-     - 6271
+     - 6267
+     - 6185
    * - sf
      - 4.0054
      - 0.195
-     - 9540
-     - 9458
+     - 9373
+     - 9291
    * - fs
      - 4.0061
      - 0.194
-     - 9190
-     - 9108
+     - 9000
+     - 8918
    * - ss_cold_3v0
      - 4.0042
      - 0.196
-     - 8566
-     - 8484
+     - 8432
+     - 8350
    * - ff_hot_3v0
      - 4.0067
      - 0.193
-     - 10991
-     - 10909
+     - 10543
+     - 10461
    * - ss_hot_3v6
      - 4.0060
      - 0.194
-     - 11494
-     - 11412
+     - 11269
+     - 11187
    * - ff_cold_3v0
      - 4.0057
      - 0.194
-     - 8127
-     - 8045
+     - 7952
+     - 7870
    * - sf_hot_3v0
      - 4.0047
      - 0.195
-     - 11469
-     - 11387
+     - 11122
+     - 11040
    * - fs_cold_3v0
      - 4.0053
      - 0.195
-     - 8244
-     - 8162
+     - 8082
+     - 8000
    * - ss_hot_bcs
      - 4.0043
      - 0.196
-     - 11577
-     - 11495
+     - 11256
+     - 11174
    * - ff_cold_wcs
      - 4.0082
      - 0.192
-     - 6353
-     - 6271
+     - 6267
+     - 6185
 
-Over the crossings the worst margin of msb_unit_current is 0.192 uA below the 4.2 uA limit at ff_cold_wcs, the same as at ff_cold. Among the crossings that change the transistors, ff_hot_3v0 comes closest at 0.193 uA. The unit current moves by only 4 nA over all 13 corners, because XMB is a tile of the same cell and tracks it. The worst margin of msb_rout is at ff_cold_wcs too, 6353 MOhm against 82 MOhm, again the same as ff_cold. Without the passive swap the lowest crossing is ff_cold_3v0 at 8127 MOhm. Cold, fast devices give the lowest output resistance, and the higher supply at ff_cold takes it lower still.
+Over the crossings the worst margin of msb_unit_current is 0.192 uA below the 4.2 uA limit at ff_cold_wcs, the same as at ff_cold. Among the crossings that change the transistors, ff_hot_3v0 comes closest at 0.193 uA. The unit current moves by only 4 nA over all 13 corners, because XMB is a tile of the same cell and tracks it. The worst margin of msb_rout is at ff_cold_wcs too, 6267 MOhm against 82 MOhm, again the same as ff_cold. Without the passive swap the lowest crossing is ff_cold_3v0 at 7952 MOhm. Cold, fast devices give the lowest output resistance, and the higher supply at ff_cold takes it lower still.
 
 The 40 samples at ff_cold all hold.
 

@@ -152,7 +152,7 @@ The switching bench (``benches/switching.sp``) steers the cell between OUTP and 
 What the output resistance row measures
 ---------------------------------------
 
-msb_rout divides V_A, the cell current over its slope across the 0.51 V swing, by the nominal unit current of 4 uA. A cell that carries less than its share therefore reads low through its missing current. The cascode_gate_tied fault fails the row that way, because its cell carries only leakage, and not through a larger output conductance. The row does not prove that the cascode works. With XM2's drain tied to its source the cell still reads 392 MOhm to 570 MOhm a unit, far above 82 MOhm, because the saturated switch XSP cascodes the tiles. The plan quotes 386 MOhm to 555 MOhm from an earlier run ("Monotrim and dac8", Output resistance figure). What does move is the current. The tile drains then sit at Y, about 2 V, and no longer match XMB, so the unit current rises by 3 to 6 percent and goes over the 4.2 uA limit of msb_unit_current at ff_cold.
+msb_rout divides V_A, the cell current over its slope across the 0.51 V swing, by the nominal unit current of 4 uA. A cell that carries less than its share therefore reads low through its missing current. The cascode_gate_tied fault fails the row that way, because its cell carries only leakage, and not through a larger output conductance. The row does not prove that the cascode works. With XM2's drain tied to its source the cell still reads 386 MOhm to 554 MOhm a unit, far above 82 MOhm, because the saturated switch XSP cascodes the tiles. The plan quotes 386 MOhm to 555 MOhm from an earlier run ("Monotrim and dac8", Output resistance figure). What does move is the current. The tile drains then sit at Y, about 2 V, and no longer match XMB, so the unit current rises by 3 to 6 percent and goes over the 4.2 uA limit of msb_unit_current at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -162,21 +162,21 @@ msb_rout divides V_A, the cell current over its slope across the 0.51 V swing, b
      - Output resistance (MOhm)
    * - tt
      - 4.1825
-     - 486
+     - 477
    * - ss_hot
      - 4.1164
-     - 570
+     - 554
    * - ff_cold
      - 4.2489
-     - 392
+     - 386
    * - sf
      - 4.1780
-     - 495
+     - 486
    * - fs
      - 4.1874
-     - 477
+     - 467
 
-These come from the schematic with node Y renamed to X, so XM2's drain joins its source and the switches hang from X. We made that netlist and ran it on 2026-12-22 at commit "Crossings configuration and a full-scale headroom bench of dac8_msb" with
+These come from the schematic with node Y renamed to X, so XM2's drain joins its source and the switches hang from X. We made that netlist and ran it on 2026-12-22, with the cell bench at its tighter reltol (commit "Second simulations behind rout and the headroom margins"), with
 
 .. code-block:: sh
 

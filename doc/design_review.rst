@@ -1,81 +1,178 @@
 Design review
 =============
 
-This page tracks the findings of the dac8 design review against the plan, "Monotrim and dac8". Each row gives the case that fails, how the plan handles it now, and the test or run that shows the fix works. Where that test does not exist yet, the row says "not built yet" and names the part of the work that will build it.
+dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell. The rest of the block is open in signoff/pending.
 
-The ids follow the sections of the review. O rows come from "Ordinary operation", L rows from "Limits, errors and mode changes" and B rows from "Budgets".
+The plan, "Monotrim and dac8", was reviewed for ordinary operation (O), limits and mode changes (L) and budgets (B). The landed dac8_msb was reviewed as a circuit, as code and by runs at the crossings (C), and the next four work orders were tried against signoff (W). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 8 26 28 24
+   :widths: 22 10 34 34
 
    * - Finding
      - Severity
-     - Failing case
      - Fix
-     - Covered by
-   * - O1, extracted array over the run-time budget
+     - Shown by
+   * - O1, array over the run-time budget
      - serious
-     - About 765 extracted devices and 57 static runs at 15,000 timepoints take about 60 minutes of CI on 2 cores before DRC and LVS even start.
-     - Run time is a measured budget ("Monotrim and dac8", Run time). Every bench reports its devices, events, timepoints and CPU time. A dummy row is one multi-finger device, the static bench takes its slot time and maximum step from a measured settling time, and CI is held to 45 minutes.
-     - ``doc/cost.rst``, the cost report of the cell bench (``benches/cell.sp``) on the extracted dac8_msb netlist. It gives devices, timepoints and CPU time per corner and per sample, measures the cost of a timepoint with the switching bench, and projects both to the extracted dac8 static bench, which meets the plan's 45 s at 765 devices and misses it at the 1,300 that Magic's one device a finger gives. The static bench's own cost report is not built yet (static bench, full dac8 work).
-   * - O2, supply figure without the reference and calibration currents
+     - Run time is a measured budget, every bench reports its cost.
+     - ``doc/cost.rst`` for dac8_msb. The static bench's report is not built yet.
+   * - O2, supply without REF and CAL
      - minor
-     - With REF and CAL held by sources to ground, the 64 uA of the reference cell never shows in idd_ma, although in normal operation it comes from VDD.
-     - The REF and CAL sources hang from the VDD node, so every current of the block passes the VDD source ("Monotrim and dac8", Calibration).
-     - Not built yet. The static bench and its supply case, which compares idd_ma with the sum of load, reference, bias and trim currents, come with the full dac8 work.
+     - REF and CAL sources hang from VDD.
+     - Not built yet (static bench).
    * - O3, degeneration relation misstated
      - minor
-     - A degenerated source sized from the old statement of the relation gets the wrong sigma for its current.
-     - The plan states both mismatch terms divided by (1 + gm Rs)^2 in variance, plus the resistor's mismatch with the weight (gm Rs / (1 + gm Rs))^2 ("Monotrim and dac8", Monotrim).
-     - ``monotrim/relations.py`` holds the plain form without degeneration. The ngspice Monte Carlo of a degenerated source is not built yet (the "monotrim fit" issue, relations part).
-   * - O4, width-cut fault regenerated away
+     - Both terms over (1 + gm Rs)^2, resistor term added.
+     - Plain form in ``monotrim/relations.py``. The degenerated form and its Monte Carlo are not built yet.
+   * - O4, width cut regenerated away
      - minor
-     - If the fault build re-runs the sizing, it overwrites the patched ``design/dac8.json`` and msb_width_cut plants nothing.
-     - Sizing is a make target of its own. The netlist and layout build reads ``design/dac8.json`` and never writes it, a test compares the committed file with a fresh ``monotrim size``, and the fault build runs only the netlist and layout steps ("Monotrim and dac8", Verification).
-     - ``tests/test_rebuild.py`` compares the committed ``design/dac8.json`` and ``netlist/dac8_msb.spice`` with a fresh ``monotrim size`` and ``monotrim build``. The netlist and layout build reads ``design/dac8.json`` and never writes it. The msb_width_cut fault itself, which must turn spec:inl_cal from pass to fail, is not built yet (static bench and calibration work).
-   * - O5, comparator offset and reference error left out of the budgets
+     - Sizing is a make target of its own, the build only reads the design file.
+     - ``tests/test_rebuild.py``. The msb_width_cut fault is not built yet.
+   * - O5, offset and reference error out of the budgets
      - minor
-     - The 200 nA offset shifts every calibrated cell by about one trim step, and a reference error ε gives 14.1 ε LSB of INL at codes 15 and 240, yet neither appeared in the trim range or the INL budget.
-     - The trim range covers the cell error at the yield target plus the offset, and the error budget after calibration carries the reference term, with σ_ref = σ_unit / 4 ("Monotrim and dac8", Trim and Error budget).
-     - Not built yet. The sizing tests that recompute the range and the budget at one point come with the trim sizing (trim and calibration work).
-   * - L1, calibration switch beside a conducting output switch
+     - Trim range and INL budget carry both.
+     - Not built yet (trim sizing).
+   * - L1, CAL switch beside an output switch
      - serious
-     - With s = 1 and one output switch still on, the 64 uA splits about evenly, the comparator never asserts and every trim runs to code 15, while the nominal INL and DNL rows can still pass.
-     - The three switches of an MSB cell are driven one-hot (OUTP = t and not s, OUTN = not t and not s, CAL = s), with make-before-break over all three ("Monotrim and dac8", Cell).
-     - ``benches/cell.sp`` has a second case with CAL on and both outputs off, which prints cal_ua, leak_outp_na and leak_outn_na on the extracted netlist at every corner. ``tests/test_cell_bench.py`` runs the same case on Magic's extracted netlist at all five corners and asserts that both outputs carry under 1 nA and CAL the whole cell current. The one-hot drivers and the static bench's check that the trim codes after calibration are not all at one end are not built yet (trim and calibration work).
-   * - L2, planted faults missing the simulated view
+     - One-hot drivers, make before break over all three switches.
+     - ``tests/test_cell_bench.py``, CAL on at five corners on the extracted cell. The drivers are not built yet.
+   * - L2, faults missing the simulated view
      - serious
-     - A cascode tie patched only into the schematic template fails LVS instead of spec:msb_rout, and a decoder patch changes nothing unless the fault build re-runs vlnggen and loads its library by a relative path.
-     - Every [[fault]] has a build that remakes, from relative paths, what its patch touches (netlist, layout and the Verilator library). The cascode tie goes into the template and the layout generator together ("Monotrim and dac8", Verification).
-     - The [[fault]] cascode_gate_tied in ``signoff/dac8.toml``. Its patch ``tests/faults/cascode_gate_tied.patch`` ties the cascode gate to its source in ``templates/dac8_msb.spice.j2`` and ``layout/dac8_msb.py`` together, its build remakes the netlist and layout from relative paths, and it declares fails = "spec:msb_rout". CI runs it whole. The decoder_swap fault and its Verilator rebuild are not built yet (decoder work).
-   * - L3, calibration length passing when calibration never ends
+     - Every fault build remakes what its patch touches.
+     - The cascode_gate_tied fault, whose patch now draws the tie itself in template and layout. decoder_swap is not built yet.
+   * - L3, calibration length without done
      - serious
-     - A cycle count printed at the end of a fixed window reads, for example, 150 when done never rises, and a counter narrower than 11 bits can wrap below 2000.
-     - The bench measures the length from the rising edge of done, as (t_done - t_start) times 10 MHz. A run without that edge has no figure, so the row fails, and the second staircase starts only after done ("Monotrim and dac8", Calibration).
-     - Not built yet. The Icarus test of the engine with a cell stuck outside the range and the measure test with no done edge come with the calibration engine.
+     - Length from the rising edge of done, no edge voids the run.
+     - Not built yet (calibration engine).
    * - L4, gradient test comparing zero with zero
      - serious
-     - A sequential order drawn inside the quadrants cancels a linear gradient just as the double centroid does, so both INL figures are about zero and the comparison shows nothing.
-     - Sequential placement is raster order over the whole matrix with each cell's tiles adjacent. The test holds its INL against the lecture's parabolic profile, requires a clearly lower double-centroid INL, and runs gradients along x, y and the diagonal ("Monotrim and dac8", Layout).
-     - Not built yet. The gradient test of ``monotrim.placement`` on the generated GDS comes with the layout array work.
-   * - B1, narrow trim sources not tracking the unit
+     - Sequential order in raster over the whole matrix.
+     - Not built yet (array layout).
+   * - B1, narrow trim sources
      - minor
-     - A 1-step source of 0.3 um by 6 um loses 20 percent of its width and gains about 48 mV of threshold, so the trim spans -7.5 to +5.5 steps with a gap of 2 steps between codes 7 and 8.
-     - Every trim source and the PMOS push are built from fingers of the unit width, with fingers in series for length, and the step currents are checked in simulation ("Monotrim and dac8", Trim).
-     - Not built yet. The trim bench, which shows the code monotonic and covering its range at every corner, comes with the trim and calibration work.
-   * - B2, trim range sized at tt only
+     - Trim from unit-width fingers in series.
+     - Not built yet (trim bench).
+   * - B2, trim range sized at tt
      - minor
-     - At ff_cold the overdrive falls to 0.81 of its tt value, so a range of 2.93 sigma at tt covers only 2.36 sigma and 24 percent of 40-sample runs have a cell out of range, which CI at tt cannot see.
-     - The range is sized at the corner with the lowest overdrive, and the 40 samples run once at ff_cold outside CI with the crossings study ("Monotrim and dac8", Trim and Verification).
-     - Not built yet. The sizing test that recomputes the range at ff_cold and the ff_cold sample run come with the trim sizing.
+     - Range sized at ff_cold.
+     - Not built yet (trim sizing). The ff_cold samples of dac8_msb are in ``doc/crossings.rst``.
    * - B3, stretch sizing at the wrong yield
      - minor
-     - A unit sigma of 1.6 percent gives 95 percent yield a sample, but spec:inl_raw needs all 40 samples to pass, and 0.95^40 is only 13 percent.
-     - Monotrim sizes for the yield the row asks and reports which yield each size targets. It takes the sigma from its brute-force Monte Carlo rather than from the relation, which is conservative, and the headroom at ss_hot is checked again on the resulting device ("Monotrim and dac8", Error budget).
-     - ``monotrim size`` sizes the unit for a 90 percent chance that all 40 samples pass (99.74 percent a sample), takes the sigma from ``monotrim/montecarlo.py`` and writes the van den Bosch figure beside it in ``design/dac8.json``. ``tests/test_sizing.py`` recomputes the yield a sample and the unit sigma at one point. The spec:inl_raw row itself is not run yet (static bench).
-   * - B4, run-time table short of lines and timepoints
+     - Sized for 40 of 40 samples from brute force.
+     - ``tests/test_sizing.py``. The inl_raw row is not run yet.
+   * - B4, run-time table short
      - minor
-     - About 615 analog events at about ten points each need some 6,150 timepoints against the 5,590 that 45 s allows at 700 devices, and the faulted layouts had no line at all.
-     - The table has a line for the faulted layouts and a CI total of 45 minutes. Every bench reports its events next to its timepoints, and the static bench merges edges rather than dropping samples ("Monotrim and dac8", Run time).
-     - Not built yet. The cost report of the first extracted static run of dac8 comes with the static bench.
+     - Faulted layouts counted, events next to timepoints.
+     - Not built yet (static bench cost report).
+
+dac8_msb
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Finding
+     - Severity
+     - Fix
+     - Shown by
+   * - C1, fixed offset leaves both switches off
+     - moderate
+     - Complementary edges that cross high.
+     - Not built yet (drivers).
+   * - C2, trim of unit-length fingers
+     - serious
+     - Long series fingers, about 11 devices a cell.
+     - Not built yet (trim).
+   * - C3, LSB cells heavy
+     - minor
+     - LSB cascode and switches scaled to their current.
+     - Not built yet (dac8 schematic).
+   * - C4, XMR shifts the trim push
+     - minor
+     - XMR cascoded from VBC.
+     - Not built yet (trim).
+   * - C5, rout reads a dead cell through its current
+     - minor
+     - None to the locked figure. The cell note says what it measures.
+     - ``doc/dac8_msb.rst``, with the shorted-cascode run.
+   * - C6, figures printed when undecided
+     - serious
+     - No figure, or an error.
+     - ``tests/test_switching_bench.py`` (no current, output still moving), ``tests/test_cost.py`` (stimulus as simulated), ``tests/test_montecarlo.py`` (yield search at its bound).
+   * - C7, cross-checks blind to a factor of 2
+     - serious
+     - Second simulations and exact edges.
+     - ``tests/test_cross_checks.py`` (rout, headroom) and ``tests/test_switching_bench.py`` (a 0.2 ns late edge fails).
+   * - C8, fault switch in the layout
+     - serious
+     - The patch adds the tie itself.
+     - ``tests/faults/cascode_gate_tied.patch``, run whole by signoff.
+   * - C9, sizing hard-codes dac8
+     - serious
+     - Corners from the limits file, numbers from the input, named refusals.
+     - ``tests/test_sizing.py``, 10-bit copies.
+   * - C10, own checks repeat sign-off
+     - moderate
+     - Metal short check and port label test removed.
+     - Removed in the repairs of dac8_msb.
+   * - C11, B2's overdrive ratio estimated
+     - minor
+     - The plan uses the measured 0.87.
+     - Not built yet (trim sizing).
+
+Work orders
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Finding
+     - Severity
+     - Fix
+     - Shown by
+   * - W1, six calibrated rows open on the schematic
+     - serious
+     - Their ROW/schematic rows go back into pending.
+     - Not built yet (dac8 schematic).
+   * - W2, decoder library missing at sign-off
+     - serious
+     - build runs rtl, tests read the log for the load error.
+     - Not built yet (decoder).
+   * - W3, two-sided yield tolerance
+     - serious
+     - One-sided check within the binomial error.
+     - Not built yet (relations).
+   * - W4, analog clock in the static bench
+     - serious
+     - Digital clock and codes, bridges on the 19 lines only.
+     - Not built yet (decoder and static bench).
+   * - W5, 10-bit sizing test could not pass
+     - serious
+     - Derived numbers without ngspice, named refusals.
+     - ``tests/test_sizing.py``.
+   * - W6, static bench costs hours
+     - serious
+     - 21 codes rebuilt by superposition, merged netlist.
+     - Not built yet (static bench).
+   * - W7, rebuild multiplies the level error
+     - serious
+     - Levels within 0.004 LSB of an operating point.
+     - Not built yet (static bench).
+   * - W8, merged netlist stale in fault copies
+     - serious
+     - make runs the extraction and the merge in every fault build.
+     - Not built yet (array layout).
+   * - W9, budget inputs short
+     - serious
+     - Faults, reltol, trim and drivers counted.
+     - Not built yet (static bench cost report).
+   * - W10, decoder errors outside the 21 codes
+     - serious
+     - Level at 255 checks the rebuild, Icarus test of all codes.
+     - Not built yet (decoder and static bench).
