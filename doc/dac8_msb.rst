@@ -147,7 +147,7 @@ These come from ``signoff run signoff/dac8.toml`` in a clean clone of commit "da
 
 With CAL selected, CAL carries 64.07 uA to 64.13 uA over the five corners and each output carries at most 0.19 pA, at ss_hot. ``tests/test_cell_bench.py`` runs that case on the extracted netlist at every corner.
 
-The switching bench (``benches/switching.sp``) steers the cell between OUTP and OUTN into 500 ohm loads with 0.2 ns gate edges and 0.3 ns of overlap. On the extracted netlist, ``signoff sim signoff/dac8.toml switching`` gave a 32.0 mV output step that settles to 0.5 LSB (1 mV) within 0.58 ns to 0.63 ns when OUTP turns on and 0.42 ns to 0.48 ns when it turns off, over the five corners. That is the cell alone, without the wiring and the switches of the other cells on the output, so it is a floor for the dynamic rows and not a figure for them. No row uses this bench yet, so ``signoff run`` does not run it.
+The switching bench (``benches/switching.sp``) steers the cell between OUTP and OUTN into 500 ohm loads with 0.2 ns gate edges and 0.3 ns of overlap. Each settling time runs from the first gate edge of its transition, so the one after OUTP turns off includes the 0.3 ns overlap. On the extracted netlist, ``signoff sim signoff/dac8_crossings.toml switching`` gave a 32.0 mV output step that settles to 0.5 LSB (1 mV) within 0.575 ns to 0.625 ns when OUTP turns on and 0.515 ns to 0.575 ns when it turns off, over the five corners ("Crossings of dac8_msb", Switching bench). That is the cell alone, without the wiring and the switches of the other cells on the output, so it is a floor for the dynamic rows and not a figure for them. No row uses this bench yet, so ``signoff run`` does not run it.
 
 What the output resistance row measures
 ---------------------------------------
@@ -223,7 +223,7 @@ Most of the spread of msb_unit_current_mc comes from XMB, the 4-unit diode tile 
      - 4.1387
      - 0.99 percent
 
-In quadrature XMB alone gives 0.78 percent against the 150 samples and 0.85 percent against the 300, which is about three quarters of the variance and close to the 0.85 percent that the plan expects of a 4-unit tile ("Monotrim and dac8", Bias). What is left, 0.44 percent, is the spread of the cell itself. Every sample of the four runs stays inside 3.8 uA to 4.2 uA. The held netlist and the runs come from these commands on 2026-12-22, at the same commit as above.
+In quadrature XMB alone gives 0.78 percent against the 150 samples and 0.85 percent against the 300, which is about three quarters of the variance and close to the 0.85 percent that the plan expects of a 4-unit tile ("Monotrim and dac8", Bias). What is left, 0.44 percent, is the spread of the cell itself. Every sample of the four runs stays inside 3.8 uA to 4.2 uA. The held netlist and the runs come from these commands on 2026-12-22, at commit "Crossings configuration and a full-scale headroom bench of dac8_msb", before the cell bench tightened its reltol, which moves the output resistance and not the unit current.
 
 .. code-block:: sh
 
