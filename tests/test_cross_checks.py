@@ -15,14 +15,15 @@ SWING_V = 255 * 4e-6 * 500
 ROUT_TOLERANCE = 0.02
 
 
-def operating_point(levels, probes):
-    """A deck of our own at tt: dac8_msb with OUTP on, one .op for each OUTP level below VDD.
+def operating_point(corner, levels, probes):
+    """A deck of our own: dac8_msb with OUTP on, one .op for each OUTP level below VDD.
 
     The figures are printed with 12 digits, because echo keeps only six and the output
     current moves by about 1 nA in 64 uA over the swing.
     """
-    lines = ["* dac8_msb operating points", f".lib cornerMOShv.lib {kits.corner_section('tt')}", ".temp 27", NETLIST,
-             "VDD VDD 0 3.3", "IREF VDD IREF 16u", "Xdut VDD 0 IREF OUTP OUTN CAL VDD 0 0 dac8_msb",
+    lines = ["* dac8_msb operating points", f".lib cornerMOShv.lib {kits.corner_section(corner.process)}",
+             f".temp {corner.temp}", NETLIST, f"VDD VDD 0 {corner.vdd}", "IREF VDD IREF 16u",
+             "Xdut VDD 0 IREF OUTP OUTN CAL VDD 0 0 dac8_msb",
              "VOUT VDD OUTP 0", "VN VDD OUTN 0", "VC VDD CAL 0", ".control", "set numdgt = 12"]
     for index, level in enumerate(levels):
         lines += [f"alter VOUT dc = {level}", "op", f"let current_{index} = i(VOUT)", f"print current_{index}"]
@@ -45,10 +46,10 @@ def cell_bench(bench_deck, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def second_rout(tmp_path_factory):
+def second_rout(corners, tmp_path_factory):
     # Its own output levels, centred on the bench's swing, at the top, the middle and the bottom
     levels = (0, SWING_V / 2, SWING_V)
-    deck = operating_point(levels, {})
+    deck = operating_point(corners["tt"], levels, {})
     run = spice.run_decks({"rout": deck}, tmp_path_factory.mktemp("rout"), workers=1)["rout"]
     currents = run.values(*(f"current_{index}" for index in range(3)))
     top, middle, bottom = (currents[f"current_{index}"] for index in range(3))
@@ -67,12 +68,12 @@ def test_halved_rout_sweep_is_caught(cell_bench, second_rout):
 
 
 @pytest.fixture(scope="module")
-def headroom_point(tmp_path_factory):
+def headroom_point(corners, tmp_path_factory):
     probes = {}
     for device in ("xm1a", "xm2", "xsp"):
         for quantity in ("vdss", "vds", "vgs", "vth"):
             probes[f"{device}_{quantity}"] = f"@n.xdut.{device}.nsg13_hv_nmos[{quantity}]"
-    run = spice.run_decks({"headroom": operating_point((SWING_V,), probes)},
+    run = spice.run_decks({"headroom": operating_point(corners["tt"], (SWING_V,), probes)},
                           tmp_path_factory.mktemp("headroom"), workers=1)["headroom"]
     return run.values(*(f"{name}_0" for name in probes))
 
