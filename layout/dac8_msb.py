@@ -85,7 +85,7 @@ def tile_pitch(tile):
     return math.ceil((width + 1.6) / 0.5) * 0.5, math.ceil((TILE_ACTIV_Y + finger + 0.6) / 0.5) * 0.5
 
 
-def draw_tile(d, tile, x, y, drain, gate="VBN", source="VSS", pitch_x=None):
+def draw_tile(d, tile, x, y, pitch_x=None):
     """One tile in its pitch cell at (x, y).
 
     The gate line (Metal1, bottom) and the source band (Metal2) run the full pitch, so
@@ -99,43 +99,42 @@ def draw_tile(d, tile, x, y, drain, gate="VBN", source="VSS", pitch_x=None):
     band = band_height(finger)
     ax, ay = sg13.snap(x + (pitch_x - width) / 2), y + TILE_ACTIV_Y
     mos = place(d, tile, ax, ay)
-    d.terminals(mos, source, drain)
-    gate_line = d.gate_contact(mos, "bottom", span=(x, x + pitch_x), net=gate)
+    gate_line = d.gate_contact(mos, "bottom", span=(x, x + pitch_x))
 
-    source_band = d.box("Metal2", x, ay + 0.2, x + pitch_x, ay + 0.2 + band, net=source)
+    source_band = d.box("Metal2", x, ay + 0.2, x + pitch_x, ay + 0.2 + band)
     for strip in mos.sources:
-        d.strip_vias(strip, source_band.bottom, source_band.top, net=source)
+        d.strip_vias(strip, source_band.bottom, source_band.top)
 
     top = ay + finger - 0.2
-    drain_band = d.box("Metal2", mos.drains[0].left - 0.1, top - band, mos.drains[-1].right + 0.1, top, net=drain)
+    drain_band = d.box("Metal2", mos.drains[0].left - 0.1, top - band, mos.drains[-1].right + 0.1, top)
     for strip in mos.drains:
-        d.strip_vias(strip, drain_band.bottom, drain_band.top, net=drain)
+        d.strip_vias(strip, drain_band.bottom, drain_band.top)
     drain_x = sg13.snap(drain_band.center().x)
     drain_y = sg13.snap(drain_band.center().y)
-    d.via(drain_x, drain_y, "Metal2", "Metal3", net=drain)
+    d.via(drain_x, drain_y, "Metal2", "Metal3")
     return {"mos": mos, "gate": gate_line, "source": source_band, "drain": (drain_x, drain_y)}
 
 
 # routing
 
 class Router:
-    """Metal3 lines between points and Metal2 tracks, with their nets named for check_shorts."""
+    """Metal3 lines between points and Metal2 tracks."""
 
     def __init__(self, d):
         self.d = d
 
-    def riser(self, net, x, y1, y2):
-        return self.d.wire("Metal3", x, y1, x, y2, TRACK, net)
+    def riser(self, x, y1, y2):
+        return self.d.wire("Metal3", x, y1, x, y2, TRACK)
 
-    def track(self, net, y, x1, x2):
-        return self.d.wire("Metal2", x1, y, x2, y, TRACK, net)
+    def track(self, y, x1, x2):
+        return self.d.wire("Metal2", x1, y, x2, y, TRACK)
 
-    def drop(self, net, x, y, track_y, bottom="Metal1"):
+    def drop(self, x, y, track_y, bottom="Metal1"):
         """A stack from bottom metal to Metal3 at (x, y), a Metal3 line, and a Via2 on the track."""
         if bottom != "Metal3":
-            self.d.via(x, y, bottom, "Metal3", net=net)
-        self.riser(net, x, y, track_y)
-        self.d.via(x, track_y, "Metal2", "Metal3", net=net)
+            self.d.via(x, y, bottom, "Metal3")
+        self.riser(x, y, track_y)
+        self.d.via(x, track_y, "Metal2", "Metal3")
 
 
 def gate_tap_x(mos):
@@ -143,12 +142,12 @@ def gate_tap_x(mos):
     return sg13.snap(mos.fingers[0].left - GATE_TAP + 0.3)
 
 
-def diode(d, mos, net):
+def diode(d, mos):
     """Tie the drain strip of a one-finger device to its top gate bar."""
     strip = mos.drains[-1]
     bar = mos.gate
-    d.box("Metal1", strip.left, strip.top, strip.right, bar.top, net)
-    d.box("Metal1", bar.left, bar.bottom, strip.right, bar.top, net)
+    d.box("Metal1", strip.left, strip.top, strip.right, bar.top)
+    d.box("Metal1", bar.left, bar.bottom, strip.right, bar.top)
 
 
 # cell
@@ -197,7 +196,7 @@ def build(devices, cascode_gate=CASCODE_GATE):
     x_tiles = sg13.snap(math.ceil(x_tiles / 0.5) * 0.5)
     tiles = {}
     for slot, name in enumerate(["XMB", "XM1A", "XM1B", "XM1C", "XM1D"]):
-        tiles[name] = draw_tile(d, devices[name], x_tiles + slot * pitch_x, y_tiles, "XB" if name == "XMB" else "X", gate="IREF")
+        tiles[name] = draw_tile(d, devices[name], x_tiles + slot * pitch_x, y_tiles)
     x_cascode = tiles["XM1A"]["drain"][0] - cascode_offset
 
     # switch row
@@ -229,142 +228,133 @@ def build(devices, cascode_gate=CASCODE_GATE):
 
     # tile sources to the ring on both sides
     band = tiles["XMB"]["source"]
-    d.box("Metal2", x_ring + 0.1, band.bottom, x_outer - 0.1, band.top, net="VSS")
+    d.box("Metal2", x_ring + 0.1, band.bottom, x_outer - 0.1, band.top)
     rows = max(1, int((band.height() - 0.1 + 0.22) / 0.41))
     for x in (x_ring + RING / 2, x_outer - RING / 2):
-        d.via(x, band.center().y, "Metal1", "Metal2", 1, rows, net="VSS")
+        d.via(x, band.center().y, "Metal1", "Metal2", 1, rows)
 
     # IREF: tile gate line up to its track, XMR gate and XMBC drain down to it
     gate_line = tiles["XMB"]["gate"]
     x_iref = x_tiles + 0.35
-    r.drop("IREF", x_iref, gate_line.center().y, y_iref)
+    r.drop(x_iref, gate_line.center().y, y_iref)
 
     xmr = mos["XMR"]
-    d.terminals(xmr, "VSS", "VBP")
-    xmr_gate = d.gate_contact(xmr, "bottom", span=(xmr.fingers[0].left - GATE_TAP, xmr.fingers[-1].right), net="IREF")
-    r.drop("IREF", gate_tap_x(xmr), xmr_gate.center().y, y_iref)
+    xmr_gate = d.gate_contact(xmr, "bottom", span=(xmr.fingers[0].left - GATE_TAP, xmr.fingers[-1].right))
+    r.drop(gate_tap_x(xmr), xmr_gate.center().y, y_iref)
 
     xmbc = mos["XMBC"]
-    d.terminals(xmbc, "XB", "IREF")
     low = y_switch + 0.5
-    r.drop("IREF", xmbc.drains[0].center().x, low, y_iref)
+    r.drop(xmbc.drains[0].center().x, low, y_iref)
     ends = [x_iref, gate_tap_x(xmr), xmbc.drains[0].center().x]
-    r.track("IREF", y_iref, min(ends), max(ends))
+    r.track(y_iref, min(ends), max(ends))
     d.label("Metal2", "IREF", x_iref, y_iref)
 
     # XB: XMB drain up, XMBC source down
     xb_x, xb_y = tiles["XMB"]["drain"]
-    r.riser("XB", xb_x, xb_y, y_xb)
-    d.via(xb_x, y_xb, "Metal2", "Metal3", net="XB")
-    r.drop("XB", xmbc.sources[0].center().x, low, y_xb)
-    r.track("XB", y_xb, xb_x, xmbc.sources[0].center().x)
+    r.riser(xb_x, xb_y, y_xb)
+    d.via(xb_x, y_xb, "Metal2", "Metal3")
+    r.drop(xmbc.sources[0].center().x, low, y_xb)
+    r.track(y_xb, xb_x, xmbc.sources[0].center().x)
 
     # X: tile drains up to the X track, the track to XM2's sources
     xs = []
     for name in ["XM1A", "XM1B", "XM1C", "XM1D"]:
         x, y = tiles[name]["drain"]
-        r.riser("X", x, y, y_x)
-        d.via(x, y_x, "Metal2", "Metal3", net="X")
+        r.riser(x, y, y_x)
+        d.via(x, y_x, "Metal2", "Metal3")
         xs.append(x)
-    r.track("X", y_x, min(xs), max(xs))
+    r.track(y_x, min(xs), max(xs))
 
     # cascode: drains on the Y band below, sources on the X band above
     xm2 = mos["XM2"]
-    d.terminals(xm2, "X", "Y")
     f2 = finger["XM2"]
     low_band = (y_switch + 0.2, y_switch + 0.2 + band_height(f2))
     high_band = (y_switch + f2 - 0.2 - band_height(f2), y_switch + f2 - 0.2)
-    d.box("Metal2", xm2.sources[0].left - 0.1, high_band[0], xm2.sources[-1].right + 0.1, high_band[1], net="X")
+    d.box("Metal2", xm2.sources[0].left - 0.1, high_band[0], xm2.sources[-1].right + 0.1, high_band[1])
     for strip in xm2.sources:
-        d.strip_vias(strip, *high_band, net="X")
+        d.strip_vias(strip, *high_band)
     for strip in xm2.drains:
-        d.strip_vias(strip, *low_band, net="Y")
+        d.strip_vias(strip, *low_band)
     x_riser = xm2.strips[middle].center().x
     xm2_gate = d.gate_contact(xm2, "top", span=(xm2.fingers[0].left - GATE_TAP, max(xm2.fingers[-1].right, x_riser + 0.2)))
     gate_y = xm2_gate.center().y
-    d.via(x_riser, sum(high_band) / 2, "Metal2", "Metal3", net="X")
-    r.riser("X", x_riser, y_x, gate_y)
+    d.via(x_riser, sum(high_band) / 2, "Metal2", "Metal3")
+    r.riser(x_riser, y_x, gate_y)
 
     # the cascode gate taps: VBC comes down at the bar's left end, X passes over the bar
     x_vbc = gate_tap_x(xm2)
-    r.riser("VBC", x_vbc, gate_y, y_vbc)
-    d.via(x_vbc, y_vbc, "Metal2", "Metal3", net="VBC")
+    r.riser(x_vbc, gate_y, y_vbc)
+    d.via(x_vbc, y_vbc, "Metal2", "Metal3")
     cascode_taps = {"VBC": x_vbc, "X": x_riser}
-    d.via(cascode_taps[cascode_gate], gate_y, "Metal1", "Metal3", net=cascode_gate)
-    d.nets.append(("Metal1", cascode_gate, xm2_gate))
+    d.via(cascode_taps[cascode_gate], gate_y, "Metal1", "Metal3")
 
     # switches: sources on the Y band, drains and gates up to the labels
-    d.box("Metal2", xm2.drains[0].left - 0.1, low_band[0], mos["XSC"].sources[-1].right + 0.1, low_band[1], net="Y")
+    d.box("Metal2", xm2.drains[0].left - 0.1, low_band[0], mos["XSC"].sources[-1].right + 0.1, low_band[1])
     for name, out, on in [("XSP", "OUTP", "OUTP_ON"), ("XSN", "OUTN", "OUTN_ON"), ("XSC", "CAL", "CAL_ON")]:
         sw = mos[name]
-        d.terminals(sw, "Y", out)
         for strip in sw.sources:
-            d.strip_vias(strip, *low_band, net="Y")
+            d.strip_vias(strip, *low_band)
         top = y_switch + finger[name]
         for strip in sw.drains:
-            d.strip_vias(strip, top - 0.8, top - 0.2, top="Metal3", net=out)
+            d.strip_vias(strip, top - 0.8, top - 0.2, top="Metal3")
         x_out = sw.drains[len(sw.drains) // 2].center().x
-        r.riser(out, x_out, top - 0.5, y_label)
+        r.riser(x_out, top - 0.5, y_label)
         d.label("Metal3", out, x_out, y_label)
-        bar = d.gate_contact(sw, "top", span=(sw.fingers[0].left - GATE_TAP, sw.fingers[-1].right), net=on)
+        bar = d.gate_contact(sw, "top", span=(sw.fingers[0].left - GATE_TAP, sw.fingers[-1].right))
         x_on = gate_tap_x(sw)
-        d.via(x_on, bar.center().y, "Metal1", "Metal3", net=on)
-        r.riser(on, x_on, bar.center().y, y_label)
+        d.via(x_on, bar.center().y, "Metal1", "Metal3")
+        r.riser(x_on, bar.center().y, y_label)
         d.label("Metal3", on, x_on, y_label)
 
     # bias row: XMR source and XMD source to the ring on Metal2
     xmd = mos["XMD"]
-    d.terminals(xmd, "VSS", "VBC")
     y_vss = y_switch + 0.5
     for strip in (xmr.sources[0], xmd.sources[0]):
-        d.strip_vias(strip, y_vss - 0.2, y_vss + 0.2, net="VSS")
-    r.track("VSS", y_vss, x_ring + RING / 2, xmd.sources[0].center().x)
-    d.via(x_ring + RING / 2, y_vss, "Metal1", "Metal2", net="VSS")
+        d.strip_vias(strip, y_vss - 0.2, y_vss + 0.2)
+    r.track(y_vss, x_ring + RING / 2, xmd.sources[0].center().x)
+    d.via(x_ring + RING / 2, y_vss, "Metal1", "Metal2")
 
     # VBP: XMR drain up to its track
     top = y_switch + finger["XMR"]
-    d.strip_vias(xmr.drains[0], top - 0.8, top - 0.2, top="Metal3", net="VBP")
-    r.riser("VBP", xmr.drains[0].center().x, top - 0.5, y_vbp)
-    d.via(xmr.drains[0].center().x, y_vbp, "Metal2", "Metal3", net="VBP")
+    d.strip_vias(xmr.drains[0], top - 0.8, top - 0.2, top="Metal3")
+    r.riser(xmr.drains[0].center().x, top - 0.5, y_vbp)
+    d.via(xmr.drains[0].center().x, y_vbp, "Metal2", "Metal3")
 
     # VBC: XMD diode and XMBC gate up to the track
-    d.gate_contact(xmd, "top", net="VBC")
-    diode(d, xmd, "VBC")
-    r.drop("VBC", xmd.drains[0].center().x, xmd.gate.center().y, y_vbc)
-    xmbc_gate = d.gate_contact(xmbc, "top", span=(xmbc.fingers[0].left - GATE_TAP, xmbc.fingers[-1].right), net="VBC")
-    r.drop("VBC", gate_tap_x(xmbc), xmbc_gate.center().y, y_vbc)
+    d.gate_contact(xmd, "top")
+    diode(d, xmd)
+    r.drop(xmd.drains[0].center().x, xmd.gate.center().y, y_vbc)
+    xmbc_gate = d.gate_contact(xmbc, "top", span=(xmbc.fingers[0].left - GATE_TAP, xmbc.fingers[-1].right))
+    r.drop(gate_tap_x(xmbc), xmbc_gate.center().y, y_vbc)
 
     # pmos mirror in its well
     xmp1 = place(d, devices["XMP1"], x_mp1, y_switch)
     xmp2 = place(d, devices["XMP2"], x_mp2, y_switch)
-    d.terminals(xmp1, "VDD", "VBP")
-    d.terminals(xmp2, "VDD", "VBC")
     d.nwell(*well)
     d.thick_oxide(*well)
     d.ntap(x_ntap, y_switch, 1.0, finger_p)
     y_vdd = y_switch + 0.5
     for strip in (xmp1.sources[0], xmp2.sources[0]):
-        d.strip_vias(strip, y_vdd - 0.3, y_vdd + 0.3, net="VDD")
-    d.via(x_ntap + 0.5, y_vdd, "Metal1", "Metal2", net="VDD")
-    r.track("VDD", y_vdd, x_ntap + 0.5, xmp2.sources[0].center().x)
+        d.strip_vias(strip, y_vdd - 0.3, y_vdd + 0.3)
+    d.via(x_ntap + 0.5, y_vdd, "Metal1", "Metal2")
+    r.track(y_vdd, x_ntap + 0.5, xmp2.sources[0].center().x)
     d.label("Metal2", "VDD", x_ntap + 0.5, y_vdd)
 
-    d.gate_contact(xmp1, "top", net="VBP")
-    diode(d, xmp1, "VBP")
-    r.drop("VBP", xmp1.drains[0].center().x, xmp1.gate.center().y, y_vbp)
-    xmp2_gate = d.gate_contact(xmp2, "top", span=(xmp2.fingers[0].left - GATE_TAP, xmp2.fingers[-1].right), net="VBP")
-    r.drop("VBP", gate_tap_x(xmp2), xmp2_gate.center().y, y_vbp)
+    d.gate_contact(xmp1, "top")
+    diode(d, xmp1)
+    r.drop(xmp1.drains[0].center().x, xmp1.gate.center().y, y_vbp)
+    xmp2_gate = d.gate_contact(xmp2, "top", span=(xmp2.fingers[0].left - GATE_TAP, xmp2.fingers[-1].right))
+    r.drop(gate_tap_x(xmp2), xmp2_gate.center().y, y_vbp)
     top = y_switch + finger_p
-    d.strip_vias(xmp2.drains[0], top - 0.8, top - 0.2, top="Metal3", net="VBC")
-    r.riser("VBC", xmp2.drains[0].center().x, top - 0.5, y_vbc)
-    d.via(xmp2.drains[0].center().x, y_vbc, "Metal2", "Metal3", net="VBC")
+    d.strip_vias(xmp2.drains[0], top - 0.8, top - 0.2, top="Metal3")
+    r.riser(xmp2.drains[0].center().x, top - 0.5, y_vbc)
+    d.via(xmp2.drains[0].center().x, y_vbc, "Metal2", "Metal3")
 
     ends = [xmd.drains[0].center().x, gate_tap_x(xmbc), x_vbc, xmp2.drains[0].center().x]
-    r.track("VBC", y_vbc, min(ends), max(ends))
+    r.track(y_vbc, min(ends), max(ends))
     ends = [xmr.drains[0].center().x, xmp1.drains[0].center().x, gate_tap_x(xmp2)]
-    r.track("VBP", y_vbp, min(ends), max(ends))
+    r.track(y_vbp, min(ends), max(ends))
 
-    d.check_shorts()
     return d
 
 

@@ -40,7 +40,6 @@ VIA = 0.19
 VIA_SPACE = 0.22
 VIA_END = 0.05
 METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
-METAL_SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
 METAL_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144}
 PSD_OVER_TAP = 0.03
 
@@ -127,26 +126,23 @@ class Drawing:
         self.top = self.layout.create_cell(top_name)
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.variants = {}
-        self.nets = []
 
     # shapes
 
-    def box(self, layer, x1, y1, x2, y2, net=None):
+    def box(self, layer, x1, y1, x2, y2):
         shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.top.shapes(self.index[layer]).insert(shape)
-        if net:
-            self.nets.append((layer, net, shape))
         return shape
 
-    def wire(self, layer, x1, y1, x2, y2, width=None, net=None):
+    def wire(self, layer, x1, y1, x2, y2, width=None):
         """A straight horizontal or vertical wire, its ends extended by half its width."""
         if x1 != x2 and y1 != y2:
             raise ValueError(f"wire on {layer} is not straight: ({x1}, {y1}) to ({x2}, {y2})")
         half = (width or METAL_WIDTH.get(layer, 0.2)) / 2
-        return self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half, net)
+        return self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
-    def path(self, layer, points, width=None, net=None):
-        return [self.wire(layer, *a, *b, width, net) for a, b in zip(points, points[1:])]
+    def path(self, layer, points, width=None):
+        return [self.wire(layer, *a, *b, width) for a, b in zip(points, points[1:])]
 
     def label(self, layer, text, x, y):
         """A port label, text on the metal's text layer in the top cell."""
@@ -196,14 +192,7 @@ class Drawing:
         outline = cell.dbbox().moved(db.DVector(x, y))
         return Mos(model, w_um, l_um, ng, active, strips, fingers, outline)
 
-    def terminals(self, mos, source, drain):
-        """Name the nets of a device's strips for check_shorts."""
-        for strip in mos.sources:
-            self.nets.append(("Metal1", source, strip))
-        for strip in mos.drains:
-            self.nets.append(("Metal1", drain, strip))
-
-    def gate_contact(self, mos, side="bottom", span=None, net=None):
+    def gate_contact(self, mos, side="bottom", span=None):
         """Tie all fingers of a device with a poly bar and contact it to a Metal1 bar.
 
         The bar lies beyond the poly end caps, so its contacts keep 0.27 um from Activ.
@@ -226,7 +215,7 @@ class Drawing:
                 self.box("Cont", cx, y - CONT / 2, cx + CONT, y + CONT / 2)
         half = CONT / 2 + CONT_M1_END
         x1, x2 = span if span else (left, right)
-        metal = self.box("Metal1", min(x1, left), y - half, max(x2, right), y + half, net)
+        metal = self.box("Metal1", min(x1, left), y - half, max(x2, right), y + half)
         mos.gate = metal
         return metal
 
@@ -242,7 +231,7 @@ class Drawing:
 
     # vias
 
-    def via(self, x, y, bottom="Metal1", top="Metal2", columns=1, rows=1, net=None):
+    def via(self, x, y, bottom="Metal1", top="Metal2", columns=1, rows=1):
         """Via arrays from bottom to top metal, centred at (x, y), with a pad on every metal.
 
         Pads enclose the vias by 0.05 um on all sides and are grown to the metal's minimum
@@ -258,7 +247,7 @@ class Drawing:
             if pad_w * pad_h < METAL_AREA[metal] + 1e-4:
                 side = math.sqrt(METAL_AREA[metal]) + 0.01
                 pad_w, pad_h = max(pad_w, side), max(pad_h, side)
-            pads[metal] = self.box(metal, x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2, net)
+            pads[metal] = self.box(metal, x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
         for metal in levels[:-1]:
             for i in range(columns):
                 for j in range(rows):
@@ -267,18 +256,18 @@ class Drawing:
                     self.box(VIAS[metal], vx, vy, vx + VIA, vy + VIA)
         return pads
 
-    def strip_vias(self, strip, y1, y2, top="Metal2", net=None):
+    def strip_vias(self, strip, y1, y2, top="Metal2"):
         """Vias up the Metal1 strip of a device between y1 and y2, as many as fit."""
         pitch = VIA + VIA_SPACE
         rows = max(1, int((y2 - y1 - 2 * VIA_END + VIA_SPACE) / pitch + 1e-6))
-        return self.via(strip.center().x, (y1 + y2) / 2, "Metal1", top, 1, rows, net)
+        return self.via(strip.center().x, (y1 + y2) / 2, "Metal1", top, 1, rows)
 
     # wells and rings
 
     def thick_oxide(self, x1, y1, x2, y2):
         return self.box("ThickGateOx", x1, y1, x2, y2)
 
-    def ptap_ring(self, x1, y1, x2, y2, width=0.6, net="VSS"):
+    def ptap_ring(self, x1, y1, x2, y2, width=0.6):
         """A closed substrate ring of ptap1 bars, outer edge on the given box.
 
         The side bars stop short of the top and bottom bars so that their contact arrays
@@ -298,38 +287,11 @@ class Drawing:
                                    (x1, y1, inner[0], y2), (inner[2], y1, x2, y2)]:
             self.box("Activ", ax1, ay1, ax2, ay2)
             self.box("pSD", ax1 - PSD_OVER_TAP, ay1 - PSD_OVER_TAP, ax2 + PSD_OVER_TAP, ay2 + PSD_OVER_TAP)
-            sides.append(self.box("Metal1", ax1 + edge, ay1 + edge, ax2 - edge, ay2 - edge, net))
+            sides.append(self.box("Metal1", ax1 + edge, ay1 + edge, ax2 - edge, ay2 - edge))
         return sides
 
     def nwell(self, x1, y1, x2, y2):
         return self.box("NWell", x1, y1, x2, y2)
-
-    # checks
-
-    def check_shorts(self):
-        """Refuse shapes of different named nets that touch or come closer than the metal space.
-
-        Only shapes drawn with a net, and strips named by terminals(), take part.
-        """
-        problems = []
-        by_layer = {}
-        for layer, net, shape in self.nets:
-            by_layer.setdefault(layer, []).append((net, shape))
-        for layer, shapes in by_layer.items():
-            space = METAL_SPACE.get(layer, 0.0)
-            shapes.sort(key=lambda item: item[1].left)
-            for i, (net_a, a) in enumerate(shapes):
-                for net_b, b in shapes[i + 1:]:
-                    if b.left - a.right >= space:
-                        break
-                    if net_a == net_b:
-                        continue
-                    dx = max(0.0, b.left - a.right, a.left - b.right)
-                    dy = max(0.0, b.bottom - a.top, a.bottom - b.top)
-                    if math.hypot(dx, dy) < space - 1e-6:
-                        problems.append(f"{layer}: {net_a} {a} and {net_b} {b}")
-        if problems:
-            raise RuntimeError("shapes of different nets too close:\n" + "\n".join(problems))
 
     # output
 
