@@ -13,9 +13,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = "design/dac8.json"
 OUTPUT = "build/layout/dac8_msb.gds"
 
-# The net on the gate of the cascode XM2. The cascode_gate_tied fault sets it to "X".
-CASCODE_GATE = "VBC"
-
 Device = namedtuple("Device", "model width length finger_count")
 
 INSTANCES = {
@@ -85,15 +82,14 @@ def tile_pitch(tile):
     return math.ceil((width + 1.6) / 0.5) * 0.5, math.ceil((TILE_ACTIV_Y + finger + 0.6) / 0.5) * 0.5
 
 
-def draw_tile(drawing, tile, left, bottom, pitch_x=None):
+def draw_tile(drawing, tile, left, bottom):
     """One tile in its pitch cell, lower left corner at (left, bottom).
 
     The gate line (Metal1, bottom) and the source band (Metal2) run the full pitch, so
     tiles in a row join them by abutment. The drain band ends in a Via2 pad at its centre,
-    where a Metal3 line leaves upwards. A tile of other sizes in an array (the width cut
-    fault) takes the array's pitch_x so that the outline stays put.
+    where a Metal3 line leaves upwards.
     """
-    pitch_x = pitch_x or tile_pitch(tile)[0]
+    pitch_x = tile_pitch(tile)[0]
     width = sg13.active_width(tile.length, tile.finger_count)
     finger = tile.width / tile.finger_count
     band = band_height(finger)
@@ -152,7 +148,7 @@ def diode(drawing, mos):
 
 # cell
 
-def build(devices, cascode_gate=CASCODE_GATE):
+def build(devices):
     drawing = sg13.Drawing("dac8_msb")
     router = Router(drawing)
     tile = devices["XM1A"]
@@ -276,17 +272,17 @@ def build(devices, cascode_gate=CASCODE_GATE):
     for strip in xm2.drains:
         drawing.strip_vias(strip, *low_band)
     x_riser = xm2.strips[middle].center().x
-    xm2_gate = drawing.gate_contact(xm2, "top", span=(xm2.fingers[0].left - GATE_TAP, max(xm2.fingers[-1].right, x_riser + 0.2)))
-    gate_y = xm2_gate.center().y
-    drawing.via(x_riser, sum(high_band) / 2, "Metal2", "Metal3")
-    router.riser(x_riser, y_x, gate_y)
+    y_high = sum(high_band) / 2
+    drawing.via(x_riser, y_high, "Metal2", "Metal3")
+    router.riser(x_riser, y_x, y_high)
 
-    # the cascode gate taps: VBC comes down at the bar's left end, X passes over the bar
+    # cascode gate: VBC comes down to the bar's left end
+    xm2_gate = drawing.gate_contact(xm2, "top", span=(xm2.fingers[0].left - GATE_TAP, xm2.fingers[-1].right))
+    gate_y = xm2_gate.center().y
     x_vbc = gate_tap_x(xm2)
+    drawing.via(x_vbc, gate_y, "Metal1", "Metal3")
     router.riser(x_vbc, gate_y, y_vbc)
     drawing.via(x_vbc, y_vbc, "Metal2", "Metal3")
-    cascode_taps = {"VBC": x_vbc, "X": x_riser}
-    drawing.via(cascode_taps[cascode_gate], gate_y, "Metal1", "Metal3")
 
     # switches: sources on the Y band, drains and gates up to the labels
     drawing.box("Metal2", xm2.drains[0].left - 0.1, low_band[0], mos["XSC"].sources[-1].right + 0.1, low_band[1])
