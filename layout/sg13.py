@@ -57,20 +57,27 @@ def snap(value):
 
 
 def um(value):
-    """A PCell parameter string such as '3u' from a value in um."""
-    if isinstance(value, str):
-        return value
-    return f"{snap(value):g}u"
+    """A PCell parameter string such as '3u' from a value in um or a PCell string."""
+    return f"{snap(to_um(value)):g}u"
 
 
 def to_um(value):
-    if not isinstance(value, str):
-        return float(value)
-    text = value.strip().lower()
+    """A length in um from a number in um or a PCell string in metres such as '3u' or '3e-6'."""
     scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text) * 1e6
+    try:
+        if isinstance(value, str):
+            text = value.strip().lower()
+            if text[-1:] in scale:
+                number = float(text[:-1]) * scale[text[-1]]
+            else:
+                number = float(text) * 1e6
+        else:
+            number = float(value)
+    except (TypeError, ValueError):
+        number = math.nan
+    if not math.isfinite(number):
+        raise ValueError(f"length {value!r} is neither a number in um nor a PCell value such as '3u'")
+    return number
 
 
 def finger_pitch(l):
@@ -170,6 +177,7 @@ class Drawing:
 
         The PCell draws a finger under 0.3 um that is no multiple of 10 nm without contacts,
         and KLayout goes on, so such a finger is refused here, as is one off the 5 nm grid.
+        On the 10 nm grid under 0.3 um it draws a wider Activ, which the outline check refuses.
         """
         if model not in ("nmosHV", "pmosHV"):
             raise ValueError(f"unknown device {model}")
@@ -225,7 +233,7 @@ class Drawing:
 
     def ntap(self, x, y, w, l):
         if min(to_um(w), to_um(l)) < NTAP_MIN:
-            raise ValueError("ntap1 under 1 um draws a narrow nBuLay (NBL.a)")
+            raise ValueError(f"ntap1 of {to_um(w):g} by {to_um(l):g} um is under 1 um and draws a narrow nBuLay (NBL.a)")
         cell = self.pcell("ntap1", {"w": um(w), "l": um(l)}, x, y)
         return self.shapes_of(cell, "Metal1", x, y)
 
