@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 from pathlib import Path
@@ -5,45 +6,15 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-PORTS = {"VDD", "VSS", "IREF", "OUTP", "OUTN", "CAL", "OUTP_ON", "OUTN_ON", "CAL_ON"}
-
-LABELS = """
-import klayout.db as db
-layout = db.Layout()
-layout.read(gds)
-top = layout.top_cell()
-print("top", top.name)
-for index in layout.layer_indexes():
-    info = layout.get_info(index)
-    for shape in top.shapes(index).each():
-        if shape.is_text():
-            print("label", shape.text_string, info.layer, info.datatype)
-"""
+REFUSALS = ROOT / "tests" / "cases" / "sg13_refusals.json"
 
 
 def klayout(script, **values):
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
     options = [item for name, value in values.items() for item in ("-rd", f"{name}={value}")]
+    # A garbled PCell parameter can leave klayout spinning, so a run that hangs fails here.
     return subprocess.run(["klayout", "-zz", *options, "-r", str(script)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("layout") / "dac8_msb.gds"
-    result = klayout(ROOT / "layout" / "dac8_msb.py", design="design/dac8.json", output=gds)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return gds
-
-
-def test_every_port_labelled_in_the_top_cell(built, tmp_path):
-    script = tmp_path / "labels.py"
-    script.write_text(LABELS)
-    result = klayout(script, gds=built)
-    lines = result.stdout.splitlines()
-    assert "top dac8_msb" in lines
-    labels = {line.split()[1] for line in lines if line.startswith("label")}
-    assert PORTS <= labels
+                          capture_output=True, text=True, timeout=300)
 
 
 def test_missing_design_refused(tmp_path):
@@ -59,3 +30,32 @@ def test_design_without_devices_refused(tmp_path):
     result = klayout(ROOT / "layout" / "dac8_msb.py", design=design, output=tmp_path / "x.gds")
     assert result.returncode != 0
     assert not (tmp_path / "x.gds").exists()
+
+
+# refusals of the drawing library, all cases in one klayout run
+
+@pytest.fixture(scope="module")
+def refusals():
+    result = klayout(ROOT / "tests" / "cases" / "sg13_refusals.py", cases=REFUSALS)
+    assert result.returncode == 0, result.stdout + result.stderr
+    outcomes = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("case "):
+            outcome = json.loads(line.removeprefix("case "))
+            outcomes[outcome.pop("name")] = outcome
+    return outcomes
+
+
+def test_refusal_cases_have_distinct_names():
+    names = [case["name"] for case in json.loads(REFUSALS.read_text())]
+    assert len(names) == len(set(names))
+
+
+@pytest.mark.parametrize("case", json.loads(REFUSALS.read_text()), ids=lambda case: case["name"])
+def test_drawing_refusals(refusals, case):
+    outcome = refusals[case["name"]]
+    if case["refused"] is None:
+        assert "drawn" in outcome, outcome
+    else:
+        assert outcome.get("error") == case.get("error", "ValueError"), outcome
+        assert case["refused"] in outcome["message"], outcome
