@@ -8,14 +8,13 @@ Every bench ends with ``rusage all``, and its post script ``benches/cost.py`` pr
 Cell bench
 ----------
 
-The cell bench solves three DC points and one operating point, so it has no timepoints and no events. The figures below come from ``signoff run signoff/dac8.toml`` in a clean clone on 2026-12-22, held to two cores of the machine with ``taskset -c 0,1``, before the bench tightened its reltol for the output resistance.
+The cell bench solves three DC points and one operating point, so it has no timepoints and no events. Its output resistance is a difference of about 1 nA in 64 uA, so the bench sets reltol to 1e-6 for its DC sweep, which the default of 1e-3 left 2 percent off a second simulation. The figures below come from ``signoff run signoff/dac8.toml`` inside ``.ci/run`` in a clean clone of commit "Second simulations take the tt corner from the limits file" merged with the layout repairs, on 2026-12-22, with an empty HOME and held to two cores of the machine with ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Devices
-     - Events
      - Timepoints
      - Iterations
      - Analysis (s)
@@ -23,40 +22,35 @@ The cell bench solves three DC points and one operating point, so it has no time
    * - tt
      - 35
      - 0
-     - 0
-     - 389
-     - 0.099
-     - 0.46
+     - 405
+     - 0.111
+     - 0.57
    * - ss_hot
      - 35
      - 0
-     - 0
-     - 389
-     - 0.092
-     - 0.45
+     - 407
+     - 0.115
+     - 0.57
    * - ff_cold
      - 35
      - 0
-     - 0
-     - 605
-     - 0.083
-     - 0.31
+     - 625
+     - 0.186
+     - 0.68
    * - sf
      - 35
      - 0
-     - 0
-     - 397
-     - 0.055
-     - 0.27
+     - 413
+     - 0.166
+     - 0.69
    * - fs
      - 35
      - 0
-     - 0
-     - 393
-     - 0.097
-     - 0.43
+     - 409
+     - 0.137
+     - 0.63
 
-The 40 mismatch samples at tt took 0.25 s to 0.49 s each (median 0.34 s) and 14.3 s together, of which 2.9 s was analysis. Most of a run is loading the kit's model files, so the cell bench is no guide to transient cost.
+The 40 mismatch samples at tt took 0.36 s to 0.94 s each (median 0.45 s) and 19.9 s together, of which 3.8 s was analysis. Most of a run is loading the kit's model files, so the cell bench is no guide to transient cost.
 
 Transient cost per device
 -------------------------
@@ -84,6 +78,8 @@ To get the cost of a timepoint we ran the switching bench (``benches/switching.s
 
 The plan assumed 11.5 us. Two of the three extracted runs gave 9.1 us and the first gave 12.5 us, and runs that shared their core with other jobs gave up to 15 us. We take 9.1 us for a core of its own, and keep in mind that a loaded machine costs a third more.
 
+The switching bench has since taken its edge times from parameters and counts its events from the stimulus that the simulator saw. The same command on core 7 (``taskset -c 7``), run three times on the extracted netlist and twice on the schematic on 2026-12-22 while other simulations shared the machine, gave 4 events and 4,033 timepoints in every run, 1.85 s to 2.05 s of analysis extracted (13.1 to 14.5 us per device and timepoint) and 0.79 s to 0.81 s on the schematic (13.9 to 14.3 us). We could not tell whether other jobs slowed those runs, so they stand beside the figures above and do not replace them.
+
 Projection to the static bench of dac8
 --------------------------------------
 
@@ -104,19 +100,21 @@ The dac8 design review (Budgets, B4) counts about 6,150 timepoints for the stati
 
 The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of the reference cell and a dummy ring of 38 tiles at four fingers each already give 423 devices, before cascodes, switches, trim sources and drivers. The first line just meets the plan's 45 s for one static run, and at 12.5 us it would not. The second misses it by 28 s and would take most of the 45 minutes of CI for the static runs alone. This is the finding to carry into the array work. The levers are the ones the plan names (dummies, slot time and maximum step), but one of them is weaker than the plan thinks. Magic splits a multi-finger device into one device a finger, as it did with our tiles, so a dummy row drawn as one device does not stay one device after extraction. We must count what the extracted array really holds before we set the slot time.
 
-CI of this issue
-----------------
+CI
+--
 
-These times come from ``.ci/run`` in a clean clone on 2026-12-22, with an empty HOME and held to two cores with ``taskset -c 0,1``.
+These times come from ``.ci/run`` in a clean clone on 2026-12-22, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` now makes the venv itself, so its time includes the Python packages.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time
-   * - ``signoff run signoff/dac8.toml`` whole, with the fault run
-     - 27 s
-   * - ``make test`` (build, sign-off, 81 tests)
-     - 57 s
-   * - ``.ci/run`` with the venv and its packages
-     - 81 s
+   * - DRC of dac8_msb
+     - 16 s
+   * - Spec rows, 5 corners and 40 samples of the cell bench
+     - 34 s
+   * - The cascode_gate_tied fault
+     - 10 s
+   * - ``make test`` (venv, build, sign-off, 170 tests)
+     - 122 s
