@@ -119,7 +119,7 @@ Layout
 Results
 -------
 
-These come from ``signoff run signoff/dac8.toml`` in a clean clone of commit "dac8_msb layout: guard ring around the PMOS well as well" on 2026-12-22, on Magic's extracted netlist. DRC, LVS, extraction and the cascode_gate_tied fault pass.
+These come from ``signoff run signoff/dac8.toml`` inside ``.ci/run`` in a clean clone of the repairs of dac8_msb on 2026-12-22, on Magic's extracted netlist, after the cell bench tightened its reltol for the output resistance. DRC, LVS, extraction and the cascode_gate_tied fault pass. The fault, whose patch ties XM2's gate to X in the template and the layout alike, brings msb_rout down to 8.8 MOhm at ff_cold and 27.7 MOhm at most over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +136,8 @@ These come from ``signoff run signoff/dac8.toml`` in a clean clone of commit "da
      - ff_cold, 0.19 uA inside
    * - msb_rout
      - at least 82 MOhm
-     - 6353 MOhm
-     - 11577 MOhm
+     - 6267 MOhm
+     - 11256 MOhm
      - ff_cold
    * - msb_unit_current_mc
      - 3.8 uA to 4.2 uA
