@@ -3,7 +3,7 @@ Design review
 
 dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell. The rest of the block is open in signoff/pending.
 
-The plan, "Monotrim and dac8", was reviewed for ordinary operation (O), limits and mode changes (L) and budgets (B). The landed dac8_msb was reviewed as a circuit, as code and by runs at the crossings (C), and the next four work orders were tried against signoff (W). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
+The "dac8 design review" read the plan, "Monotrim and dac8", for ordinary operation (O), limits and mode changes (L) and budgets (B). Its later sections read the landed dac8_msb as a circuit, as code and by runs at the crossings (C), and tried the next four work orders against signoff (W). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
 
 Plan
 ----
