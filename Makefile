@@ -15,7 +15,7 @@ INSTALLED := $(MONOTRIM_VENV)/.installed
 MONOTRIM := $(PYTHON) -m monotrim.cli
 TOOLS := ngspice klayout magic netgen iverilog verilator signoff
 
-.PHONY: all venv check-tools check-pdk size netlist layout build signoff test pytest pending
+.PHONY: all venv check-tools check-pdk fit size netlist layout build signoff test pytest pending
 
 all: signoff
 
@@ -36,6 +36,12 @@ check-tools:
 check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "kit $(PDK) not found under PDK_ROOT"; exit 1; }
+
+# matching fit, rerun by hand when the kit changes: it rewrites the committed json and plot
+FIT_WORKERS ?= 2
+fit: check-pdk $(INSTALLED)
+	$(MONOTRIM) fit design/sg13_hv_nmos_fit.in.toml -o design/sg13_hv_nmos_fit.json \
+	  --plot doc/matching_fit.png --work build/fit --workers $(FIT_WORKERS)
 
 # sizing, a target of its own: the build reads design/dac8.json and never writes it
 size: check-pdk $(INSTALLED)

@@ -65,7 +65,7 @@ Ports
 Sizing
 ------
 
-The unit is sized for the stretch row inl_raw. That row asks all 40 samples to pass, so ``monotrim size`` targets a 90 percent chance of that, which is 99.74 percent a sample. Its brute-force Monte Carlo of the 4 plus 4 segmentation gives a unit sigma of 1.68 percent for that yield, where the relation of van den Bosch et al. would ask for 1.04 percent. With the kit's single-device figures of 7 mV um and 0.5 percent um and an overdrive of 0.3 V (2 Id / gm), this needs 7.8 um2 of gate, and the tool finds 2.9 um by 2.7 um from the simulated current density of 1 um wide fingers. The cascode and the switches are sized from the same curves for overdrives of 0.2 V and 0.25 V at L = 0.5 um, and target no yield.
+The unit is sized for the stretch row inl_raw. That row asks all 40 samples to pass, so ``monotrim size`` targets a 90 percent chance of that, which is 99.74 percent a sample. Its brute-force Monte Carlo of the 4 plus 4 segmentation gives a unit sigma of 1.68 percent for that yield, where the relation of van den Bosch et al. would ask for 1.04 percent. With the single-device coefficients that ``make fit`` measured (6.96 mV um and 0.489 percent um, with a width and a length term, "Matching of sg13_hv_nmos") and an overdrive of 0.3 V (2 Id / gm), this needs 7.8 um2 of gate, and the tool finds 2.9 um by 2.7 um from the simulated current density of 1 um wide fingers. The unit sigma is then 1.675 percent. The kit's own figures of 7 mV um and 0.5 percent um, which the first sizing used, gave the same size. The cascode and the switches are sized from the same curves for overdrives of 0.2 V and 0.25 V at L = 0.5 um, and target no yield.
 
 The sizing checks the headroom at every corner with OUTP at VDD - 0.51 V. The margins are the drain-source voltage above the model's saturation voltage.
 

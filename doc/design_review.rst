@@ -27,7 +27,7 @@ Plan
    * - O3, degeneration relation misstated
      - minor
      - Both terms over (1 + gm Rs)^2, resistor term added.
-     - Plain form in ``monotrim/relations.py``. The degenerated form and its Monte Carlo are not built yet.
+     - Both forms in ``monotrim/relations.py``, held against an ngspice Monte Carlo with the kit's rhigh in ``doc/matching.rst`` (``tests/test_fit.py``).
    * - O4, width cut regenerated away
      - minor
      - Sizing is a make target of its own, the build only reads the design file.

@@ -1,9 +1,10 @@
 """The monotrim command."""
 
 import argparse
+import resource
 import sys
 
-from monotrim import build, sizing
+from monotrim import build, fit, sizing
 from monotrim import kit as kits
 from monotrim.spice import SpiceError
 
@@ -27,6 +28,34 @@ def size(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def fitted(arguments: argparse.Namespace) -> int:
+    inputs = fit.read_inputs(arguments.inputs)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = fit.run_fit(inputs, arguments.work, short=arguments.short, workers=arguments.workers)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    fit.write(result, arguments.output)
+    if arguments.plot:
+        fit.plot(result, arguments.plot)
+
+    for name, entry in result["coefficients"].items():
+        print(f"{name} = {entry['value']} +- {entry['standard_error']} ({entry['kind']})")
+    for row in result["kit_comparison"]:
+        state = "" if row["within"] is None else ("  within" if row["within"] else "  MISSED")
+        print(f"{row['coefficient']}: fitted {row['fitted']}, kit {row['kit']} ({row['kit_parameter']}), "
+              f"ratio {row['ratio']}{state}")
+    for row in result["current_sources"]["rows"]:
+        print(f"{row['case']}: overdrive {row['overdrive_v']} V, gm Rs {row['gm_rs']}, "
+              f"relation {row['predicted_pct']} %, Monte Carlo {row['simulated_pct']} %, error {row['error_pct']} %"
+              + ("" if row["within"] else "  MISSED"))
+    devices = len(result["geometries"]) * result["samples_per_geometry"]
+    sources = sum(row["samples"] for row in result["current_sources"]["rows"])
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"{devices} devices and {sources} sources in {2 * len(result['seeds']) + 1} ngspice runs, "
+          f"{cpu:.0f} s of ngspice CPU")
+    print(f"wrote {arguments.output}")
+    return 0
+
+
 def netlists(arguments: argparse.Namespace) -> int:
     for path in build.netlists(arguments.design, arguments.output):
         print(f"wrote {path}")
@@ -47,6 +76,15 @@ def parser() -> argparse.ArgumentParser:
     sized.add_argument("--work", default="build/size", help="run folder")
     sized.set_defaults(handler=size)
 
+    fitting = commands.add_parser("fit", help="fit the matching of sg13_hv_nmos from single-device Monte Carlo")
+    fitting.add_argument("inputs", help="fit inputs, e.g. design/sg13_hv_nmos_fit.in.toml")
+    fitting.add_argument("-o", "--output", default="design/sg13_hv_nmos_fit.json")
+    fitting.add_argument("--work", default="build/fit", help="run folder")
+    fitting.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default %(default)s)")
+    fitting.add_argument("--short", action="store_true", help="the first seeds only, as CI runs it")
+    fitting.add_argument("--plot", help="write the fit plot to this PNG")
+    fitting.set_defaults(handler=fitted)
+
     built = commands.add_parser("build", help="write the schematic netlists from a design file")
     built.add_argument("design", help="design file, e.g. design/dac8.json")
     built.add_argument("-o", "--output", default="netlist")
@@ -59,7 +97,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kits.KitError, SpiceError, sizing.SizingError, build.BuildError) as error:
+    except (kits.KitError, SpiceError, sizing.SizingError, build.BuildError, fit.FitError) as error:
         print(f"monotrim: {error}", file=sys.stderr)
         return 1
 

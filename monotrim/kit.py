@@ -10,6 +10,10 @@ KIT_NAME = "ihp-sg13g2"
 KNOWN_KITS = (KIT_NAME,)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
+# Model range of sg13_hv_nmos, per finger (cornerMOShv.lib header)
+L_RANGE_UM = (0.45, 10.0)
+W_RANGE_UM = (0.3, 10.0)
+
 
 class KitError(RuntimeError):
     pass
@@ -31,6 +35,10 @@ class Kit:
     @property
     def corner_lib(self) -> Path:
         return self.ngspice_models / "cornerMOShv.lib"
+
+    @property
+    def resistor_lib(self) -> Path:
+        return self.ngspice_models / "cornerRES.lib"
 
     @property
     def mismatch_lib(self) -> Path:
@@ -84,6 +92,15 @@ def corner_section(process: str, mismatch: bool = False, kit: Kit | None = None)
     kit = kit or get_kit()
     if section not in corner_sections(kit):
         raise KitError(f"section {section} not found in {kit.corner_lib}")
+    return section
+
+
+def resistor_section(section: str = "res_typ_mismatch", kit: Kit | None = None) -> str:
+    kit = kit or get_kit()
+    path = existing(kit.resistor_lib)
+    sections = re.findall(r"^\s*\.lib\s+(\S+)\s*$", path.read_text(), re.IGNORECASE | re.MULTILINE)
+    if section not in sections:
+        raise KitError(f"section {section} not found in {path}")
     return section
 
 

@@ -8,12 +8,10 @@ from typing import NamedTuple
 
 import numpy as np
 
-from monotrim import build, montecarlo, relations, spice
+from monotrim import build, fit, montecarlo, relations, spice
 from monotrim import kit as kits
+from monotrim.kit import L_RANGE_UM, W_RANGE_UM
 
-# Model range of sg13_hv_nmos, per finger (cornerMOShv.lib header)
-L_RANGE_UM = (0.45, 10.0)
-W_RANGE_UM = (0.3, 10.0)
 GRID_UM = 0.05
 
 SATURATION_MARGIN_V = 0.1
@@ -34,9 +32,10 @@ INPUT_KEYS = {
     "cascode": ("overdrive_v", "l_um", "fingers"),
     "switch": ("overdrive_v", "l_um", "fingers"),
     "bias": ("pmos_w_um", "pmos_l_um", "diode_w_um", "diode_l_um"),
+    "mismatch": ("fit",),
     "signoff": ("limits",),
 }
-TEXT_KEYS = ("name", "limits")
+TEXT_KEYS = ("name", "limits", "fit")
 
 
 class SizingError(ValueError):
@@ -198,18 +197,27 @@ def device(model, finger_w_um, l_um, fingers, what):
 
 
 # mismatch
-def kit_mismatch(kit=None):
-    """Single-device coefficients of sg13_hv_nmos as the kit states them."""
-    parameters = kits.mismatch_parameters(kit)
+def fitted_mismatch(inputs):
+    """Single-device coefficients of sg13_hv_nmos from the committed fit that the input names."""
+    path = inputs["mismatch"]["fit"]
     try:
-        return {
-            "a_vt_mv_um": parameters["sg13g2_hv_nmos_delvto_mm"] * 1000,
-            "a_beta_pct_um": parameters["sg13g2_hv_nmos_factuo_mm"] * 100,
-            "kind": "single-device",
-            "source": "kit statistics, sg13g2_moshv_mismatch.lib",
-        }
-    except KeyError as error:
-        raise SizingError(f"the kit's mismatch file has no {error.args[0]}") from None
+        coefficients = fit.read_result(ROOT / path)["coefficients"]
+    except fit.FitError as error:
+        raise SizingError(str(error)) from None
+    for name, entry in coefficients.items():
+        if entry.get("kind") != "single-device":
+            raise SizingError(f"{path}: coefficient {name} is {entry.get('kind')!r}, sizing takes single-device ones")
+    return {
+        **{name: coefficients[name]["value"] for name in ("a_vt_mv_um", "a_beta_pct_um", "width_nm", "length_nm")},
+        "kind": "single-device",
+        "source": f"monotrim fit, {path}",
+    }
+
+
+def unit_mismatch(mismatch, w_um, l_um, overdrive_v):
+    """Relative current sigma of one unit with the fit's area, width and length terms."""
+    beta = relations.beta_mismatch(mismatch["a_beta_pct_um"], w_um, l_um, mismatch["width_nm"], mismatch["length_nm"])
+    return relations.source_mismatch(beta, mismatch["a_vt_mv_um"] / 1000 / math.sqrt(w_um * l_um), overdrive_v)
 
 
 def unit_sigma_target(inputs):
@@ -316,27 +324,40 @@ def unit_geometry(curves, area_um2, current_a, overdrive_v):
     return up_to_grid(area_um2 / length), up_to_grid(length)
 
 
+def unit_size(curves, mismatch, sigma, current_a, overdrive_v, rounds=20):
+    """Unit W, L and sigma for a target sigma.
+
+    The area law gives the first area. The width and length terms and the grid then move the
+    sigma, so the area grows by the squared ratio until the sigma is on or under the target.
+    """
+    area = relations.area_for_mismatch(sigma, mismatch["a_vt_mv_um"], mismatch["a_beta_pct_um"], overdrive_v)
+    for _ in range(rounds):
+        w_um, l_um = unit_geometry(curves, area, current_a, overdrive_v)
+        found = unit_mismatch(mismatch, w_um, l_um, overdrive_v)
+        if found <= sigma:
+            return w_um, l_um, found
+        area *= (found / sigma) ** 2 * 1.001
+    raise SizingError(f"the unit does not reach a sigma of {sigma * 100:.3f} percent in {rounds} rounds")
+
+
 def width_for(curves, length_um, current_a, overdrive_v):
     return up_to_grid(current_a / density_at(curves, length_um, overdrive_v))
 
 
 # sizes
-def size(inputs, corners, folder, kit=None):
+def size(inputs, corners, folder):
     numbers = derive(inputs, corners)
     dac = inputs["dac"]
     unit_current = dac["unit_current_ua"] * 1e-6
     cell_current = numbers["cell_current_ua"] * 1e-6
-    mismatch = kit_mismatch(kit)
+    mismatch = fitted_mismatch(inputs)
     target = unit_sigma_target(inputs)
     curves = overdrive_curves(Path(folder) / "reference")
 
     # unit source
     overdrive = inputs["unit"]["overdrive_v"]
-    area = relations.area_for_mismatch(target["brute_force_sigma_pct"] / 100, mismatch["a_vt_mv_um"],
-                                       mismatch["a_beta_pct_um"], overdrive)
-    unit_w, unit_l = unit_geometry(curves, area, unit_current, overdrive)
-    unit_sigma = relations.current_mismatch(mismatch["a_vt_mv_um"], mismatch["a_beta_pct_um"],
-                                            unit_w * unit_l, overdrive)
+    unit_w, unit_l, unit_sigma = unit_size(curves, mismatch, target["brute_force_sigma_pct"] / 100,
+                                           unit_current, overdrive)
 
     # cascodes and switches
     cascode, switch, bias = inputs["cascode"], inputs["switch"], inputs["bias"]

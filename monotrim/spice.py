@@ -189,11 +189,20 @@ def read_traces(raw: str | Path, names=None) -> dict[str, np.ndarray]:
         names = [trace for trace in found.values() if trace.lower() != "time"]
         if not names:
             raise SpiceError(f"raw file holds no traces but time: {raw}")
+    for name in names:
+        if name.lower() not in found:
+            listing = ", ".join(list(found.values())[:20]) + (", ..." if len(found) > 20 else "")
+            raise SpiceError(f"trace {name} not in {raw}, it holds {listing}")
+
+    # Read every wanted trace in one pass. spicelib reads a lazy file trace by trace, and each
+    # read builds a record of all traces, which took 24 GB on a file of 14,000 traces.
+    try:
+        data = RawRead(raw, traces_to_read=[found[name.lower()] for name in names], dialect="ngspice", verbose=False)
+    except Exception as error:
+        raise SpiceError(f"cannot read raw file {raw}: {error}") from error
 
     traces = {}
     for name in names:
-        if name.lower() not in found:
-            raise SpiceError(f"trace {name} not in {raw}, it holds {', '.join(found.values())}")
         try:
             wave = np.atleast_1d(np.asarray(data.get_wave(found[name.lower()])))
         except Exception as error:

@@ -39,10 +39,13 @@ def test_unit_sigma_against_hand_calculation(design):
     # beta term 0.5 / 3 = 0.1667 percent, threshold term 2 * 7 mV / 3 / 0.3 V = 1.5556 percent.
     assert relations.current_mismatch(7, 0.5, 9, 0.3) == pytest.approx(math.hypot(0.1667e-2, 1.5556e-2), rel=1e-3)
 
+    # The unit of 2.9 by 2.7 um with the fitted coefficients, by hand:
+    # beta 0.489303^2 / 7.83 + (2.25698 nm / 2.9 um)^2 + (3.63113 nm / 2.7 um)^2 gives 0.2339 percent,
+    # threshold 2 * 6.9596 mV / sqrt(7.83) / 0.3 V gives 1.6581 percent, together 1.6745 percent.
     unit = design["devices"]["unit"]
-    area = unit["w_um"] * unit["l_um"]
-    hand = math.hypot(0.005 / math.sqrt(area), 2 * 0.007 / math.sqrt(area) / 0.3)
-    assert design["unit"]["sigma_pct"] == pytest.approx(hand * 100, rel=2e-3)
+    assert (unit["w_um"], unit["l_um"]) == (2.9, 2.7)
+    assert design["mismatch"]["a_vt_mv_um"] == pytest.approx(6.9596)
+    assert design["unit"]["sigma_pct"] == pytest.approx(1.6745, abs=6e-4)
 
 
 def test_each_term_alone():
@@ -127,6 +130,21 @@ def test_input_without_a_key_refused(tmp_path):
     path.write_text(text)
     with pytest.raises(sizing.SizingError, match=r"\[unit\] has no overdrive_v"):
         sizing.read_inputs(path)
+
+
+def test_missing_fit_refused(tmp_path):
+    inputs = input_copy(tmp_path, ('fit = "design/sg13_hv_nmos_fit.json"', 'fit = "design/absent_fit.json"'))
+    with pytest.raises(sizing.SizingError, match="fit result not found"):
+        sizing.fitted_mismatch(inputs)
+
+
+def test_pair_difference_fit_refused(tmp_path):
+    fitted = json.loads((ROOT / "design" / "sg13_hv_nmos_fit.json").read_text())
+    fitted["coefficients"]["a_vt_mv_um"]["kind"] = "pair-difference"
+    (tmp_path / "pair.json").write_text(json.dumps(fitted))
+    inputs = input_copy(tmp_path, ('fit = "design/sg13_hv_nmos_fit.json"', f'fit = "{tmp_path / "pair.json"}"'))
+    with pytest.raises(sizing.SizingError, match="single-device"):
+        sizing.fitted_mismatch(inputs)
 
 
 def test_negative_input_refused(tmp_path):
@@ -469,3 +487,28 @@ def test_unit_geometry_garbled_input_refused(curves, area, current):
 def test_unit_geometry_without_curves_refused():
     with pytest.raises(sizing.SizingError, match="no overdrive curves"):
         sizing.unit_geometry({}, 2.0, 4e-6, 0.305)
+
+
+# unit size with the fit's width and length terms
+def synthetic_curves():
+    overdrive = np.linspace(0.1, 1.0, 50)
+    return {length: (overdrive, 1e-4 / length * overdrive ** 2) for length in sizing.REFERENCE_LENGTHS_UM}
+
+
+def test_unit_size_with_area_law_only():
+    mismatch = {"a_vt_mv_um": 7, "a_beta_pct_um": 0.5, "width_nm": 0, "length_nm": 0}
+    w, l, sigma = sizing.unit_size(synthetic_curves(), mismatch, 0.0168, 4e-6, 0.3)
+    assert sigma <= 0.0168
+    assert w * l == pytest.approx(relations.area_for_mismatch(0.0168, 7, 0.5, 0.3), rel=0.03)
+
+
+def test_unit_size_grows_for_width_term():
+    # A 20 nm width spread adds about 1 percent at 2 um, so the area law alone falls short.
+    mismatch = {"a_vt_mv_um": 7, "a_beta_pct_um": 0.5, "width_nm": 20, "length_nm": 0}
+    first = relations.area_for_mismatch(0.0168, 7, 0.5, 0.3)
+    w, l, sigma = sizing.unit_size(synthetic_curves(), mismatch, 0.0168, 4e-6, 0.3)
+    assert sigma <= 0.0168
+    assert sizing.unit_mismatch(mismatch, w, l, 0.3) == sigma
+    assert w * l > 1.2 * first
+    with pytest.raises(sizing.SizingError, match="in 1 rounds"):
+        sizing.unit_size(synthetic_curves(), mismatch, 0.0168, 4e-6, 0.3, rounds=1)
