@@ -156,7 +156,7 @@ The width and length terms are not the kit's 3 nm. The width term comes out at 2
 .. image:: matching_fit.png
    :alt: sigma VT and sigma beta against 1 / sqrt(W L), with 95 percent intervals, the fitted law and the kit's line
 
-The plot puts each geometry's sigma against 1 / sqrt(W L). The lines are the fitted area law and the kit's figure. On the right, the open squares are the full fit with its width and length terms, which is why the short and narrow points sit well above the area line.
+``make fit`` draws this plot from the json it writes. It puts each geometry's sigma against 1 / sqrt(W L). The lines are the fitted area law and the kit's figure. On the right, the open squares are the full fit with its width and length terms, which is why the short and narrow points sit well above the area line.
 
 Current-source relation
 -----------------------
@@ -227,6 +227,6 @@ Use in dac8
 Cost and CI
 -----------
 
-The full fit simulates 9,000 devices and 10,000 sources in 21 ngspice runs, one thread a run. On two cores (``taskset -c 0,1 make fit``) it took 147 s of ngspice CPU and 87 s of wall time.
+The full fit simulates 9,000 devices and 10,000 sources in 21 ngspice runs, one thread a run. On two cores (``taskset -c 0,1 make fit``) it took 147 s of ngspice CPU and 87 s of wall time. A second run of the same command wrote the same json and plot byte for byte, in 159 s of ngspice CPU.
 
 CI does not run the full fit. ``tests/test_fit.py`` runs the same code on the first two seeds only, 200 samples a geometry and 400 a source case, which took 31 s of ngspice CPU and 19 s on two cores. Every committed sigma must lie inside the short run's confidence band. There are 23 bands, 18 geometry sigmas and 5 source cases, so each band is taken at 1 - 0.05 / 23 and the whole set holds at 95 percent. The same file holds the committed fit to its 10 percent tolerances, and a small input in ``tests/cases/fit_small.in.toml`` shows that two runs from the same seed list write the same json.

@@ -17,6 +17,7 @@ from monotrim.kit import L_RANGE_UM, W_RANGE_UM
 KIT_TOLERANCE = 0.10
 RELATION_TOLERANCE = 0.10
 
+GATED_COEFFICIENTS = ("a_vt_mv_um", "a_beta_pct_um")
 CONFIDENCE = 0.95
 GATE_STEP_PROBE_V = 0.001
 SIGNIFICANT = 6
@@ -311,7 +312,7 @@ def compare_with_kit(coefficients, kit=None):
     for name, (parameter, kit_value) in kit_figures(kit).items():
         value, error = coefficients[name]
         ratio = value / kit_value
-        gated = name in ("a_vt_mv_um", "a_beta_pct_um")
+        gated = name in GATED_COEFFICIENTS
         rows.append({
             "coefficient": name,
             "fitted": value,
@@ -360,11 +361,9 @@ def nominal_source_deck(inputs):
 
 def bias_points(inputs, run):
     """Gate voltage of each case from the nominal sweep, and the drain current there."""
-    traces = spice.read_traces(run.raw)
-    try:
-        gate, current = traces["v(g)"], -traces["i(vd)"]
-    except KeyError as error:
-        raise FitError(f"nominal source run has no trace {error.args[0]}") from None
+    resistors = [f"i(vr{index})" for index in range(len(inputs["degeneration"]["resistor_l_um"]))]
+    traces = spice.read_traces(run.raw, ["v(g)", "i(vd)", *resistors])
+    gate, current = traces["v(g)"], -traces["i(vd)"]
     gm = np.gradient(current, gate)
     keep = (current > 1e-9) & (gm > 0)
     overdrive = np.where(keep, 2 * current / np.where(gm > 0, gm, 1), np.nan)
@@ -437,7 +436,9 @@ def source_currents(inputs, runs):
     """Nominal operating point and Monte Carlo currents of each case, over every seed."""
     count = inputs["source"]["devices_per_deck"]
     cases = source_cases(inputs)
-    found = {case["name"]: [None, [], []] for case in cases}
+    nominals = {}
+    devices = {case["name"]: [] for case in cases}
+    resistors = {case["name"]: [] for case in cases}
     for run in runs:
         traces = spice.read_traces(run.raw)
 
@@ -451,18 +452,29 @@ def source_currents(inputs, runs):
 
         for case in cases:
             name = case["name"]
-            record = found[name]
-            if record[0] is None:
+            degenerated = case["resistor_l_um"] is not None
+
+            # the operating point from the first run, where the nominal copies stand the same in every run
+            if name not in nominals:
                 copies = {probe: value(f"i(vi{name}{probe})") for probe in "npm"}
-                record[0] = {"drain_a": copies["n"],
-                             "stage_gm_s": (copies["p"] - copies["m"]) / (2 * GATE_STEP_PROBE_V)}
-                if case["resistor_l_um"] is not None:
-                    record[0]["resistor_ohm"] = resistance(f"{name}_rn")
-            record[1] += [value(f"i(vi{name}_{sample})") for sample in range(count)]
-            if case["resistor_l_um"] is not None:
-                record[2] += [resistance(f"{name}_r{sample}") for sample in range(count)]
-    return {name: (nominal, np.array(devices), np.array(resistors))
-            for name, (nominal, devices, resistors) in found.items()}
+                nominals[name] = {"drain_a": copies["n"],
+                                  "stage_gm_s": (copies["p"] - copies["m"]) / (2 * GATE_STEP_PROBE_V)}
+                if degenerated:
+                    nominals[name]["resistor_ohm"] = resistance(f"{name}_rn")
+
+            devices[name] += [value(f"i(vi{name}_{sample})") for sample in range(count)]
+            if degenerated:
+                resistors[name] += [resistance(f"{name}_r{sample}") for sample in range(count)]
+    return {case["name"]: (nominals[case["name"]], np.array(devices[case["name"]]), np.array(resistors[case["name"]]))
+            for case in cases}
+
+
+def agreement(predicted, simulated, tolerance=RELATION_TOLERANCE):
+    """Relative error of a relation against its simulated sigma, and whether it is inside the tolerance."""
+    if not simulated > 0 or not math.isfinite(predicted):
+        raise FitError(f"cannot compare a relation of {predicted} with a simulated sigma of {simulated}")
+    error = predicted / simulated - 1
+    return error, bool(abs(error) <= tolerance)
 
 
 def check_sources(inputs, runs, coefficients):
@@ -502,10 +514,9 @@ def check_sources(inputs, runs, coefficients):
                                                               resistor_sigma)
             row.update(overdrive_v=overdrive, gm_rs=gm * resistor, resistor_kohm=resistor / 1e3,
                        resistor_sigma_pct=resistor_sigma * 100)
-        error = predicted / relative - 1
+        error, within = agreement(predicted, relative)
         row.update(predicted_pct=predicted * 100, simulated_pct=relative * 100,
-                   simulated_ci95_pct=[low * 100, high * 100], error_pct=error * 100,
-                   within=bool(abs(error) <= RELATION_TOLERANCE))
+                   simulated_ci95_pct=[low * 100, high * 100], error_pct=error * 100, within=within)
         rows.append(row)
     return rows
 

@@ -208,6 +208,32 @@ def test_relation_refusals():
         relations.beta_mismatch(0.5, 0, 1)
 
 
+# tolerances
+@pytest.mark.parametrize("predicted, within", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_relation_tolerance_edges(predicted, within):
+    error, found = fit.agreement(predicted, 1.0)
+    assert error == pytest.approx(predicted - 1)
+    assert found is within
+
+
+def test_relation_against_no_spread_refused():
+    with pytest.raises(FitError, match="cannot compare"):
+        fit.agreement(0.01, 0)
+    with pytest.raises(FitError, match="cannot compare"):
+        fit.agreement(float("nan"), 0.01)
+
+
+@pytest.mark.parametrize("a_vt, within", [(7.699, True), (7.701, False), (6.301, True), (6.299, False)])
+def test_kit_tolerance_edges(a_vt, within):
+    coefficients = {"a_vt_mv_um": (a_vt, 0.1), "a_beta_pct_um": (0.5, 0.01), "width_nm": (9, 1), "length_nm": (1, 1)}
+    rows = {row["coefficient"]: row for row in fit.compare_with_kit(coefficients)}
+    assert rows["a_vt_mv_um"]["within"] is within
+    assert rows["a_beta_pct_um"]["within"] is True
+
+    # the width and length terms are reported beside the kit's, never gated
+    assert rows["width_nm"]["within"] is None and rows["width_nm"]["ratio"] == pytest.approx(3)
+
+
 # committed fit
 def test_committed_fit_against_the_kit(committed):
     rows = {row["coefficient"]: row for row in committed["kit_comparison"]}
