@@ -103,7 +103,7 @@ The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of t
 CI
 --
 
-These times come from ``.ci/run`` in a clean clone on 2026-12-22, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` now makes the venv itself, so its time includes the Python packages.
+These times come from ``.ci/run`` in a clean clone of commit "Fit: tolerance edges, one reader of the source runs, the plot's command" on 2026-12-22, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` makes the venv itself, so its time includes the Python packages. The pytest step now carries the short form of the matching fit ("Matching of sg13_hv_nmos", Cost and CI), whose two seeds took 22 s of the 64 s in a separate pytest run on the same two cores.
 
 .. list-table::
    :header-rows: 1
@@ -111,10 +111,12 @@ These times come from ``.ci/run`` in a clean clone on 2026-12-22, with an empty 
    * - Step
      - Time
    * - DRC of dac8_msb
-     - 16 s
+     - 17 s
    * - Spec rows, 5 corners and 40 samples of the cell bench
-     - 34 s
+     - 38 s
    * - The cascode_gate_tied fault
-     - 10 s
-   * - ``make test`` (venv, build, sign-off, 170 tests)
-     - 122 s
+     - 14 s
+   * - pytest, 216 tests
+     - 64 s
+   * - ``make test`` (venv, build, sign-off, pytest)
+     - 178 s
