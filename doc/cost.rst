@@ -103,7 +103,7 @@ The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of t
 CI
 --
 
-These times come from ``.ci/run`` in a clean clone of commit "Fit: tolerance edges, one reader of the source runs, the plot's command" on 2026-12-22, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` makes the venv itself, so its time includes the Python packages. The pytest step now carries the short form of the matching fit ("Matching of sg13_hv_nmos", Cost and CI), whose two seeds took 22 s of the 64 s in a separate pytest run on the same two cores.
+These times come from ``.ci/run`` in a clean clone of commit "Fit: tolerance edges, one reader of the source runs, the plot's command" on 2026-12-22, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` makes the venv itself, so its time includes the Python packages. The pytest step now carries the short form of the matching fit ("Matching of sg13_hv_nmos", Cost and CI). Its two seeds took 22 s in a separate run of tests/test_fit.py on the same two cores.
 
 .. list-table::
    :header-rows: 1
