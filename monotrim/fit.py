@@ -166,9 +166,14 @@ def sweep_deck(inputs, seed):
             lines.append(f"XM{tag} d{tag} g 0 0 sg13_hv_nmos w={geometry.w_um}u l={geometry.l_um}u "
                          f"ng={geometry.ng} m={geometry.m}")
             saves.append(f"i(vd{tag})")
-    lines += [f".save {' '.join(saves[start:start + 50])}" for start in range(0, len(saves), 50)]
+    lines += save_lines(saves)
     lines += [f".dc VG {measure['gate_start_v']} {measure['gate_stop_v']} {measure['gate_step_v']}", ".end", ""]
     return "\n".join(lines)
+
+
+def save_lines(vectors):
+    """One .save card for every 50 vectors."""
+    return [f".save {' '.join(vectors[start:start + 50])}" for start in range(0, len(vectors), 50)]
 
 
 # extraction
@@ -400,6 +405,7 @@ def source_deck(inputs, points, seed):
              f".option seed={seed}",
              f".temp {run['temp_c']}"]
     device = f"sg13_hv_nmos w={source['w_um']}u l={source['l_um']}u"
+    saves = []
     for case in source_cases(inputs):
         name, point = case["name"], points[case["name"]]
         drop = point["drain_a"] * point["resistor_ohm"]
@@ -413,6 +419,7 @@ def source_deck(inputs, points, seed):
         for tag, gate_node, nominal in copies:
             flag = " mm_ok=0" if nominal else ""
             lines.append(f"VI{tag} d{name} i{tag} 0")
+            saves.append(f"i(vi{tag})")
             if case["resistor_l_um"] is None:
                 lines.append(f"XM{tag} i{tag} {gate_node} 0 0 {device}{flag}")
             else:
@@ -423,11 +430,9 @@ def source_deck(inputs, points, seed):
         if case["resistor_l_um"] is not None:
             for tag, nominal in [(f"{name}_rn", True)] + [(f"{name}_r{sample}", False) for sample in range(count)]:
                 lines.append(f"VA{tag} a{tag} 0 {drop:.9f}")
+                saves += [f"i(va{tag})", f"v(a{tag})"]
                 lines.append(resistor_line(f"A{tag}", f"a{tag}", inputs, case["resistor_l_um"], nominal))
-    saves = [word.split()[0] for word in lines if word.startswith(("VI", "VA"))]
-    vectors = [f"i({name.lower()})" for name in saves]
-    vectors += [f"v(a{name[2:].lower()})" for name in saves if name.startswith("VA")]
-    lines += [f".save {' '.join(vectors[start:start + 50])}" for start in range(0, len(vectors), 50)]
+    lines += save_lines([vector.lower() for vector in saves])
     lines += [".op", ".end", ""]
     return "\n".join(lines)
 

@@ -76,13 +76,16 @@ def existing_folder(path: Path) -> Path:
 
 
 # corner sections
-def corner_sections(kit: Kit | None = None) -> list[str]:
-    kit = kit or get_kit()
-    path = existing(kit.corner_lib)
-    sections = re.findall(r"^\s*\.lib\s+(\S+)\s*$", path.read_text(), re.IGNORECASE | re.MULTILINE)
+def lib_sections(path: Path) -> list[str]:
+    sections = re.findall(r"^\s*\.lib\s+(\S+)\s*$", existing(path).read_text(), re.IGNORECASE | re.MULTILINE)
     if not sections:
         raise KitError(f"no .LIB sections found in {path}")
     return sections
+
+
+def corner_sections(kit: Kit | None = None) -> list[str]:
+    kit = kit or get_kit()
+    return lib_sections(kit.corner_lib)
 
 
 def corner_section(process: str, mismatch: bool = False, kit: Kit | None = None) -> str:
@@ -97,10 +100,8 @@ def corner_section(process: str, mismatch: bool = False, kit: Kit | None = None)
 
 def resistor_section(section: str = "res_typ_mismatch", kit: Kit | None = None) -> str:
     kit = kit or get_kit()
-    path = existing(kit.resistor_lib)
-    sections = re.findall(r"^\s*\.lib\s+(\S+)\s*$", path.read_text(), re.IGNORECASE | re.MULTILINE)
-    if section not in sections:
-        raise KitError(f"section {section} not found in {path}")
+    if section not in lib_sections(kit.resistor_lib):
+        raise KitError(f"section {section} not found in {kit.resistor_lib}")
     return section
 
 
