@@ -15,7 +15,7 @@ INSTALLED := $(MONOTRIM_VENV)/.installed
 MONOTRIM := $(PYTHON) -m monotrim.cli
 TOOLS := ngspice klayout magic netgen iverilog verilator signoff
 
-.PHONY: all venv check-tools check-pdk fit size netlist layout build signoff test pytest pending
+.PHONY: all venv check-tools check-pdk fit size check netlist layout build signoff test pytest pending
 
 all: signoff
 
@@ -47,6 +47,10 @@ fit: check-pdk $(INSTALLED)
 size: check-pdk $(INSTALLED)
 	$(MONOTRIM) size design/dac8.in.toml -o design/dac8.json --work build/size
 
+# relations against brute force and the proof, about 15 s: rewrites design/relations.json and the plots of doc/relations.rst
+check: check-pdk $(INSTALLED)
+	$(MONOTRIM) check design/relations.in.toml -o design/relations.json --plots doc --work build/check
+
 netlist: check-pdk $(INSTALLED)
 	$(MONOTRIM) build design/dac8.json -o netlist
 
@@ -66,4 +70,5 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
 
-test: signoff pytest
+# pytest holds the committed relations.json against a fresh run, so it goes before check rewrites it
+test: signoff pytest check

@@ -4,7 +4,7 @@ import argparse
 import resource
 import sys
 
-from monotrim import build, fit, sizing
+from monotrim import build, check, fit, sizing
 from monotrim import kit as kits
 from monotrim.spice import SpiceError
 
@@ -56,6 +56,30 @@ def fitted(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def checked(arguments: argparse.Namespace) -> int:
+    inputs = check.read_inputs(arguments.inputs)
+    pending = check.pending_rows(arguments.pending)
+    result, (predicted_s, brute_s) = check.run_check(inputs, arguments.work, pending)
+    check.write(result, arguments.output)
+    result = check.read_result(arguments.output)
+
+    for entry in result["lines"]:
+        print(check.describe(entry))
+    print(f"speed: {predicted_s * 1e6:.1f} us for the prediction of every code, {brute_s:.2f} s for the brute force, "
+          f"ratio {brute_s / predicted_s:.3g} (this run, not in {arguments.output})")
+    print(f"wrote {arguments.output}")
+    if arguments.plots:
+        for path in check.plot(result, arguments.plots):
+            print(f"wrote {path}")
+
+    missed = check.misses(result)
+    if missed:
+        print(f"monotrim check: {len(missed)} relations miss their tolerance with no row in pending: "
+              f"{', '.join(entry['name'] for entry in missed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def netlists(arguments: argparse.Namespace) -> int:
     for path in build.netlists(arguments.design, arguments.output):
         print(f"wrote {path}")
@@ -85,6 +109,14 @@ def parser() -> argparse.ArgumentParser:
     fitting.add_argument("--plot", help="write the fit plot to this PNG")
     fitting.set_defaults(handler=fitted)
 
+    checking = commands.add_parser("check", help="hold the lecture's relations against brute force, with the proof")
+    checking.add_argument("inputs", nargs="?", default="design/relations.in.toml")
+    checking.add_argument("-o", "--output", default="design/relations.json")
+    checking.add_argument("--work", default="build/check", help="run folder")
+    checking.add_argument("--pending", default="signoff/pending", help="pending list whose rows hold a miss open")
+    checking.add_argument("--plots", help="write the plots of doc/relations.rst into this folder")
+    checking.set_defaults(handler=checked)
+
     built = commands.add_parser("build", help="write the schematic netlists from a design file")
     built.add_argument("design", help="design file, e.g. design/dac8.json")
     built.add_argument("-o", "--output", default="netlist")
@@ -97,7 +129,8 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kits.KitError, SpiceError, sizing.SizingError, build.BuildError, fit.FitError) as error:
+    except (kits.KitError, SpiceError, sizing.SizingError, build.BuildError, fit.FitError,
+            check.CheckError) as error:
         print(f"monotrim: {error}", file=sys.stderr)
         return 1
 

@@ -98,3 +98,19 @@ def sigma_for_yield(target, msb_bits, lsb_bits, limit_lsb=0.5, samples=20000, se
         else:
             high = middle
     return low
+
+
+def linearity_sigma(unit_sigma, msb_bits, lsb_bits, samples=20000, seed=DEFAULT_SEED):
+    """Sample sigma of the INL at every code and of the DNL at every step, in LSB."""
+    if samples < 2:
+        raise ValueError(f"{samples} samples give no sigma")
+    draws = unit_draws(samples, msb_bits, lsb_bits, seed)
+    inl, dnl = endpoint_inl(transfer(cells_from_units(draws, unit_sigma, msb_bits, lsb_bits), msb_bits, lsb_bits))
+    return inl.std(axis=0, ddof=1), dnl.std(axis=0, ddof=1)
+
+
+def sequential_gradient_inl(bits, step):
+    """INL in LSB of 2^bits - 1 unit cells switched in the order they sit, cell j carrying 1 + j step."""
+    cells = 1 + step * np.arange(2 ** bits - 1)
+    inl, _ = endpoint_inl(transfer(cells, bits, 0))
+    return inl[0]
