@@ -63,7 +63,7 @@ Plan
    * - B3, stretch sizing at the wrong yield
      - minor
      - Sized for 40 of 40 samples from brute force.
-     - ``tests/test_sizing.py``. The inl_raw row is not run yet.
+     - ``tests/test_sizing.py``, and the yield lines of ``make check``, which put the relation (0.938) beside the brute-force share (0.998) at the sizing's unit sigma (``doc/relations.rst``). The inl_raw row is not run yet.
    * - B4, run-time table short
      - minor
      - Faulted layouts counted, events next to timepoints.
@@ -147,7 +147,7 @@ Work orders
    * - W3, two-sided yield tolerance
      - serious
      - One-sided check within the binomial error.
-     - Not built yet (relations).
+     - ``make check`` at unit sigmas of 1, 1.675 (the sizing's) and 2 percent, gating from the start, with ``tests/test_relations.py``.
    * - W4, analog clock in the static bench
      - serious
      - Digital clock and codes, bridges on the 19 lines only.

@@ -72,6 +72,20 @@ def test_proof_line_picks_the_worst_run_in_either_order():
     assert line["ratio"] == 1.22 and "unary" in line["reference_source"] and not line["within"]
 
 
+def dnl_proof(ratios):
+    runs = [{"unit_sigma_pct": index + 1.0, "mid_code": {"code": 32, "predicted_lsb": 0.04, "brute_force_lsb": 0.04},
+             "dnl_worst": {"step": 7 + index, "predicted_lsb": ratio, "brute_force_lsb": 1.0, "ratio": ratio}}
+            for index, ratio in enumerate(ratios)]
+    return [{"bits": 6, "runs": runs}]
+
+
+def test_dnl_line_picks_the_worst_run_in_either_order():
+    line = check.random_lines(dnl_proof([1.03, 0.92]), 6)[1]
+    assert line["ratio"] == 0.92 and "code 8 to 9" in line["note"]
+    line = check.random_lines(dnl_proof([0.92, 1.03]), 6)[1]
+    assert line["ratio"] == 0.92 and "code 7 to 8" in line["note"]
+
+
 def test_compared_codes_hold_the_mid_code():
     predicted = relations.random_inl_sigma(np.arange(64), 63, 0.01)
     chosen = check.compared_codes(predicted, 6)
@@ -133,6 +147,22 @@ def test_gradient_by_hand():
     step = 1e-4
     brute = montecarlo.sequential_gradient_inl(8, step)
     assert brute[64] == pytest.approx(-step * 64 * 191 / 2 / (1 + 254 * step / 2))
+
+
+def test_yield_relation_and_share_by_hand():
+    # a unit sigma of 1/32 at 8 bits puts 0.5 LSB at one sigma of the relation, 2 Phi(1) - 1 = 0.6827
+    assert relations.bosch_yield(8, 1 / 32) == pytest.approx(0.6827, abs=1e-4)
+
+    # the samples of test_montecarlo, worst INL 11/16 and 13/16: one of two within 0.75 LSB
+    draws = np.zeros((2, 15))
+    draws[0, 8] = draws[1, 12] = 1
+    assert montecarlo.inl_yield(1, 2, 2, 0.75, draws=draws) == 0.5
+
+
+def test_largest_dnl_sigma_sits_at_a_thermometer_carry():
+    _, dnl = montecarlo.linearity_sigma(0.01, 4, 4, samples=2000, seed=1)
+    assert np.argmax(dnl) % 16 == 15
+    assert dnl.max() == pytest.approx(0.01 * math.sqrt(31), rel=0.1)
 
 
 def test_nodal_solution_by_hand():

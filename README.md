@@ -8,10 +8,10 @@ On a fresh machine with the tools below, two commands do everything.
 
 ```
 make          # build netlists and layouts from design/dac8.json, then signoff run signoff/dac8.toml
-make test     # the same build, signoff run whole, then every pytest test
+make test     # the same build, signoff run whole, every pytest test, then make check
 ```
 
-The first call of either makes .venv and installs the Python packages into it, and every later call uses it. The Makefile puts .venv/bin first on PATH for everything it runs, because signoff runs the benches' post scripts with the python3 it finds there. It sets PDK=ihp-sg13g2 and takes the kit from PDK_ROOT. `make size` rewrites design/dac8.json from design/dac8.in.toml with `monotrim size`, and the build only reads that file. The sizing takes its matching coefficients from design/sg13_hv_nmos_fit.json, which `make fit` rewrites from a Monte Carlo of single devices (about 90 s on two cores, see doc/matching.rst). Neither runs inside `make` or `make test`. CI holds the committed fit against a short run of the same code, and the design file against a fresh `monotrim size`. .ci/run installs the system packages that are missing and calls `make test`.
+The first call of either makes .venv and installs the Python packages into it, and every later call uses it. The Makefile puts .venv/bin first on PATH for everything it runs, because signoff runs the benches' post scripts with the python3 it finds there. It sets PDK=ihp-sg13g2 and takes the kit from PDK_ROOT. `make size` rewrites design/dac8.json from design/dac8.in.toml with `monotrim size`, and the build only reads that file. The sizing takes its matching coefficients from design/sg13_hv_nmos_fit.json, which `make fit` rewrites from a Monte Carlo of single devices (about 90 s on two cores, see doc/matching.rst). Neither runs inside `make` or `make test`. `make check` holds the lecture's linearity relations against brute force and runs the release 1 proof in about 15 s, rewriting design/relations.json and the plots of doc/relations.rst. `make test` runs it after pytest. CI holds the committed fit against a short run of the same code, and the design file against a fresh `monotrim size`. .ci/run installs the system packages that are missing and calls `make test`.
 
 ## Tools the project needs
 
@@ -36,8 +36,8 @@ signoff/dac8.limits.toml is the locked specification, copied unchanged with `rsy
 
 | Folder | Contents |
 |---|---|
-| monotrim/ | the Python package: kit paths, ngspice runs, matching fit, brute-force Monte Carlo, relations, sizing, netlist build |
-| design/ | fit and sizing inputs, the fit written by `monotrim fit` and the design file written by `monotrim size` |
+| monotrim/ | the Python package: kit paths, ngspice runs, matching fit, brute-force Monte Carlo, relations and their check, sizing, netlist build |
+| design/ | fit, sizing and check inputs, the fit written by `monotrim fit`, the design file written by `monotrim size` and the relations written by `monotrim check` |
 | templates/ | jinja2 netlist templates |
 | netlist/ | generated schematic netlists |
 | layout/ | KLayout Python generators |
