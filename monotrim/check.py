@@ -20,6 +20,7 @@ ROUT_TOLERANCE = 0.05
 GRADIENT_TOLERANCE = 0.05
 
 MIN_SAMPLES = 100
+MAX_SIGMA_PCT = 20
 MAX_BITS = 14
 MAX_POINTS = 50_000_000
 SIGNIFICANT = 5
@@ -67,8 +68,13 @@ def sigmas(table, key, where):
     values = table.get(key)
     if not isinstance(values, list) or not values:
         raise CheckError(f"{where}: {key} is not a list of unit sigmas")
-    for index in range(len(values)):
-        positive(dict(enumerate(values)), index, f"{where}: {key}")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise CheckError(f"{where}: {key} holds {value!r}, which is not a positive number")
+
+        # Above this a unit can draw a negative current, and the transfer stops rising.
+        if value > MAX_SIGMA_PCT:
+            raise CheckError(f"{where}: {key} holds {value}, above {MAX_SIGMA_PCT} percent")
     return values
 
 
@@ -290,7 +296,7 @@ def yield_lines(table, sizing_pct):
         bosch = relations.bosch_yield(bits, sigma_pct / 100)
         source = "sizing" if sigma_pct == sizing_pct else "input"
         entry = {"name": f"yield_{sigma_pct:g}pct", "row": None, "slide": BOSCH_SLIDE, "figure": significant(bosch),
-                 "reference": significant(share), "reference_source": "brute force share", "ratio": significant(bosch / share),
+                 "reference": significant(share), "reference_source": "brute force share", "ratio": significant(bosch / share) if share else math.inf,
                  "tolerance": "one-sided", "gated": True, "within": bool(bosch <= share + error),
                  "note": f"unit sigma {sigma_pct:g} percent ({source}), within {table['inl_limit_lsb']} LSB, "
                          f"{table['samples']} samples, binomial error {significant(error)}"}
