@@ -103,7 +103,7 @@ The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of t
 CI
 --
 
-These times come from ``.ci/run`` in a clean clone of commit "Fit: tolerance edges, one reader of the source runs, the plot's command" on 2026-12-22, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` makes the venv itself, so its time includes the Python packages. The pytest step now carries the short form of the matching fit ("Matching of sg13_hv_nmos", Cost and CI). Its two seeds took 22 s in a separate run of tests/test_fit.py on the same two cores.
+These times come from ``.ci/run`` in a clean clone of commit "Check inputs: unit sigmas up to 20 percent, resolution and point bounds tested just past their limits" on 2026-12-22, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` makes the venv itself, so its time includes the Python packages. The pytest step carries the short form of the matching fit ("Matching of sg13_hv_nmos", Cost and CI), whose two seeds took 22 s in an earlier run of tests/test_fit.py on the same two cores, and one full run of ``monotrim check``. The ``make check`` step and a run of tests/test_relations.py alone each took 11 s on the same two cores in the same clone, about 10 s of CPU each ("Static linearity relations", Running the check).
 
 .. list-table::
    :header-rows: 1
@@ -111,12 +111,14 @@ These times come from ``.ci/run`` in a clean clone of commit "Fit: tolerance edg
    * - Step
      - Time
    * - DRC of dac8_msb
-     - 17 s
-   * - Spec rows, 5 corners and 40 samples of the cell bench
-     - 38 s
-   * - The cascode_gate_tied fault
      - 14 s
-   * - pytest, 216 tests
-     - 64 s
-   * - ``make test`` (venv, build, sign-off, pytest)
-     - 178 s
+   * - Spec rows, 5 corners and 40 samples of the cell bench
+     - 28 s
+   * - The cascode_gate_tied fault
+     - 9 s
+   * - pytest, 264 tests
+     - 54 s
+   * - ``make check``, in a separate run
+     - 11 s
+   * - ``make test`` (venv, build, sign-off, pytest, check)
+     - 138 s

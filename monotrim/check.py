@@ -219,12 +219,14 @@ def proof_case(case, unit_sigmas_pct):
 
         def at(index_list, position, reference):
             code = int(index_list[position])
-            return {"code": code, "predicted_lsb": significant(predicted[code]), "brute_force_lsb": significant(reference[code]),
+            return {"code": code, "predicted_lsb": significant(predicted[code]),
+                    "brute_force_lsb": significant(reference[code]),
                     "ratio": significant(predicted[code] / reference[code])}
 
         pick = worst(predicted[chosen] / segmented[chosen])
         pick_unary = worst(predicted[chosen] / unary[chosen])
-        pick_between = worst(segmented[chosen] / unary[chosen])
+        between = segmented[chosen] / unary[chosen]
+        pick_between = worst(between)
         pick_dnl = worst(dnl_predicted / dnl)
         middle = 2 ** (bits - 1)
         runs.append({
@@ -235,10 +237,10 @@ def proof_case(case, unit_sigmas_pct):
             "worst": at(chosen, pick, segmented),
             "unary_worst": at(chosen, pick_unary, unary),
             "mid_code": at([middle], 0, segmented),
-            "segmented_over_unary": {"code": int(chosen[pick_between]),
-                                     "ratio": significant(segmented[chosen[pick_between]] / unary[chosen[pick_between]])},
+            "segmented_over_unary": {"code": int(chosen[pick_between]), "ratio": significant(between[pick_between])},
             "dnl_worst": {"step": int(pick_dnl), "predicted_lsb": significant(dnl_predicted[pick_dnl]),
-                          "brute_force_lsb": significant(dnl[pick_dnl]), "ratio": significant(dnl_predicted[pick_dnl] / dnl[pick_dnl])},
+                          "brute_force_lsb": significant(dnl[pick_dnl]),
+                          "ratio": significant(dnl_predicted[pick_dnl] / dnl[pick_dnl])},
             "dnl_largest": {"step": int(np.argmax(dnl_predicted)), "predicted_lsb": significant(dnl_predicted.max()),
                             "brute_force_lsb": significant(dnl[np.argmax(dnl_predicted)])},
             "profile": {"predicted_lsb": [significant(value) for value in predicted],
@@ -260,8 +262,9 @@ def proof_lines(proof):
             f"proof_{case['bits']}bit", None if case["report_only"] else proof_row(case["bits"]), RANDOM_SLIDE,
             entry["predicted_lsb"], entry["brute_force_lsb"], f"brute force, {arrangement}",
             INL_SIGMA_TOLERANCE, gated=not case["report_only"],
-            note=f"worst of {run['compared_codes']} codes at code {entry['code']}, unit sigma {run['unit_sigma_pct']:g} "
-                 f"percent, {case['thermometer_bits']} + {case['binary_bits']} bits, {case['samples']} samples, "
+            note=f"worst of {run['compared_codes']} codes at code {entry['code']}, "
+                 f"unit sigma {run['unit_sigma_pct']:g} percent, {case['thermometer_bits']} + {case['binary_bits']} bits, "
+                 f"{case['samples']} samples, "
                  f"segmented over unary at worst {between['ratio']} at code {between['code']}"))
     return lines
 
@@ -272,15 +275,16 @@ def random_lines(proof, plot_bits):
     middle = run["mid_code"]
     lines = [line("random_inl", RANDOM_ROW, RANDOM_SLIDE, middle["predicted_lsb"], middle["brute_force_lsb"],
                   "brute force, segmented", INL_SIGMA_TOLERANCE,
-                  note=f"INL sigma at mid code {middle['code']}, {plot_bits} bits, unit sigma {run['unit_sigma_pct']:g} percent")]
+                  note=f"INL sigma at mid code {middle['code']}, {plot_bits} bits, "
+                       f"unit sigma {run['unit_sigma_pct']:g} percent")]
 
     entries = [(case, run) for case in proof for run in case["runs"]]
     case, run = max(entries, key=lambda item: abs(item[1]["dnl_worst"]["ratio"] - 1))
     entry = run["dnl_worst"]
     lines.append(line("dnl", RANDOM_ROW, RANDOM_SLIDE, entry["predicted_lsb"], entry["brute_force_lsb"],
                       "brute force, segmented", DNL_SIGMA_TOLERANCE,
-                      note=f"worst step of every case, code {entry['step']} to {entry['step'] + 1}, {case['bits']} bits, "
-                           f"unit sigma {run['unit_sigma_pct']:g} percent"))
+                      note=f"worst step of every case, code {entry['step']} to {entry['step'] + 1}, "
+                           f"{case['bits']} bits, unit sigma {run['unit_sigma_pct']:g} percent"))
     return lines
 
 
@@ -296,7 +300,8 @@ def yield_lines(table, sizing_pct):
         bosch = relations.bosch_yield(bits, sigma_pct / 100)
         source = "sizing" if sigma_pct == sizing_pct else "input"
         entry = {"name": f"yield_{sigma_pct:g}pct", "row": None, "slide": BOSCH_SLIDE, "figure": significant(bosch),
-                 "reference": significant(share), "reference_source": "brute force share", "ratio": significant(bosch / share) if share else math.inf,
+                 "reference": significant(share), "reference_source": "brute force share",
+                 "ratio": significant(bosch / share) if share else math.inf,
                  "tolerance": "one-sided", "gated": True, "within": bool(bosch <= share + error),
                  "note": f"unit sigma {sigma_pct:g} percent ({source}), within {table['inl_limit_lsb']} LSB, "
                          f"{table['samples']} samples, binomial error {significant(error)}"}
@@ -357,8 +362,9 @@ def bows(outputs, vdd):
 def rout_case(table, rout_ohm, work):
     units, load = table["units"], table["load_ohm"]
     codes = np.arange(units + 1)
+    nodal = nodal_outputs(units, load, rout_ohm, table["unit_current_ua"] * 1e-6, table["vdd"])
     solved = {
-        "nodal": bows(nodal_outputs(units, load, rout_ohm, table["unit_current_ua"] * 1e-6, table["vdd"]), table["vdd"]),
+        "nodal": bows(nodal, table["vdd"]),
         "ngspice": bows(spice_outputs(table, rout_ohm, work), table["vdd"]),
     }
     relation = {"single_ended": relations.rout_inl_profile(codes, units, load, rout_ohm),

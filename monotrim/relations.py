@@ -107,8 +107,8 @@ def segmented_dnl_sigma(thermometer_bits, binary_bits, unit_sigma):
     """DNL sigma in LSB of each step of a segmented code ("Random Mismatch in Resistor Ladder").
 
     A step turns units on and others off, and its error is the sum of their errors, sigma_u
-    sqrt(on + off). Below a thermometer carry, t trailing ones of the binary word give
-    2^t units off and 2^t on less one, 2^(t+1) - 1 in all. A carry turns 2^B - 1 binary units off
+    sqrt(on + off). Below a thermometer carry, t trailing ones of the binary word turn
+    2^t - 1 units off and 2^t on, 2^(t+1) - 1 in all. A carry turns 2^B - 1 binary units off
     and a thermometer cell of 2^B units on, the largest step. The endpoint line takes off
     1/N of a unit variance, which we leave out.
     """
@@ -135,7 +135,8 @@ def rout_inl_profile(code, units, load_ohm, rout_ohm):
     Impedance"). The transfer, taken as the drop across R1, bows above its endpoint line.
     """
     units = _units(units)
-    return _codes(code, units) * (units - _codes(code, units)) * _resistances(load_ohm, rout_ohm)
+    code = _codes(code, units)
+    return code * (units - code) * _resistances(load_ohm, rout_ohm)
 
 
 def rout_inl(units, load_ohm, rout_ohm):
@@ -161,9 +162,10 @@ def differential_rout_inl(units, load_ohm, rout_ohm):
 
 
 def gradient_inl_profile(code, units, step):
-    """INL in LSB of N units switched in sequential order under a linear gradient ("Reference Multiplication and Division").
+    """INL in LSB of N units switched in the order they sit under a linear gradient.
 
-    Unit j carries 1 + j step, so code k sums k (k - 1) / 2 steps and the profile is the parabola
+    The doping gradient example of "Reference Multiplication and Division". Unit j carries
+    1 + j step, so code k sums k (k - 1) / 2 steps and the profile is the parabola
     -step k (N - k) / 2, to first order in N step.
     """
     units = _units(units)
