@@ -1,9 +1,8 @@
 """Schematic netlists from a design file. Reads the design file and never writes it."""
 
-import json
 from pathlib import Path
 
-from monotrim import spice
+from monotrim import files, spice
 
 CELLS = {"dac8_msb": "dac8_msb.spice.j2"}
 
@@ -13,13 +12,7 @@ class BuildError(ValueError):
 
 
 def read_design(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BuildError(f"design file not found: {path}")
-    try:
-        design = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise BuildError(f"{path}: {error}") from None
+    design = files.read_json(path, "design file", BuildError)
     if not isinstance(design, dict) or not isinstance(design.get("devices"), dict):
         raise BuildError(f"{path}: no devices table")
     return design

@@ -4,12 +4,11 @@ import json
 import math
 import re
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from monotrim import montecarlo, relations, spice
+from monotrim import files, montecarlo, relations, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -93,13 +92,7 @@ def draws(table, where):
 
 
 def read_inputs(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"check input not found: {path}")
-    try:
-        inputs = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
+    inputs = files.read_toml(path, "check input", CheckError)
     for table in ("proof", "yield", "output_resistance", "gradient"):
         if not isinstance(inputs.get(table), dict):
             raise CheckError(f"{path}: table [{table}] is missing")
@@ -148,23 +141,16 @@ def read_inputs(path):
 def sizing_sigma_pct(path):
     """The unit sigma that monotrim size wrote into the design file."""
     path = ROOT / path
-    if not path.is_file():
-        raise CheckError(f"design file not found: {path}")
+    design = files.read_json(path, "design file", CheckError)
     try:
-        design = json.loads(path.read_text())
         return positive(design["unit"], "sigma_pct", f"{path}: [unit]")
-    except json.JSONDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
     except (KeyError, TypeError, AttributeError):
         raise CheckError(f"{path}: no unit sigma_pct") from None
 
 
 def pending_rows(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"pending list not found: {path}")
     rows = set()
-    for line in path.read_text().splitlines():
+    for line in files.read_text(path, "pending list", CheckError).splitlines():
         if line.strip() and not line.lstrip().startswith("#"):
             rows.add(line.split()[0])
     return rows
@@ -369,13 +355,13 @@ def rout_case(table, rout_ohm, work):
     }
     relation = {"single_ended": relations.rout_inl_profile(codes, units, load, rout_ohm),
                 "differential": relations.differential_rout_inl_profile(codes, units, load, rout_ohm)}
-    return codes, relation, solved
+    return relation, solved
 
 
 def rout_lines(table, work):
     lines, profiles = [], {}
     for label, rout_ohm, gated in (("rout", table["rout_ohm"], True), ("rout_weak", table["weak_rout_ohm"], False)):
-        codes, relation, solved = rout_case(table, rout_ohm, work / label)
+        relation, solved = rout_case(table, rout_ohm, work / label)
         profiles[label] = {"rout_ohm": rout_ohm,
                            "single_ended_relation_lsb": [significant(value) for value in relation["single_ended"]],
                            "differential_relation_lsb": [significant(value) for value in relation["differential"]]}
@@ -485,13 +471,7 @@ LINE_KEYS = ("name", "row", "figure", "reference", "reference_source", "ratio", 
 
 
 def read_result(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"check result not found: {path}")
-    try:
-        result = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
+    result = files.read_json(path, "check result", CheckError)
     if not isinstance(result, dict) or next(iter(result), None) != "generated_by":
         raise CheckError(f"{path}: the first field is not generated_by")
     lines = result.get("lines")

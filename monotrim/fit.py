@@ -2,14 +2,13 @@
 
 import json
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.stats import chi2
 
-from monotrim import relations, spice
+from monotrim import files, relations, spice
 from monotrim import kit as kits
 from monotrim.kit import L_RANGE_UM, W_RANGE_UM
 
@@ -68,13 +67,7 @@ def check_geometry(geometry):
 
 
 def read_inputs(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"fit input not found: {path}")
-    try:
-        inputs = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise FitError(f"{path}: {error}") from None
+    inputs = files.read_toml(path, "fit input", FitError)
 
     for table in ("run", "measure", "source", "degeneration"):
         if not isinstance(inputs.get(table), dict):
@@ -654,18 +647,13 @@ def write(result, path):
 
 
 def read_result(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"fit result not found: {path}")
+    result = files.read_json(path, "fit result", FitError)
     try:
-        result = json.loads(path.read_text())
         coefficients = result["coefficients"]
         for name in ("a_vt_mv_um", "a_beta_pct_um", "width_nm", "length_nm"):
             value = coefficients[name]["value"]
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
                 raise FitError(f"{path}: coefficient {name} = {value!r} is not a positive number")
-    except json.JSONDecodeError as error:
-        raise FitError(f"{path}: {error}") from None
     except (KeyError, TypeError) as error:
         raise FitError(f"{path}: no coefficient {error}") from None
     return result

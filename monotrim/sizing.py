@@ -2,13 +2,12 @@
 
 import json
 import math
-import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from monotrim import build, fit, montecarlo, relations, spice
+from monotrim import build, files, fit, montecarlo, relations, spice
 from monotrim import kit as kits
 from monotrim.kit import L_RANGE_UM, W_RANGE_UM
 
@@ -44,13 +43,7 @@ class SizingError(ValueError):
 
 # inputs
 def read_inputs(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"sizing input not found: {path}")
-    try:
-        inputs = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+    inputs = files.read_toml(path, "sizing input", SizingError)
     for table, keys in INPUT_KEYS.items():
         if not isinstance(inputs.get(table), dict):
             raise SizingError(f"{path}: table [{table}] is missing")
@@ -83,13 +76,7 @@ def limits_path(inputs):
 
 def read_corners(path):
     """The [[corner]] entries of a limits file, by name, in the order of the file."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"limits file not found: {path}")
-    try:
-        limits = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path}: {error}") from None
+    limits = files.read_toml(path, "limits file", SizingError)
     entries = limits.get("corner")
     if not entries:
         raise SizingError(f"{path}: no [[corner]] entries")
