@@ -27,7 +27,7 @@ Plan
    * - O3, degeneration relation misstated
      - minor
      - Both terms over (1 + gm Rs)^2, resistor term added.
-     - Both forms in ``monotrim/relations.py``, held against an ngspice Monte Carlo with the kit's rhigh in ``doc/matching.rst`` (``tests/test_fit.py``).
+     - Both forms in ``monotrim/relations.py``, held against an ngspice Monte Carlo with the kit's rhigh in ``doc/matching.rst``. CI runs the short fit and holds both degenerated cases, at gm Rs of 1.06 and 3.11, to 10 percent (``test_short_form_holds_every_source_relation`` and ``test_short_form_degenerated_sources_at_their_loop_gain`` in ``tests/test_fit.py``).
    * - O4, width cut regenerated away
      - minor
      - Sizing is a make target of its own, the build only reads the design file.

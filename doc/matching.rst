@@ -24,6 +24,8 @@ We never read the model's parameters back. The kit draws its mismatch per instan
 
 The extraction is held against known shifts in ``tests/test_fit.py``. A delvto of 10 mV set on one nominal device moves its extracted VT by 10.05 mV and leaves beta alone. A factuo of 1.02 moves beta by 1.86 percent at 1 by 1 um, not by 2 percent, because the series resistance takes part of a mobility step.
 
+Shifts only show a method's slope, so the extraction is also held against absolute values. A square-law device with VT = 0.6 V and beta = 200 uA/V2, at the same 50 mV of drain and with a mild mobility degradation of 0.05 /V, gives back VT within 2 mV and beta within 2 percent. Leaving out the Vds / 2 term would put VT 25 mV off, and gm / (2 Vds) would halve beta.
+
 Geometries
 ----------
 
@@ -230,3 +232,5 @@ Cost and CI
 The full fit simulates 9,000 devices and 10,000 sources in 21 ngspice runs, one thread a run. On two cores (``taskset -c 0,1 make fit``) it took 147 s of ngspice CPU and 87 s of wall time. A second run of the same command wrote the same json and plot byte for byte, in 159 s of ngspice CPU.
 
 CI does not run the full fit. ``tests/test_fit.py`` runs the same code on the first two seeds only, 200 samples a geometry and 400 a source case, which took 31 s of ngspice CPU and 19 s on two cores. Every committed sigma must lie inside the short run's confidence band. There are 23 bands, 18 geometry sigmas and 5 source cases, so each band is taken at 1 - 0.05 / 23 and the whole set holds at 95 percent. The same file holds the committed fit to its 10 percent tolerances, and a small input in ``tests/cases/fit_small.in.toml`` shows that two runs from the same seed list write the same json.
+
+The short run also holds the current-source relation itself. Each of its five cases must agree with its own 400-sample Monte Carlo within the 10 percent of the check, and the two degenerated cases must sit at gm Rs of 1.06 and 3.11 within 2 percent, at 0.3 V of overdrive. In the run of 2026-12-23 the errors were -1.1, -0.03 and -5.3 percent for the plain sources at 0.15, 0.3 and 0.6 V, and -3.7 and -0.2 percent for the degenerated ones. A sign slip in the loop gain, gm = stage gm / (1 + gm Rs), gives gm Rs = 0.34 and an error near -50 percent, and both tests then fail.

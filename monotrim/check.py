@@ -12,7 +12,8 @@ from monotrim import files, montecarlo, relations, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Tolerances of the issue, each a fraction of the reference
+# Our release 1 tolerances, each a fraction of the reference. The INL sigma's 20 percent is the
+# proof of "Monotrim and dac8" ("Releases"), and the DNL, rout and gradient ones are our own.
 INL_SIGMA_TOLERANCE = 0.20
 DNL_SIGMA_TOLERANCE = 0.20
 ROUT_TOLERANCE = 0.05

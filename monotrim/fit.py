@@ -12,7 +12,8 @@ from monotrim import files, relations, spice
 from monotrim import kit as kits
 from monotrim.kit import L_RANGE_UM, W_RANGE_UM
 
-# Tolerances of the issue: the fit against the kit, the relation against its Monte Carlo
+# Our release 1 tolerances, each a fraction of the reference: the fitted A_VT and A_beta
+# against the kit's figures, and each current-source relation against its own Monte Carlo
 KIT_TOLERANCE = 0.10
 RELATION_TOLERANCE = 0.10
 

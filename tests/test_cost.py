@@ -88,6 +88,11 @@ def test_transitions_between_quarter_levels():
     assert cost.transitions(np.array([0, 1, 0.25, 1])) == 3
 
 
+def test_value_on_the_upper_quarter_level_is_high():
+    # Range 0 to 1, so the quarter levels are 0.25 and 0.75, and 0.75 counts as high.
+    assert cost.transitions(np.array([0, 1, 0.75, 0, 0.75])) == 3
+
+
 def test_held_line_has_no_transitions():
     swing = cost.LEAST_SWING
     assert cost.transitions(np.array([0, 0.99 * swing, 0, 0.99 * swing])) == 0
@@ -115,6 +120,12 @@ def test_missing_log_fails(tmp_path):
 def test_missing_section_fails(tmp_path):
     (tmp_path / "run.log").write_text(LOG.replace("Transient timepoints = 0\n", ""))
     with pytest.raises(cost.CostError, match="bench_timepoints"):
+        cost.rusage(tmp_path / "run.log")
+
+
+def test_log_with_two_reports_fails(tmp_path):
+    (tmp_path / "run.log").write_text(LOG + LOG)
+    with pytest.raises(cost.CostError, match="expected one line for bench_seconds, found 2"):
         cost.rusage(tmp_path / "run.log")
 
 

@@ -117,6 +117,27 @@ def test_extraction_refusals():
         fit.extract(gate[::-1], rising, 0.05)
 
 
+def synthetic_linear_device(vt, beta, drain_v, theta=0.05):
+    """Square-law Id(Vgs) at a fixed drain, with a mobility degradation theta (1/V) that gives gm a peak."""
+    gate = np.arange(0.2, 2.0 + 1e-9, 0.005)
+    overdrive = gate - vt
+    current = np.where(overdrive > drain_v, beta * (overdrive * drain_v - drain_v ** 2 / 2),
+                       np.where(overdrive > 0, beta / 2 * overdrive ** 2, 0.0))
+    return gate, current / (1 + theta * np.maximum(overdrive, 0))
+
+
+def test_extracted_vt_of_a_synthetic_device():
+    # Linear region at 50 mV of drain: VT = Vgs - Id / gm - Vds / 2 returns the square law's 0.6 V.
+    vt, _ = fit.extract(*synthetic_linear_device(0.6, 2e-4, 0.05), 0.05)
+    assert vt == pytest.approx(0.6, abs=0.002)
+
+
+def test_extracted_beta_of_a_synthetic_device():
+    # gm in the linear region is beta Vds, less the 0.05 / V degradation at the peak.
+    _, beta = fit.extract(*synthetic_linear_device(0.6, 2e-4, 0.05), 0.05)
+    assert beta == pytest.approx(2e-4, rel=0.02)
+
+
 def test_threshold_shift_moves_extracted_vt(tmp_path):
     # PSP's delvto and factuo on two of three nominal devices, as a test structure would carry them
     devices = "\n".join(f"VD{k} d{k} 0 0.05\nXM{k} d{k} g 0 0 sg13_hv_nmos w=1u l=1u" for k in (1, 2, 3))
@@ -167,6 +188,20 @@ def test_other_seeds_give_other_samples(small_runs, tmp_path):
     inputs["run"]["seeds"] = [73, 74]
     other = fit.run_fit(inputs, tmp_path, workers=2)
     assert other["geometries"][0]["sigma_vt_mv"] != first["geometries"][0]["sigma_vt_mv"]
+
+
+# confidence band and the error of a root
+def test_two_sided_confidence_band_by_hand():
+    # 100 degrees of freedom: chi-square 129.561 at 0.975 and 74.222 at 0.025,
+    # so sqrt(100 / 129.561) = 0.8785 and sqrt(100 / 74.222) = 1.1607
+    low, high = fit.sigma_interval(1.0, 101, 0.95)
+    assert low == pytest.approx(0.8785, abs=5e-4)
+    assert high == pytest.approx(1.1607, abs=5e-4)
+
+
+def test_error_of_a_root_by_hand():
+    # sqrt(4) = 2, and an error of 0.4 on the square is 0.4 / (2 x 2) = 0.1 on the root
+    assert fit.root_of_square(4.0, 0.16, "A_VT") == pytest.approx((2.0, 0.1))
 
 
 # relations at one point
@@ -293,6 +328,23 @@ def short_run(tmp_path_factory):
 def test_short_form_agrees_with_committed_fit(short_run, committed):
     assert short_run["seeds"] == committed["seeds"][:len(short_run["seeds"])]
     assert fit.compare_runs(short_run, committed) == []
+
+
+def test_short_form_holds_every_source_relation(short_run):
+    rows = short_run["current_sources"]["rows"]
+    assert [row["case"] for row in rows] == ["plain_0", "plain_1", "plain_2", "degenerated_0", "degenerated_1"]
+    for row in rows:
+        assert abs(row["error_pct"]) <= fit.RELATION_TOLERANCE * 100, row
+        assert row["within"] is True, row
+
+
+def test_short_form_degenerated_sources_at_their_loop_gain(short_run):
+    # rhigh of 27 and 80 um at 0.3 V of overdrive, where the device gm is about 26 uS
+    degenerated = {row["case"]: row for row in short_run["current_sources"]["rows"] if row["gm_rs"] > 0}
+    assert degenerated["degenerated_0"]["gm_rs"] == pytest.approx(1.06, rel=0.02)
+    assert degenerated["degenerated_1"]["gm_rs"] == pytest.approx(3.11, rel=0.02)
+    for row in degenerated.values():
+        assert row["overdrive_v"] == pytest.approx(0.3, abs=0.01), row
 
 
 # comparison of runs

@@ -74,3 +74,20 @@ def test_yield_target_each_side_of_the_search_bound():
     sigma = montecarlo.sigma_for_yield(0.9645, 2, 2, 1, samples=2000, seed=1)
     assert sigma < bound
     assert montecarlo.inl_yield(sigma, 2, 2, 1, samples=2000, seed=1) >= 0.9645
+
+
+def test_sample_on_the_limit_counts_as_a_pass():
+    # One binary unit of weight 2 doubled at a unit sigma of 1: worst INL 13/16 LSB at codes 2 and 13
+    draws = np.zeros((1, 15))
+    draws[0, 12] = 1
+    limit = montecarlo.worst_inl(1, 2, 2, draws=draws)[0]
+    assert limit == pytest.approx(13 / 16, abs=1e-12)
+    assert montecarlo.inl_yield(1, 2, 2, limit_lsb=limit, draws=draws) == 1.0
+    assert montecarlo.inl_yield(1, 2, 2, limit_lsb=np.nextafter(limit, 0), draws=draws) == 0.0
+
+
+def test_sigma_for_yield_is_the_largest_that_meets_the_target():
+    # 2 + 2 bits, 0.5 LSB, 2000 samples of seed 1: 1800 samples pass at the sigma found, one fewer just above it
+    sigma = montecarlo.sigma_for_yield(0.9, 2, 2, 0.5, samples=2000, seed=1)
+    assert montecarlo.inl_yield(sigma, 2, 2, 0.5, samples=2000, seed=1) >= 0.9
+    assert montecarlo.inl_yield(sigma + 1e-6, 2, 2, 0.5, samples=2000, seed=1) < 0.9

@@ -40,6 +40,13 @@ def test_rout_and_gradient_tolerance_edges(ratio, inside):
     assert check.within(ratio, check.GRADIENT_TOLERANCE) is inside
 
 
+@pytest.mark.parametrize("tolerance", [check.INL_SIGMA_TOLERANCE, check.DNL_SIGMA_TOLERANCE,
+                                       check.ROUT_TOLERANCE, check.GRADIENT_TOLERANCE])
+def test_ratio_on_the_tolerance_is_inside(tolerance):
+    assert check.within(1 - tolerance, tolerance) is True
+    assert check.within(1 + tolerance, tolerance) is True
+
+
 def test_worst_ratio_in_either_order():
     ratios = [1.05, 0.88, 1.1]
     assert check.worst(ratios) == 1
@@ -202,6 +209,11 @@ def test_bad_input_refused_and_nothing_written(cases, tmp_path, capsys, old, new
     assert not (tmp_path / "plots").exists()
 
 
+def test_unit_sigma_at_its_bound_accepted(cases, tmp_path):
+    inputs = edited(cases, tmp_path, "unit_sigmas_pct = [1.0, 2.0]", "unit_sigmas_pct = [1.0, 20.0]")
+    assert check.read_inputs(inputs)["proof"]["unit_sigmas_pct"] == [1.0, 20.0]
+
+
 def test_sample_count_at_its_bound_accepted(cases, tmp_path):
     inputs = edited(cases, tmp_path, "samples = 400\nseed = 6100", "samples = 100\nseed = 6100")
     assert check.read_inputs(inputs)["proof"]["case"][0]["samples"] == 100
@@ -221,6 +233,17 @@ def test_sample_count_at_its_bound_accepted(cases, tmp_path):
 def test_relations_refuse_bad_arguments(call):
     with pytest.raises(ValueError):
         call()
+
+
+@pytest.mark.parametrize("units", [0, 1])
+def test_random_inl_sigma_below_two_units_refused(units):
+    with pytest.raises(ValueError, match="at least 2"):
+        relations.random_inl_sigma(0, units, 0.01)
+
+
+def test_random_inl_sigma_of_two_units_by_hand():
+    # one unit on of two: sigma sqrt(1 x 1 / 2) = 0.7071 units
+    assert relations.random_inl_sigma(1, 2, 0.01) == pytest.approx(0.007071, rel=1e-4)
 
 
 def test_missing_inputs_refused(cases, tmp_path, capsys):

@@ -512,3 +512,10 @@ def test_unit_size_grows_for_width_term():
     assert w * l > 1.2 * first
     with pytest.raises(sizing.SizingError, match="in 1 rounds"):
         sizing.unit_size(synthetic_curves(), mismatch, 0.0168, 4e-6, 0.3, rounds=1)
+
+
+def test_unit_size_reaches_its_target_in_the_stated_rounds():
+    # Growing the area by the squared sigma ratio takes a 20 nm width term to the target in four rounds.
+    mismatch = {"a_vt_mv_um": 7, "a_beta_pct_um": 0.5, "width_nm": 20, "length_nm": 0}
+    _, _, sigma = sizing.unit_size(synthetic_curves(), mismatch, 0.0168, 4e-6, 0.3, rounds=4)
+    assert sigma <= 0.0168
