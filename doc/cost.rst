@@ -103,7 +103,7 @@ The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of t
 CI
 --
 
-These times come from ``.ci/run`` in a clean clone of commit "Check inputs: unit sigmas up to 20 percent, resolution and point bounds tested just past their limits" on 2026-12-22, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` makes the venv itself, so its time includes the Python packages. The pytest step carries the short form of the matching fit ("Matching of sg13_hv_nmos", Cost and CI), whose two seeds took 22 s in an earlier run of tests/test_fit.py on the same two cores, and one full run of ``monotrim check``. The ``make check`` step and a run of tests/test_relations.py alone each took 11 s on the same two cores in the same clone, about 10 s of CPU each ("Static linearity relations", Running the check).
+These times come from ``.ci/run`` in a clean clone of commit "Tests for the holes that planted bugs found" on 2026-12-23, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` makes the venv itself, so its time includes the Python packages. The pytest step carries the short form of the matching fit ("Matching of sg13_hv_nmos", Cost and CI), whose two seeds took 22 s in an earlier run of tests/test_fit.py on the same two cores, and one full run of ``monotrim check``. The short fit now also holds the current-source relations, from the same run, so that added no time. A second ``make check`` in the same clone took 7 s on the same two cores. The earlier figures of 11 s for ``make check`` and for tests/test_relations.py alone came from the run of 2026-12-22 ("Static linearity relations", Running the check).
 
 .. list-table::
    :header-rows: 1
@@ -111,14 +111,14 @@ These times come from ``.ci/run`` in a clean clone of commit "Check inputs: unit
    * - Step
      - Time
    * - DRC of dac8_msb
-     - 14 s
+     - 10 s
    * - Spec rows, 5 corners and 40 samples of the cell bench
-     - 28 s
+     - 20 s
    * - The cascode_gate_tied fault
-     - 9 s
-   * - pytest, 264 tests
-     - 54 s
+     - 6 s
+   * - pytest, 285 tests
+     - 31 s
    * - ``make check``, in a separate run
-     - 11 s
+     - 7 s
    * - ``make test`` (venv, build, sign-off, pytest, check)
-     - 138 s
+     - 87 s
