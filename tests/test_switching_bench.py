@@ -79,14 +79,14 @@ def test_output_still_moving_prints_no_settling(tmp_path, run_bench):
         run.values(*FIGURES)
 
 
-@pytest.mark.parametrize("edge, times", [
+@pytest.mark.parametrize("times", [
     # 10 pF is a 5 ns time constant, about 17 ns to come within the band of a 32 mV step.
     # The off edge at 176 ns is still settling where its final level is taken from 180 ns.
-    ("off", "t_on=20n t_off=176n"),
+    "t_on=20n t_off=176n",
     # The on edge at 96 ns is still settling where its final level is taken from 100 ns.
-    ("on", "t_on=96n t_off=120n"),
-])
-def test_edge_that_cannot_settle_in_its_slot_prints_no_settling(tmp_path, run_bench, edge, times):
+    "t_on=96n t_off=120n",
+], ids=["off", "on"])
+def test_edge_that_cannot_settle_in_its_slot_prints_no_settling(tmp_path, run_bench, times):
     run = run_bench(tmp_path, STAND_IN.replace("CAP", "10p"), ("t_on=20n t_off=120n", times))
 
     # The step is still many bands tall, so only the edge's own guard can hold the figure back.
