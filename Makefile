@@ -13,9 +13,9 @@ export PATH := $(MONOTRIM_VENV)/bin:$(PATH)
 PYTHON := $(MONOTRIM_VENV)/bin/python
 INSTALLED := $(MONOTRIM_VENV)/.installed
 MONOTRIM := $(PYTHON) -m monotrim.cli
-TOOLS := ngspice klayout magic netgen iverilog verilator signoff
+TOOLS := ngspice klayout magic netgen iverilog verilator yosys c++ make signoff
 
-.PHONY: all venv check-tools check-pdk fit size check netlist layout build signoff test pytest pending
+.PHONY: all venv check-tools check-pdk fit size check rtl netlist layout build signoff test pytest pending
 
 all: signoff
 
@@ -51,6 +51,19 @@ size: check-pdk $(INSTALLED)
 check: check-pdk $(INSTALLED)
 	$(MONOTRIM) check design/relations.in.toml -o design/relations.json --plots doc --work build/check
 
+# Verilator library of the decoder for d_cosim, from relative paths, so that a patched copy builds its own.
+# vlnggen works in the current folder and exits 0 when Verilator fails, so the old library goes first
+# and the new one must be there after.
+DECODER_LIBRARY := build/rtl/dac8_decoder.so
+
+$(DECODER_LIBRARY): rtl/dac8_decoder.v
+	rm -rf build/rtl
+	mkdir -p build/rtl
+	cd build/rtl && ngspice vlnggen ../../rtl/dac8_decoder.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/rtl/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+
+rtl: check-tools $(DECODER_LIBRARY)
+
 netlist: check-pdk $(INSTALLED)
 	$(MONOTRIM) build design/dac8.json -o netlist
 
@@ -58,7 +71,7 @@ layout: check-pdk check-tools
 	mkdir -p build/layout
 	klayout -zz -r layout/dac8_msb.py
 
-build: check-tools netlist layout
+build: check-tools rtl netlist layout
 
 signoff: build
 	signoff run signoff/dac8.toml

@@ -1,7 +1,7 @@
 Design review
 =============
 
-dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell. The rest of the block is open in signoff/pending.
+dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell, and has the decoder with its Icarus and d_cosim tests. The rest of the block is open in signoff/pending.
 
 The "dac8 design review" read the plan, "Monotrim and dac8", for ordinary operation (O), limits and mode changes (L) and budgets (B). Its later sections read the landed dac8_msb as a circuit, as code and by runs at the crossings (C), and tried the next four work orders against signoff (W). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
 
@@ -43,7 +43,7 @@ Plan
    * - L2, faults missing the simulated view
      - serious
      - Every fault build remakes what its patch touches.
-     - The cascode_gate_tied fault, whose patch now draws the tie itself in template and layout. decoder_swap is not built yet.
+     - The cascode_gate_tied fault, whose patch now draws the tie itself in template and layout. For the decoder, ``test_decoder_bench_on_the_swapped_copy`` in ``tests/test_decoder.py`` applies ``tests/faults/decoder_swap.patch`` to a copy, runs ``make rtl`` there and counts 128 mismatched codes in the d_cosim bench, which loads the copy's library through ``$ROOT``. The decoder_swap ``[[fault]]`` entry is not built yet (it comes with the calibrated static bench).
    * - L3, calibration length without done
      - serious
      - Length from the rising edge of done, no edge voids the run.
@@ -143,7 +143,7 @@ Work orders
    * - W2, decoder library missing at sign-off
      - serious
      - build runs rtl, tests read the log for the load error.
-     - Not built yet (decoder).
+     - ``make build`` runs ``make rtl``. ``test_decoder_bench_without_its_library_fails`` in ``tests/test_decoder.py`` runs the bench with no library, sees ngspice exit 0 and fails on the message in the log.
    * - W3, two-sided yield tolerance
      - serious
      - One-sided check within the binomial error.
@@ -175,4 +175,4 @@ Work orders
    * - W10, decoder errors outside the 21 codes
      - serious
      - Level at 255 checks the rebuild, Icarus test of all codes.
-     - Not built yet (decoder and static bench).
+     - ``test_every_code_of_dac8`` in ``tests/test_decoder.py`` holds all 256 codes against a model in the test, and the d_cosim bench counts mismatches over all 256. The level at 255 is not built yet (static bench).

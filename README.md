@@ -1,13 +1,13 @@
 # Monotrim and dac8
 
-Monotrim sizes segmented current-steering DACs on IHP SG13G2 with the 3.3 V devices, and this repository holds the blocks it sizes. The first block is dac8, an 8-bit DAC with 4 thermometer MSBs, 4 binary LSBs and a 4 uA unit current into 500 ohm loads. Today the repository builds dac8_msb, the bias with one 16-unit MSB cell, from sizing through layout to sign-off. The rest of dac8 is listed as open in signoff/pending.
+Monotrim sizes segmented current-steering DACs on IHP SG13G2 with the 3.3 V devices, and this repository holds the blocks it sizes. The first block is dac8, an 8-bit DAC with 4 thermometer MSBs, 4 binary LSBs and a 4 uA unit current into 500 ohm loads. Today the repository builds dac8_msb, the bias with one 16-unit MSB cell, from sizing through layout to sign-off, and the decoder, which is tested in Icarus and in ngspice through d_cosim (doc/decoder.rst). The rest of dac8 is listed as open in signoff/pending.
 
 ## Set-up
 
 On a fresh machine with the tools below, two commands do everything.
 
 ```
-make          # build netlists and layouts from design/dac8.json, then signoff run signoff/dac8.toml
+make          # build the decoder library, netlists and layouts, then signoff run signoff/dac8.toml
 make test     # the same build, signoff run whole, every pytest test, then make check
 ```
 
@@ -21,7 +21,9 @@ The first call of either makes .venv and installs the Python packages into it, a
 | ngspice | benches and the sizing runs, with the kit's OSDI models |
 | klayout | layout generators, run as `klayout -zz -r` |
 | magic, netgen | extraction and LVS inside signoff |
-| iverilog, verilator | decoder and calibration engine tests (later issues) |
+| iverilog | the decoder's stand-alone tests |
+| verilator, a C++ compiler, make | the decoder's d_cosim library, built by ngspice's vlnggen script in `make rtl` |
+| yosys, with read_slang built in | the decoder's synthesis check in pytest |
 | IHP SG13G2 kit | under PDK_ROOT as ihp-sg13g2 |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end.
@@ -36,6 +38,7 @@ signoff/dac8.limits.toml is the locked specification, copied unchanged with `rsy
 
 | Folder | Contents |
 |---|---|
+| rtl/ | the decoder's Verilog, built into build/rtl by `make rtl` |
 | monotrim/ | the Python package: kit paths, ngspice runs, matching fit, brute-force Monte Carlo, relations and their check, sizing, netlist build |
 | design/ | fit, sizing and check inputs, the fit written by `monotrim fit`, the design file written by `monotrim size` and the relations written by `monotrim check` |
 | templates/ | jinja2 netlist templates |
