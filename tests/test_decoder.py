@@ -14,7 +14,8 @@ from monotrim import spice
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "dac8_decoder.v"
 TESTBENCH = ROOT / "tests" / "decoder_tb.v"
-LECTURE_TABLE = ROOT / "tests" / "fixtures" / "lecture_thermometer_3bit.txt"
+FIXTURES = ROOT / "tests" / "fixtures"
+LECTURE_TABLE = FIXTURES / "lecture_thermometer_3bit.txt"
 SWAP = ROOT / "tests" / "faults" / "decoder_swap.patch"
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
@@ -267,6 +268,23 @@ def test_lecture_table_reads_as_a_thermometer():
     # The fixture itself, so that a wrong extraction cannot pass with a wrong decoder.
     for code, lines in read_lecture_table(LECTURE_TABLE):
         assert lines == [1 if code > line else 0 for line in range(7)]
+
+
+def test_lecture_table_extraction_repeats():
+    done = subprocess.run(["awk", "-f", str(FIXTURES / "lecture_thermometer_3bit.awk"),
+                           str(FIXTURES / "lecture_switching_function_slide.txt")], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout == LECTURE_TABLE.read_text()
+
+
+def test_lecture_table_extraction_of_a_cut_slide_fails(tmp_path):
+    # the slide without its last column and equations
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join((FIXTURES / "lecture_switching_function_slide.txt").read_text().splitlines()[:60]) + "\n")
+    done = subprocess.run(["awk", "-f", str(FIXTURES / "lecture_thermometer_3bit.awk"), str(cut)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "table not found whole" in done.stderr
 
 
 def test_lecture_table_with_a_short_row_refused():
