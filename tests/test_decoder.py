@@ -45,13 +45,19 @@ def swapped_codes():
 
 
 # Icarus runs
-def icarus(rtl, folder, m=4, b=4):
+def compile_testbench(rtl, folder, m=4, b=4):
+    """The bench and the decoder in Icarus, where any warning fails as an error does."""
     program = Path(folder) / f"decoder_tb_{m}_{b}.vvp"
     command = ["iverilog", "-g2005", "-Wall", f"-Pdecoder_tb.M={m}", f"-Pdecoder_tb.B={b}",
                "-o", str(program), str(TESTBENCH), str(rtl)]
     compiled = subprocess.run(command, capture_output=True, text=True, timeout=60)
     if compiled.returncode != 0 or compiled.stdout or compiled.stderr:
         raise DecoderError(f"iverilog M={m} B={b}: exit {compiled.returncode}\n{compiled.stdout}{compiled.stderr}")
+    return program
+
+
+def icarus(rtl, folder, m=4, b=4):
+    program = compile_testbench(rtl, folder, m, b)
     run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=120)
     if run.returncode != 0 or run.stderr:
         raise DecoderError(f"vvp M={m} B={b}: exit {run.returncode}\n{run.stderr}")
@@ -362,10 +368,7 @@ def test_parameter_outside_its_range_refused(tmp_path, m, b):
 
 @pytest.mark.parametrize("m, b", [(8, 8), (1, 1)], ids=["largest", "smallest"])
 def test_parameters_at_their_bounds_compile(tmp_path, m, b):
-    program = tmp_path / "bounds.vvp"
-    done = subprocess.run(["iverilog", "-g2005", "-Wall", f"-Pdecoder_tb.M={m}", f"-Pdecoder_tb.B={b}",
-                           "-o", str(program), str(TESTBENCH), str(RTL)], capture_output=True, text=True)
-    assert done.returncode == 0 and not done.stdout + done.stderr
+    assert compile_testbench(RTL, tmp_path, m, b).is_file()
 
 
 def test_verilator_refuses_b_above_8():
