@@ -50,9 +50,36 @@ def events(raw):
 
 
 def device_count(netlist):
+    """Devices that the simulator sees, with every subcircuit instance expanded."""
     if not netlist.is_file():
         raise CostError(f"netlist of the run not found: {netlist}")
-    count = sum(1 for line in netlist.read_text().splitlines() if DEVICE.match(line))
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+
+    # devices and instances of each subcircuit
+    devices, instances, inside = {"": 0}, {"": []}, ""
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            inside = words[1].lower()
+            devices[inside], instances[inside] = 0, []
+        elif keyword == ".ends":
+            inside = ""
+        elif DEVICE.match(line):
+            devices[inside] += 1
+        elif keyword.startswith("x"):
+            instances[inside].append(words[-1].lower())
+
+    # totals from the top cells down
+    def total(name, path=()):
+        if name in path:
+            raise CostError(f"subcircuit {name} instantiates itself in {netlist}")
+        return devices[name] + sum(total(child, (*path, name)) for child in instances[name] if child in devices)
+
+    used = {child for children in instances.values() for child in children}
+    count = sum(total(name) for name in devices if name not in used)
     if count == 0:
         raise CostError(f"no sg13 device in {netlist}")
     return count

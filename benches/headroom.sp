@@ -15,15 +15,15 @@ VOUTN VDD OUTN 0
 VCAL VDD CAL 0
 
 .control
-save v(OUTP) v(xdut.x) v(xdut.y) i(VOUTP) @n.xdut.xm1a.nsg13_hv_nmos[vdss] @n.xdut.xm2.nsg13_hv_nmos[vdss] @n.xdut.xsp.nsg13_hv_nmos[vdss]
+save v(OUTP) v(xdut.xcell.x) v(xdut.xcell.y) i(VOUTP) @n.xdut.xcell.xm1a.nsg13_hv_nmos[vdss] @n.xdut.xcell.xm2.nsg13_hv_nmos[vdss] @n.xdut.xcell.xsp.nsg13_hv_nmos[vdss]
 op
 
 * drain-source voltage above the model's saturation voltage
-let m1_margin_v = v(xdut.x) - @n.xdut.xm1a.nsg13_hv_nmos[vdss]
-let m2_margin_v = v(xdut.y) - v(xdut.x) - @n.xdut.xm2.nsg13_hv_nmos[vdss]
-let switch_margin_v = v(OUTP) - v(xdut.y) - @n.xdut.xsp.nsg13_hv_nmos[vdss]
-let x_v = v(xdut.x)
-let y_v = v(xdut.y)
+let m1_margin_v = v(xdut.xcell.x) - @n.xdut.xcell.xm1a.nsg13_hv_nmos[vdss]
+let m2_margin_v = v(xdut.xcell.y) - v(xdut.xcell.x) - @n.xdut.xcell.xm2.nsg13_hv_nmos[vdss]
+let switch_margin_v = v(OUTP) - v(xdut.xcell.y) - @n.xdut.xcell.xsp.nsg13_hv_nmos[vdss]
+let x_v = v(xdut.xcell.x)
+let y_v = v(xdut.xcell.y)
 let unit_ua = i(VOUTP) / 16 * 1e6
 echo "m1_margin_v = $&m1_margin_v"
 echo "m2_margin_v = $&m2_margin_v"

@@ -100,6 +100,64 @@ The dac8 design review (Budgets, B4) counts about 6,150 timepoints for the stati
 
 The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of the reference cell and a dummy ring of 38 tiles at four fingers each already give 423 devices, before cascodes, switches, trim sources and drivers. The first line just meets the plan's 45 s for one static run, and at 12.5 us it would not. The second misses it by 28 s and would take most of the 45 minutes of CI for the static runs alone. This is the finding to carry into the array work. The levers are the ones the plan names (dummies, slot time and maximum step), but one of them is weaker than the plan thinks. Magic splits a multi-finger device into one device a finger, as it did with our tiles, so a dummy row drawn as one device does not stay one device after extraction. We must count what the extracted array really holds before we set the slot time.
 
+Static bench of dac8
+--------------------
+
+The schematic of dac8 has 387 devices: the bias (6), 16 cells of 8 (the 15 MSB cells and the reference cell), binary cells of 5, 4, 5 and 5, 15 MSB drivers of 14 and 4 binary drivers of 6. ``benches/cost.py`` counts them by expanding every subcircuit instance, and ``tests/test_cost.py`` holds the count against that sum. The drivers alone are 234 of the 387.
+
+Each static run steps 21 codes and makes about 2,500 timepoints, of which about 1,950 are accepted. A code change costs about 96 accepted points, a binary line about as much as a thermometer line, and a settled slot costs 2. In the slot of code 32 at tt, 50 of the 96 points fall between 0.3 ns and 1.3 ns after the clock edge, at steps of 10 to 40 ps while the bridge ramps and the drivers switch, and the rest spread over the settling tail up to 66 ns. The 50 runs of ``signoff run signoff/dac8.toml`` in the working tree on 2026-12-23 ranged from 2,350 to 2,684 timepoints (mean 2,531) and took 1,403 s of CPU together, on 8 cores shared with pytest. One tt run on a core of its own (``taskset -c 6``, with another run on core 7) took 20.4 s of analysis for 2,512 timepoints, which is 21 us a device and timepoint. That is more than the 15 us of the stand-in in the plan and the 9.1 us of the switching bench above. The run took 3.4 Newton iterations a timepoint, and we have not looked further into the difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Devices
+     - Timepoints
+     - Analysis (s)
+   * - static at tt, reltol = 1e-4, own core
+     - 387
+     - 2512
+     - 20.4
+   * - static at tt, reltol = 2e-4, own core
+     - 387
+     - 2135
+     - 15.7
+   * - staircase at tt, in ``tests/test_static_bench.py``
+     - 387
+     - 32241
+     - 209 to 237
+
+A calibration cycle costs what it changes. The same bench with one select line toggled every 100 ns and the code held at 128 took 92 to 103 accepted points for each change of the selected cell, the same as a code change. A trim bit drives a switch pair like a binary line does, so we expect a decision that moves one trim bit to cost about 100 accepted points (about 125 with the rejected ones), and a cycle that changes nothing costs 2.
+
+Projection to the extracted block
+---------------------------------
+
+Magic extracts one device for every finger. The schematic holds 692 fingers, and the array layout will add a ring of 38 dummy tiles and 3 spare tiles in the centre row, 164 fingers, and about 15 trim devices for each MSB cell ("Monotrim and dac8", Trim), 225 in all. That gives about 1,080 extracted devices. After the merge that the plan makes for the simulated netlist, with the parallel fingers of a device in one instance and the shorted dummies left out, the count is this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Merged devices
+   * - bias
+     - 6
+   * - 15 MSB cells and the reference cell, 5 each
+     - 80
+   * - binary cells, 4 each
+     - 16
+   * - trim, about 15 for each MSB cell
+     - 225
+   * - MSB drivers, 15 of 14
+     - 210
+   * - binary drivers, 4 of 6
+     - 24
+   * - total
+     - 561
+
+That is 61 devices over the budget of 500. The drivers (234) and the trim (225) carry 82 percent of the count, and neither merges. The sources, cascodes and switches of the whole array are only 96.
+
+The calibrated static run will have 142 slots, two transfers of 21 codes and about 100 calibration cycles. At about 125 timepoints for each slot that changes something, that is about 17,800 timepoints. At 21 us a device and timepoint and 561 devices, one run would cost about 210 s, against the 60 s a run of the plan. Signoff makes 50 static runs plus 5 for each fault that targets a static row, 60 once msb_width_cut and decoder_swap are in, so the static runs would take about 210 minutes of CPU, or 105 minutes on 2 cores, against 45 minutes for the whole CI. The staircase at tt on the extracted block would take 300 s to 340 s by the same scaling, against its 3 minutes. The figure that moved the most from the plan is the cost of a code change, about 125 timepoints instead of 70, followed by the drivers. Both must come down before the calibration bench runs on the extracted block. The calibration engine must change as few analog lines a cycle as it can, and the drivers must be drawn with fewer devices.
+
 CI
 --
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell, and has the decoder with its Icarus and d_cosim tests. The rest of the block is open in signoff/pending.
+dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell, has the decoder with its Icarus and d_cosim tests, and holds the whole dac8 on its schematic with a static bench. Trim, calibration and the array layout are open in signoff/pending.
 
 The "dac8 design review" read the plan, "Monotrim and dac8", for ordinary operation (O), limits and mode changes (L) and budgets (B). Its later sections read the landed dac8_msb as a circuit, as code and by runs at the crossings (C), and tried the next four work orders against signoff (W). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
 
@@ -19,11 +19,11 @@ Plan
    * - O1, array over the run-time budget
      - serious
      - Run time is a measured budget, every bench reports its cost.
-     - ``doc/cost.rst`` for dac8_msb. The static bench's report is not built yet.
+     - ``doc/cost.rst`` for dac8_msb and for the static bench of dac8 on its schematic, with the projection to the extracted block.
    * - O2, supply without REF and CAL
      - minor
      - REF and CAL sources hang from VDD.
-     - Not built yet (static bench).
+     - ``benches/dac8_bench.inc``. ``test_supply_against_the_sum_of_its_branches`` in ``tests/test_static_bench.py`` holds the supply at code 0 against the hand sum of loads, reference cell, bias and IREF (1.1096 mA against 1.1099 mA at tt) and against an operating point.
    * - O3, degeneration relation misstated
      - minor
      - Both terms over (1 + gm Rs)^2, resistor term added.
@@ -39,7 +39,7 @@ Plan
    * - L1, CAL switch beside an output switch
      - serious
      - One-hot drivers, make before break over all three switches.
-     - ``tests/test_cell_bench.py``, CAL on at five corners on the extracted cell. The drivers are not built yet.
+     - ``tests/test_cell_bench.py``, CAL on at five corners on the extracted cell. ``tests/test_drivers.py`` drives an MSB driver of dac8 through every hand-over between OUTP, OUTN and CAL at five corners.
    * - L2, faults missing the simulated view
      - serious
      - Every fault build remakes what its patch touches.
@@ -67,7 +67,7 @@ Plan
    * - B4, run-time table short
      - minor
      - Faulted layouts counted, events next to timepoints.
-     - Not built yet (static bench cost report).
+     - ``doc/cost.rst`` (Static bench of dac8) counts the 60 runs with the faults. The faulted layouts are counted once the array layout exists.
 
 dac8_msb
 --------
@@ -83,7 +83,7 @@ dac8_msb
    * - C1, fixed offset leaves both switches off
      - moderate
      - Complementary edges that cross high.
-     - Not built yet (drivers).
+     - ``tests/test_drivers.py``: every crossing at VDD - 0.25 V or above at five corners (lowest margin 0.132 V, at ff_cold), and the 0.3 ns offset fails at ss_hot.
    * - C2, trim of unit-length fingers
      - serious
      - Long series fingers, about 11 devices a cell.
@@ -91,7 +91,7 @@ dac8_msb
    * - C3, LSB cells heavy
      - minor
      - LSB cascode and switches scaled to their current.
-     - Not built yet (dac8 schematic).
+     - ``test_cells_against_the_msb_cell_bench`` in ``tests/test_static_bench.py``: every cell within 0.0015 LSB of its weight at tt, held to 0.02 LSB.
    * - C4, XMR shifts the trim push
      - minor
      - XMR cascoded from VBC.
@@ -139,7 +139,7 @@ Work orders
    * - W1, six calibrated rows open on the schematic
      - serious
      - Their ROW/schematic rows go back into pending.
-     - Not built yet (dac8 schematic).
+     - ``signoff/pending``, six rows ending in /schematic.
    * - W2, decoder library missing at sign-off
      - serious
      - build runs rtl, tests read the log for the load error.
@@ -151,7 +151,7 @@ Work orders
    * - W4, analog clock in the static bench
      - serious
      - Digital clock and codes, bridges on the 19 lines only.
-     - Not built yet (decoder and static bench).
+     - ``benches/dac8_bench.inc``.
    * - W5, 10-bit sizing test could not pass
      - serious
      - Derived numbers without ngspice, named refusals.
@@ -159,11 +159,11 @@ Work orders
    * - W6, static bench costs hours
      - serious
      - 21 codes rebuilt by superposition, merged netlist.
-     - Not built yet (static bench).
+     - ``benches/static.sp`` and ``monotrim/measure.py``, with ``test_rebuild_against_the_staircase`` (0.0015 LSB at most against 0.02 LSB). The merged netlist waits for the array layout.
    * - W7, rebuild multiplies the level error
      - serious
      - Levels within 0.004 LSB of an operating point.
-     - Not built yet (static bench).
+     - ``test_levels_against_operating_points`` at codes 1, 128 and 255 (0.002 LSB at most).
    * - W8, merged netlist stale in fault copies
      - serious
      - make runs the extraction and the merge in every fault build.
@@ -171,8 +171,8 @@ Work orders
    * - W9, budget inputs short
      - serious
      - Faults, reltol, trim and drivers counted.
-     - Not built yet (static bench cost report).
+     - ``doc/cost.rst`` (Projection to the extracted block). The count lands at about 561 devices against 500, and a calibrated run at about 210 s against 60 s.
    * - W10, decoder errors outside the 21 codes
      - serious
      - Level at 255 checks the rebuild, Icarus test of all codes.
-     - ``test_every_code_of_dac8`` in ``tests/test_decoder.py`` holds all 256 codes against a model in the test, and the d_cosim bench counts mismatches over all 256. The level at 255 is not built yet (static bench).
+     - ``test_every_code_of_dac8`` in ``tests/test_decoder.py`` holds all 256 codes against a model in the test, and the d_cosim bench counts mismatches over all 256. The level at 255 checks the rebuild in every static run, and ``test_binary_lines_dropped_at_the_top_fail_the_rebuild_check`` in ``tests/test_measure.py`` shows it failing on such a decoder.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from monotrim import files, spice
 
-CELLS = {"dac8_msb": "dac8_msb.spice.j2"}
+CELLS = {"dac8_msb": "dac8_msb.spice.j2", "dac8": "dac8.spice.j2"}
 
 
 class BuildError(ValueError):
@@ -18,8 +18,8 @@ def read_design(path):
     return design
 
 
-def netlist(cell, devices):
-    return spice.render(CELLS[cell], {"devices": devices})
+def netlist(cell, design):
+    return spice.render(CELLS[cell], {"devices": design["devices"], "derived": design.get("derived", {})})
 
 
 def netlists(design_path, folder):
@@ -29,6 +29,6 @@ def netlists(design_path, folder):
     written = []
     for cell in CELLS:
         path = folder / f"{cell}.spice"
-        path.write_text(netlist(cell, design["devices"]))
+        path.write_text(netlist(cell, design))
         written.append(path)
     return written

@@ -12,6 +12,8 @@ from monotrim import kit as kits
 from monotrim.kit import L_RANGE_UM, W_RANGE_UM
 
 GRID_UM = 0.05
+# Scaled LSB devices take the kit's 10 nm finger grid, since 0.05 um would put the weight-1 switch 6 percent wide.
+FINE_GRID_UM = 0.01
 
 SATURATION_MARGIN_V = 0.1
 REFERENCE_LENGTHS_UM = (0.5, 1, 1.5, 2, 3, 4, 6, 8, 10)
@@ -31,6 +33,8 @@ INPUT_KEYS = {
     "cascode": ("overdrive_v", "l_um", "fingers"),
     "switch": ("overdrive_v", "l_um", "fingers"),
     "bias": ("pmos_w_um", "pmos_l_um", "diode_w_um", "diode_l_um"),
+    "driver": ("l_um", "inverter_pmos_w_um", "inverter_nmos_w_um", "select_pull_up_w_um", "output_pull_up_w_um",
+               "cal_pull_up_w_um", "binary_pull_up_w_um", "pull_down_w_um", "pull_down_l_um"),
     "mismatch": ("fit",),
     "signoff": ("limits",),
 }
@@ -152,6 +156,7 @@ def derive(inputs, corners):
 
     return {
         "msb_cell_units": cell_units,
+        "binary_units": [2 ** bit for bit in reversed(range(binary_bits))],
         "tile_units": TILE_UNITS,
         "cell_tiles": cell_tiles,
         "codes": codes,
@@ -175,6 +180,10 @@ def check_finger(w_um, l_um, what):
 
 def up_to_grid(value):
     return round(math.ceil(value / GRID_UM - 1e-9) * GRID_UM, 2)
+
+
+def to_fine_grid(value):
+    return round(math.floor(value / FINE_GRID_UM + 0.5) * FINE_GRID_UM, 2)
 
 
 def device(model, finger_w_um, l_um, fingers, what):
@@ -364,6 +373,9 @@ def size(inputs, corners, folder):
         "cascode_diode": device(nmos, bias["diode_w_um"], bias["diode_l_um"], 1, "cascode diode"),
     }
 
+    devices |= binary_devices(devices, numbers)
+    devices |= driver_devices(inputs["driver"])
+
     return {
         "generated_by": "monotrim size design/dac8.in.toml (make size)",
         "block": dac["name"],
@@ -389,17 +401,54 @@ def size(inputs, corners, folder):
     }
 
 
+def binary_devices(devices, numbers):
+    """Sources, cascodes and switches of the binary cells.
+
+    A cell of fewer units than a tile keeps the tile's four fingers and ties the unused ones as a
+    dummy. The cascode and the switches scale with the cell's current at the MSB cell's length,
+    so that X and Y sit where they do in an MSB cell (a full MSB cascode put X 50 to 150 mV high).
+    """
+    cell_units, tile_units = numbers["msb_cell_units"], numbers["tile_units"]
+    unit = devices["unit"]
+    found = {}
+    for units in numbers["binary_units"]:
+        name = f"lsb{units}"
+        if units < tile_units:
+            found[f"{name}_source"] = device(unit["model"], unit["finger_w_um"], unit["l_um"], units, f"{name} source")
+            found[f"{name}_dummy"] = device(unit["model"], unit["finger_w_um"], unit["l_um"], tile_units - units,
+                                            f"{name} dummy")
+        for kind in ("cascode", "switch"):
+            msb = devices[kind]
+            fingers = max(1, msb["ng"] * units // cell_units)
+            finger_w = to_fine_grid(msb["w_um"] * units / cell_units / fingers)
+            found[f"{name}_{kind}"] = device(msb["model"], finger_w, msb["l_um"], fingers, f"{name} {kind}")
+    return found
+
+
+def driver_devices(driver):
+    """Switch drivers, strong pull-ups against long and weak pull-downs so that the rising gate wins the crossing."""
+    nmos, pmos, length = "sg13_hv_nmos", "sg13_hv_pmos", driver["l_um"]
+    pull_ups = {kind: device(pmos, driver[f"{kind}_w_um"], length, 1, f"driver {kind.replace('_', ' ')}")
+                for kind in ("select_pull_up", "output_pull_up", "cal_pull_up", "binary_pull_up")}
+    return {
+        "inverter_pmos": device(pmos, driver["inverter_pmos_w_um"], length, 1, "driver inverter pmos"),
+        "inverter_nmos": device(nmos, driver["inverter_nmos_w_um"], length, 1, "driver inverter nmos"),
+        **pull_ups,
+        "pull_down": device(nmos, driver["pull_down_w_um"], driver["pull_down_l_um"], 1, "driver pull-down"),
+    }
+
+
 # headroom over corners
 def saturation_probes(design):
     """The model's saturation voltage of M1, M2 and the OUTP switch, by device kind."""
-    return {kind: f"@n.xdut.x{name}.n{design['devices'][kind]['model']}[vdss]"
+    return {kind: f"@n.xdut.xcell.x{name}.n{design['devices'][kind]['model']}[vdss]"
             for name, kind in (("m1a", "tile"), ("m2", "cascode"), ("sp", "switch"))}
 
 
 def headroom_deck(design, name, corner):
     process, vdd, temp = corner
     numbers = design["derived"]
-    netlist = build.netlist("dac8_msb", design["devices"])
+    netlist = build.netlist("dac8_msb", design)
     probes = " ".join(saturation_probes(design).values())
     return "\n".join([
         f"* headroom of dac8_msb at {name}",
@@ -412,7 +461,7 @@ def headroom_deck(design, name, corner):
         f"VP VDD OUTP {numbers['swing_v']:.4f}",
         "VN VDD OUTN 0",
         "VC VDD CAL 0",
-        f".save v(outp) v(xdut.x) v(xdut.y) v(xdut.vbc) v(iref) i(vp) {probes}",
+        f".save v(outp) v(xdut.xcell.x) v(xdut.xcell.y) v(xdut.vbc) v(iref) i(vp) {probes}",
         ".op",
         ".end",
         "",
@@ -426,10 +475,10 @@ def headroom(design, corners, folder, workers=2):
     cell_units = design["derived"]["msb_cell_units"]
     table = {}
     for corner, run in runs.items():
-        names = ["v(outp)", "v(xdut.x)", "v(xdut.y)", "v(xdut.vbc)", "v(iref)", "i(vp)"]
+        names = ["v(outp)", "v(xdut.xcell.x)", "v(xdut.xcell.y)", "v(xdut.vbc)", "v(iref)", "i(vp)"]
         vdss = {kind: f"v({probe})" for kind, probe in saturation_probes(design).items()}
         values = {name: float(wave[0]) for name, wave in run.traces(*names, *vdss.values()).items()}
-        x, y, out = values["v(xdut.x)"], values["v(xdut.y)"], values["v(outp)"]
+        x, y, out = values["v(xdut.xcell.x)"], values["v(xdut.xcell.y)"], values["v(outp)"]
         table[corner] = {
             "x_v": round(x, 3), "y_v": round(y, 3), "vbc_v": round(values["v(xdut.vbc)"], 3),
             "vbn_v": round(values["v(iref)"], 3),

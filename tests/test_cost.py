@@ -151,3 +151,38 @@ def test_missing_environment_fails():
 def test_device_count_of_the_schematic_against_hand_count():
     # six bias devices, four tiles, the cascode and three switches
     assert cost.device_count(ROOT / "netlist" / "dac8_msb.spice") == 6 + 4 + 1 + 3
+
+
+HIERARCHY = """.subckt leaf A B
+XM1 A B 0 0 sg13_hv_nmos w=1u l=1u ng=1
+XM2 A B 0 0 sg13_hv_pmos w=1u l=1u ng=1
+.ends leaf
+.subckt middle A B
+XL1 A B leaf
+XL2 A B leaf
+XM3 A B 0 0 sg13_hv_nmos w=1u l=1u ng=1
+.ends middle
+.subckt top A B
++ C
+XA A B middle
+XB A C middle
+XC A B leaf
+.ends top
+"""
+
+
+def test_device_count_expands_instances(tmp_path):
+    # top: two middles of (2 leaves of 2 + 1) and one leaf of 2
+    (tmp_path / "cells.spice").write_text(HIERARCHY)
+    assert cost.device_count(tmp_path / "cells.spice") == 2 * (2 * 2 + 1) + 2
+
+
+def test_device_count_of_a_subcircuit_that_calls_itself_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(HIERARCHY.replace("XL2 A B leaf", "XL2 A B middle"))
+    with pytest.raises(cost.CostError, match="instantiates itself"):
+        cost.device_count(tmp_path / "cells.spice")
+
+
+def test_device_count_of_the_block_against_hand_count():
+    # bias 6, 16 cells of 8, binary cells of 5, 4, 5 and 5, drivers of 14 and 6
+    assert cost.device_count(ROOT / "netlist" / "dac8.spice") == 6 + 16 * 8 + 5 + 4 + 5 + 5 + 15 * 14 + 4 * 6

@@ -72,7 +72,7 @@ def headroom_point(corners, tmp_path_factory):
     probes = {}
     for device in ("xm1a", "xm2", "xsp"):
         for quantity in ("vdss", "vds", "vgs", "vth"):
-            probes[f"{device}_{quantity}"] = f"@n.xdut.{device}.nsg13_hv_nmos[{quantity}]"
+            probes[f"{device}_{quantity}"] = f"@n.xdut.xcell.{device}.nsg13_hv_nmos[{quantity}]"
     run = spice.run_decks({"headroom": operating_point(corners["tt"], (SWING_V,), probes)},
                           tmp_path_factory.mktemp("headroom"), workers=1)["headroom"]
     return run.values(*(f"{name}_0" for name in probes))

@@ -1,6 +1,6 @@
 # Monotrim and dac8
 
-Monotrim sizes segmented current-steering DACs on IHP SG13G2 with the 3.3 V devices, and this repository holds the blocks it sizes. The first block is dac8, an 8-bit DAC with 4 thermometer MSBs, 4 binary LSBs and a 4 uA unit current into 500 ohm loads. Today the repository builds dac8_msb, the bias with one 16-unit MSB cell, from sizing through layout to sign-off, and the decoder, which is tested in Icarus and in ngspice through d_cosim (doc/decoder.rst). The rest of dac8 is listed as open in signoff/pending.
+Monotrim sizes segmented current-steering DACs on IHP SG13G2 with the 3.3 V devices, and this repository holds the blocks it sizes. The first block is dac8, an 8-bit DAC with 4 thermometer MSBs, 4 binary LSBs and a 4 uA unit current into 500 ohm loads. Today the repository builds dac8_msb, the bias with one 16-unit MSB cell, from sizing through layout to sign-off, and the decoder, which is tested in Icarus and in ngspice through d_cosim (doc/decoder.rst). The whole dac8 stands on its schematic, with its switch drivers and a static bench that rebuilds the 256-code transfer from 21 measured codes (doc/dac8.rst). Trim, calibration, the array layout and the rest of dac8 are listed as open in signoff/pending.
 
 ## Set-up
 
@@ -39,12 +39,12 @@ signoff/dac8.limits.toml is the locked specification, copied unchanged with `rsy
 | Folder | Contents |
 |---|---|
 | rtl/ | the decoder's Verilog, built into build/rtl by `make rtl` |
-| monotrim/ | the Python package: kit paths, ngspice runs, matching fit, brute-force Monte Carlo, relations and their check, sizing, netlist build |
+| monotrim/ | the Python package: kit paths, ngspice runs, matching fit, brute-force Monte Carlo, relations and their check, sizing, netlist build and the static transfer measurement |
 | design/ | fit, sizing and check inputs, the fit written by `monotrim fit`, the design file written by `monotrim size` and the relations written by `monotrim check` |
 | templates/ | jinja2 netlist templates |
 | netlist/ | generated schematic netlists |
 | layout/ | KLayout Python generators |
-| benches/ | ngspice decks and their post scripts |
+| benches/ | ngspice decks, their code files and post scripts, and dac8_bench.inc, the circuit that the static and staircase benches share |
 | signoff/ | dac8.toml, the locked limits and the pending list |
 | doc/ | design notes, the review table and the cost report |
 | tests/ | pytest tests, tests/cases/, tests/fixtures/ and the planted faults in tests/faults/ |
