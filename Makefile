@@ -15,7 +15,7 @@ INSTALLED := $(MONOTRIM_VENV)/.installed
 MONOTRIM := $(PYTHON) -m monotrim.cli
 TOOLS := ngspice klayout magic netgen iverilog verilator yosys c++ make signoff
 
-.PHONY: all venv check-tools check-pdk fit size check rtl netlist layout build signoff test pytest pending
+.PHONY: all venv check-tools check-pdk fit size check rtl netlist layout build signoff mc test pytest pending
 
 all: signoff
 
@@ -75,6 +75,19 @@ build: check-tools rtl netlist layout
 
 signoff: build
 	signoff run signoff/dac8.toml
+
+# Monte Carlo of the static bench at tt on the schematic, outside make test
+MC_WORKERS ?= $(shell nproc)
+MC_SAMPLES ?= 500
+MC_RUNS := build/mc/signoff
+
+# signoff sim empties its output folder, and its default is the sign-off's own build/signoff/dac8,
+# so the runs go elsewhere. It exits 1 while the calibrated rows print no figure, so we let that
+# pass and have monotrim.mc check every sample's figures.
+mc: rtl netlist
+	signoff sim signoff/dac8.toml static --corner tt --schematic --samples $(MC_SAMPLES) -j $(MC_WORKERS) \
+	  --out $(MC_RUNS) || test $$? -eq 1
+	$(PYTHON) -m monotrim.mc $(MC_RUNS)/spec/static --samples $(MC_SAMPLES) --design design/dac8.json --out build/mc
 
 pytest: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

@@ -129,6 +129,13 @@ Each static run steps 21 codes and makes about 2,500 timepoints, of which about 
 
 A calibration cycle costs what it changes. The same bench with one select line toggled every 100 ns and the code held at 128 took 92 to 103 accepted points for each change of the selected cell, the same as a code change. A trim bit drives a switch pair like a binary line does, so we expect a decision that moves one trim bit to cost about 100 accepted points (about 125 with the rejected ones), and a cycle that changes nothing costs 2.
 
+make mc
+~~~~~~~
+
+``make mc MC_WORKERS=6`` ran the static bench 502 times on the schematic, the 500 samples at tt and the two runs at tt without mismatch that signoff adds for the rows without samples. On 2026-12-23 it took 24 min 7 s of wall time and 140 min of CPU (139 min user, 1.3 min system), on 6 of the machine's 8 cores with CI and other simulations on the rest (a load average of 7 to 8). A sample took 14.7 s to 23.6 s (mean 16.7 s) by its ``bench_seconds``, which is about 17 s of CPU a sample.
+
+The plan expects about 8 CPU hours for 500 samples ("Monotrim and dac8", Beyond one machine), for the calibrated bench on the extracted block. The schematic without calibration takes 2.3 hours. We measure it again once calibration makes the static run longer.
+
 Projection to the extracted block
 ---------------------------------
 
@@ -157,6 +164,22 @@ Magic extracts one device for every finger. The schematic holds 692 fingers, and
 That is 61 devices over the budget of 500. The drivers (234) and the trim (225) carry 82 percent of the count, and neither merges. The sources, cascodes and switches of the whole array are only 96.
 
 The calibrated static run will have 142 slots, two transfers of 21 codes and about 100 calibration cycles. At about 125 timepoints for each slot that changes something, that is about 17,800 timepoints. At 21 us a device and timepoint and 561 devices, one run would cost about 210 s, against the 60 s a run of the plan. Signoff makes 50 static runs plus 5 for each fault that targets a static row, 60 once msb_width_cut and decoder_swap are in, so the static runs would take about 210 minutes of CPU, or 105 minutes on 2 cores, against 45 minutes for the whole CI. The staircase at tt on the extracted block would take 300 s to 340 s by the same scaling, against its 3 minutes. The figure that moved the most from the plan is the cost of a code change, about 125 timepoints instead of 70, followed by the drivers. Both must come down before the calibration bench runs on the extracted block. The calibration engine must change as few analog lines a cycle as it can, and the drivers must be drawn with fewer devices.
+
+Dynamic bench of dac8
+---------------------
+
+The dynamic bench steps 0, 255, 0, 127, 128 and 127 through the decoder with a maximum step of 1 ns over its 650 ns, at reltol = 1e-4. At tt on the schematic of 387 devices it took 1,301 timepoints, 3,862 iterations and 7.5 s of CPU, in ``signoff sim signoff/dac8.toml dynamic --schematic -j 2`` on 2026-12-23 with the rest of the machine partly busy. The five corners ranged from 1,185 to 1,370 timepoints and 6.9 s to 9.9 s. That is 15 us a device and timepoint, close to the static bench's 21 us. About half the points come from the 1 ns maximum step and half from the five code changes. A maximum step of 0.2 ns gave 3,744 timepoints and 17.5 s for figures within 0.06 ns, so we keep 1 ns.
+
+On the extracted block, at 561 merged devices and 21 us a device and timepoint, a run would take about 15 s at each corner. The plan gives the dynamic, rout and sfdr benches 60 s together at each corner ("Monotrim and dac8", Run time), so the dynamic bench leaves 45 s for the other two.
+
+Output resistance bench
+-----------------------
+
+The rout bench of dac8 makes 20 DC sweeps of three points each at reltol = 1e-6 and no transient, so it has no timepoints. In the run of ``signoff sim signoff/dac8.toml rout -j 2`` on 2026-12-23, on the schematic of 387 devices, the tt run took 7,290 iterations and 13.1 s of analysis (14.0 s in all), with the machine busy with other jobs (a load of about 8 on 8 cores). Two more tt runs held to core 5 with ``taskset -c 5`` took 13.3 s and 13.5 s of analysis. Over the five corners the runs went from 1,598 iterations and 3.6 s at sf to 7,580 iterations and 12.1 s at ff_cold, 52 s of CPU together.
+
+Most of the cost is the first point of each sweep. ngspice solves it afresh, and at this reltol the direct Newton solve of the block runs out of its 100 iterations before gmin stepping finds the point. That comes to about 360 iterations a sweep at tt, while the other two points take about 3 each. ``option noopiter``, which skips the direct solve, cut the tt run from 7,290 to 5,250 iterations (13.1 s to 9.3 s) with the same figures. It raised ss_hot from 3,474 to 5,560 iterations, though, and saved only 11 percent of the analysis time over the five corners, so the bench does without it.
+
+A DC solve has no capacitors to integrate, so the extracted block's wiring capacitance costs nothing here, and the device count sets the cost. If the time grows in proportion to it, a run on the merged block of about 500 devices takes about 17 s at tt, the costliest corner, and one on the 561 devices of the count above about 19 s. With the dynamic bench at about 15 s, the two take about 34 s of the 60 s that the plan gives the dynamic, rout and sfdr benches at each corner ("Monotrim and dac8", Run time), which leaves about 26 s for sfdr. If that is too little, noopiter is the first lever for the rout bench.
 
 CI
 --

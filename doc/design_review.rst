@@ -1,9 +1,9 @@
 Design review
 =============
 
-dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell, has the decoder with its Icarus and d_cosim tests, and holds the whole dac8 on its schematic with a static bench. Trim, calibration and the array layout are open in signoff/pending.
+dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell, has the decoder with its Icarus and d_cosim tests, and holds the whole dac8 on its schematic with static, dynamic and output resistance benches and the 500-sample run of ``make mc``. Trim, calibration and the array layout are open in signoff/pending.
 
-The "dac8 design review" read the plan, "Monotrim and dac8", for ordinary operation (O), limits and mode changes (L) and budgets (B). Its later sections read the landed dac8_msb as a circuit, as code and by runs at the crossings (C), and tried the next four work orders against signoff (W). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
+The "dac8 design review" read the plan, "Monotrim and dac8", for ordinary operation (O), limits and mode changes (L) and budgets (B). Its later sections read the landed dac8_msb as a circuit, as code and by runs at the crossings (C), and tried the next four work orders against signoff (W). A further section read the orders for the release 2 benches, the trim and the calibration (D). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
 
 Plan
 ----
@@ -176,3 +176,23 @@ Work orders
      - serious
      - Level at 255 checks the rebuild, Icarus test of all codes.
      - ``test_every_code_of_dac8`` in ``tests/test_decoder.py`` holds all 256 codes against a model in the test, and the d_cosim bench counts mismatches over all 256. The level at 255 checks the rebuild in every static run, and ``test_binary_lines_dropped_at_the_top_fail_the_rebuild_check`` in ``tests/test_measure.py`` shows it failing on such a decoder.
+
+Release 2 benches
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Finding
+     - Severity
+     - Fix
+     - Shown by
+   * - D1, the array rout figure could not see a dead cell
+     - serious
+     - Each cell's figure uses its measured current, not its weight.
+     - ``test_dead_cell_reads_under_the_limit`` in ``tests/test_measure.py``: a cell of 0.5 pA that falls by 0.051 pA over the swing reads 1.25 MOhm, under the 82 MOhm of array_rout. ``tests/test_rout_bench.py`` holds an MSB cell of the block against the dac8_msb cell bench at tt.
+   * - D2, make mc compared two different statistics
+     - serious
+     - The sigma of inl_mid_lsb is held against the relation at code 128, and the distribution of inl_raw against the brute-force largest INL at the same unit sigma.
+     - ``test_relation_against_hand_number`` and ``test_mid_sigma_is_held_against_the_relation_only`` in ``tests/test_mc.py``. The run of ``make mc MC_WORKERS=6`` on 2026-12-23 ("dac8", Monte Carlo over 500 samples) gave a ratio of 0.974 for the mid-code sigma, and 0.990, 1.017 and 1.003 for the mean, 95th percentile and share within 0.5 LSB of inl_raw.

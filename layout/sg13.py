@@ -181,7 +181,16 @@ class Drawing:
         """
         if model not in ("nmosHV", "pmosHV"):
             raise ValueError(f"unknown device {model}")
-        w_um, l_um, ng = to_um(w), to_um(l), int(ng)
+        w_um, l_um = to_um(w), to_um(l)
+        try:
+            fingers = float(ng)
+        except (TypeError, ValueError):
+            raise ValueError(f"{model} finger count {ng!r} is not a number") from None
+        if not (fingers >= 1 and fingers == int(fingers)):
+            raise ValueError(f"{model} finger count {ng!r} is not a whole number of at least 1")
+        ng = int(fingers)
+        if not w_um > 0:
+            raise ValueError(f"{model} width {w_um:g} um is not above zero")
         finger = w_um / ng
         if abs(finger / GRID - round(finger / GRID)) > 1e-6:
             raise ValueError(f"{model} finger width {finger:g} um is off the 5 nm grid")

@@ -1,4 +1,4 @@
-"""Static transfer of a segmented DAC from the levels of its isolating codes, and the bench's code schedule."""
+"""Static transfer, settling, glitch and output resistance of a segmented DAC from its bench runs, and the benches' code schedules."""
 
 import argparse
 import math
@@ -176,6 +176,10 @@ def schedule(name, thermometer_bits=4, binary_bits=4):
         return isolating_codes(thermometer_bits, binary_bits)
     if name == "staircase":
         return list(range(check_segmentation(thermometer_bits, binary_bits)))
+    if name == "dynamic":
+        full_scale = check_segmentation(thermometer_bits, binary_bits) - 1
+        middle = (full_scale + 1) // 2
+        return [0, full_scale, 0, middle - 1, middle, middle - 1]
     raise MeasureError(f"no schedule named {name}")
 
 
@@ -307,6 +311,7 @@ def static_figures(raw, codes_file, level_error_lsb=LEVEL_ERROR_LSB, thermometer
     inl, _ = endpoint_linearity(transfer)
     return {
         "inl_raw_lsb": abs(worst(inl)[1]),
+        "inl_mid_lsb": float(inl[len(inl) // 2]),
         "idd_ma": 1e3 * largest_supply_current(supply, *segmentation),
         "rebuild_error_lsb": error,
     }
@@ -317,13 +322,179 @@ def staircase_figures(raw, codes_file, thermometer_bits=4, binary_bits=4):
     return {"inl_lsb": abs(worst(inl)[1]), "dnl_lsb": abs(worst(dnl, 1)[1])}
 
 
+# settling and glitch
+SETTLING_BAND_LSB = 0.5
+
+
+def window(time, trace, start, end):
+    """Timepoints of a trace from start to end, with the trace's values at both ends put in."""
+    time, trace = np.asarray(time, dtype=float), np.asarray(trace, dtype=float)
+    ends = sample(time, trace, [start, end])
+    inside = (time > start) & (time < end)
+    return np.concatenate(([start], time[inside], [end])), np.concatenate(([ends[0]], trace[inside], [ends[1]]))
+
+
+def settling_time(time, trace, start, end, band):
+    """Time from start to the last exit from the band around the trace's value at end.
+
+    The trace must start outside the band, or no step was seen. The value at end stands for the
+    final level only if the trace has stayed in the band since the middle of the window at the
+    latest, so a step that settles later, or never, gives no figure either.
+    """
+    if not (math.isfinite(band) and band > 0):
+        raise MeasureError(f"settling band must be a positive number, not {band}")
+    if not end > start:
+        raise MeasureError(f"settling window from {start:g} s to {end:g} s is empty")
+    time, trace = window(time, trace, start, end)
+    departure = np.abs(trace - trace[-1])
+    if not departure[0] > band:
+        raise MeasureError(f"the step at {start:g} s starts inside its {band:g} band, so no step was seen")
+
+    # last timepoint outside, then the band edge between it and the next
+    last = int(np.nonzero(departure > band)[0][-1])
+    share = (departure[last] - band) / (departure[last] - departure[last + 1])
+    settled = float(time[last] + share * (time[last + 1] - time[last]) - start)
+    if settled > (end - start) / 2:
+        raise MeasureError(f"the step at {start:g} s leaves its {band:g} band {settled:g} s later, "
+                           f"in the second half of its slot, so it has not settled")
+    return settled
+
+
+def net_area(time, trace, start, end):
+    """Signed area of the trace's departure from its value at end, from start to end."""
+    time, trace = window(time, trace, start, end)
+    departure = trace - trace[-1]
+    return float(np.sum((departure[1:] + departure[:-1]) * np.diff(time)) / 2)
+
+
+def average(time, trace, start, end):
+    time, trace = window(time, trace, start, end)
+    return float(np.sum((trace[1:] + trace[:-1]) * np.diff(time)) / 2 / (end - start))
+
+
+def steps(codes_file, bits=8):
+    """Each code change of a code file as (old, new, update edge, end of slot)."""
+    times, codes = read_codes(codes_file, bits)
+    edges = sample_times(times)
+    return [(codes[k - 1], codes[k], edges[k - 1], edges[k]) for k in range(1, len(codes))]
+
+
+def dynamic_figures(raw, codes_file, thermometer_bits=4, binary_bits=4):
+    if "SIGNOFF_DIR" not in os.environ:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    full_scale = check_segmentation(thermometer_bits, binary_bits) - 1
+    middle = (full_scale + 1) // 2
+    changes = {(old, new): (start, end) for old, new, start, end in steps(codes_file, thermometer_bits + binary_bits)}
+    wanted = [(0, full_scale), (full_scale, 0), (middle - 1, middle), (middle, middle - 1)]
+    missing = [f"{old} to {new}" for old, new in wanted if (old, new) not in changes]
+    if missing:
+        raise MeasureError(f"{codes_file} has no step {', '.join(missing)}")
+
+    traces = read_traces(Path(os.environ["SIGNOFF_DIR"]) / raw, ["time", "v(outp)", "v(outn)", "i(vdd)"])
+    time, output = traces["time"], traces["v(outp)"] - traces["v(outn)"]
+
+    # LSB from the full-scale step, whichever way the output falls
+    bottom, top = sample(time, output, [changes[(0, full_scale)][0], changes[(0, full_scale)][1]])
+    lsb = abs(top - bottom) / full_scale
+    if not lsb > 0:
+        raise MeasureError("codes 0 and full scale read the same level")
+
+    band = SETTLING_BAND_LSB * lsb
+    settle = {step: settling_time(time, output, *changes[step], band) for step in wanted}
+    glitch = {step: net_area(time, output, *changes[step]) for step in wanted[2:]}
+
+    # ngspice reads a supply that delivers current as negative.
+    supply = average(time, -traces["i(vdd)"], time[0], time[-1])
+    return {
+        "settle_fs_ns": 1e9 * max(settle[wanted[0]], settle[wanted[1]]),
+        "settle_mid_ns": 1e9 * max(settle[wanted[2]], settle[wanted[3]]),
+        "idd_avg_ma": 1e3 * supply,
+        "glitch_mid_pvs": 1e12 * max(abs(glitch[wanted[2]]), abs(glitch[wanted[3]])),
+        "settle_fs_rise_ns": 1e9 * settle[wanted[0]],
+        "settle_fs_fall_ns": 1e9 * settle[wanted[1]],
+        "settle_mid_rise_ns": 1e9 * settle[wanted[2]],
+        "settle_mid_fall_ns": 1e9 * settle[wanted[3]],
+        "glitch_mid_rise_pvs": 1e12 * glitch[wanted[2]],
+        "glitch_mid_fall_pvs": 1e12 * glitch[wanted[3]],
+        "lsb_mv": 1e3 * lsb,
+    }
+
+
+# output resistance
+UNIT_CURRENT_A = 4e-6
+SWING_V = 0.51
+# scale of a DC source sweep, as spicelib names it
+SWEEP = "v(v-sweep)"
+# ngspice steps the sweep by adding its step, so its ends sit within rounding of the deck's values.
+SWEEP_TOLERANCE_V = 1e-9
+
+
+def rout_cells(thermometer_bits=4, binary_bits=4):
+    """Each cell of the rout bench with the current trace of the output that it is swept on."""
+    check_segmentation(thermometer_bits, binary_bits)
+    switched = [f"t{j}" for j in range(2 ** thermometer_bits - 1)] + [f"b{i}" for i in range(binary_bits)]
+    return {**{line: "i(voutp)" for line in switched}, "ref": "i(vref)"}
+
+
+def unit_rout_mohm(high, low, swing_v=SWING_V, unit_a=UNIT_CURRENT_A):
+    """Output resistance referred to one unit, in MOhm, from the cell's currents at VDD and at VDD - swing.
+
+    V_A is the cell's own current, the mean of the two, over its slope, so a cell that carries only
+    leakage reads low. A current that rises as the output falls is a negative output conductance,
+    a wrong sweep or a wrong trace and not a high resistance, so it gives no figure, and nor does
+    a current that does not move.
+    """
+    for end, current in (("VDD", high), ("the bottom of the swing", low)):
+        if not (math.isfinite(current) and current > 0):
+            raise MeasureError(f"current at {end} is {current:g} A, not a positive number")
+    if not high > low:
+        raise MeasureError(f"current changes by {high - low:g} A from VDD to the bottom of the swing, "
+                           f"so it does not fall with the output")
+    return (high + low) / 2 * swing_v / (high - low) / unit_a / 1e6
+
+
+def lowest(figures):
+    """The name and value of the least figure, the first such name on a tie."""
+    values = {name: float(value) for name, value in figures.items()}
+    if not values or not all(math.isfinite(value) for value in values.values()):
+        raise MeasureError("no finite figures to pick the lowest from")
+    name = min(values, key=values.get)
+    return name, values[name]
+
+
+def sweep_ends(raw, trace, swing_v=SWING_V):
+    """Current of a trace at the first and the last point of a sweep of the output drop from 0 to swing_v."""
+    traces = read_traces(raw, [SWEEP, trace])
+    drop = traces[SWEEP]
+    if drop.size < 2 or abs(drop[0]) > SWEEP_TOLERANCE_V or abs(drop[-1] - swing_v) > SWEEP_TOLERANCE_V:
+        raise MeasureError(f"{raw} sweeps the output drop from {drop[0]:g} V to {drop[-1]:g} V, "
+                           f"not from 0 to {swing_v:g} V")
+    return float(traces[trace][0]), float(traces[trace][-1])
+
+
+def rout_figures(stem, thermometer_bits=4, binary_bits=4):
+    """Every cell's figure and the lowest as rout_unit_mohm, with the cell that gives it."""
+    if "SIGNOFF_DIR" not in os.environ:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    figures = {}
+    for cell, trace in rout_cells(thermometer_bits, binary_bits).items():
+        high, low = sweep_ends(folder / f"{stem}_{cell}.raw", trace)
+        try:
+            figures[cell] = unit_rout_mohm(high, low)
+        except MeasureError as error:
+            raise MeasureError(f"cell {cell}: {error}") from None
+    cell, value = lowest(figures)
+    return {**{f"rout_{name}_mohm": figure for name, figure in figures.items()}, "rout_unit_mohm": value}, cell
+
+
 # command
 def parser():
     top = argparse.ArgumentParser(prog="python -m monotrim.measure", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
 
     writing = commands.add_parser("codes", help="print the d_source code file of a schedule")
-    writing.add_argument("schedule", choices=["static", "staircase"])
+    writing.add_argument("schedule", choices=["static", "staircase", "dynamic"])
     writing.add_argument("--slot", type=float, required=True, help="seconds a code, a whole number of clock periods")
 
     static = commands.add_parser("static", help="rebuild the transfer from the isolating codes")
@@ -332,6 +503,13 @@ def parser():
         command.add_argument("--raw", required=True, help="ngspice raw file, relative to $SIGNOFF_DIR")
         command.add_argument("--codes", required=True, help="d_source code file of the run")
     static.add_argument("--level-error", type=float, default=LEVEL_ERROR_LSB, help="LSB (default %(default)s)")
+
+    dynamic = commands.add_parser("dynamic", help="settling, glitch and average supply current of the code steps")
+    dynamic.add_argument("--raw", required=True, help="ngspice raw file, relative to $SIGNOFF_DIR")
+    dynamic.add_argument("--codes", required=True, help="d_source code file of the run")
+
+    rout = commands.add_parser("rout", help="output resistance of every cell and the lowest")
+    rout.add_argument("--stem", required=True, help="raw files STEM_CELL.raw, relative to $SIGNOFF_DIR")
     return top
 
 
@@ -344,8 +522,15 @@ def main(argv=None):
             return 0
         if arguments.command == "static":
             figures = static_figures(arguments.raw, arguments.codes, arguments.level_error)
-        else:
+        elif arguments.command == "staircase":
             figures = staircase_figures(arguments.raw, arguments.codes)
+        elif arguments.command == "dynamic":
+            figures = dynamic_figures(arguments.raw, arguments.codes)
+        elif arguments.command == "rout":
+            figures, cell = rout_figures(arguments.stem)
+            print(f"rout_unit_mohm is the figure of cell {cell}")
+        else:
+            raise MeasureError(f"no command {arguments.command}")
     except (MeasureError, SpiceError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,77 @@
+dac8 output resistance bench, one cell at a time on OUTP or REF
+
+.csparam vdd={vdd}
+
+VDD VDD 0 {vdd}
+IREF VDD IREF 16u
+Xdut VDD 0 IREF OUTP OUTN CAL REF
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ b0 b1 b2 b3
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14
++ dac8
+
+* switch lines, every cell on OUTN
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vt5 t5 0 0
+Vt6 t6 0 0
+Vt7 t7 0 0
+Vt8 t8 0 0
+Vt9 t9 0 0
+Vt10 t10 0 0
+Vt11 t11 0 0
+Vt12 t12 0 0
+Vt13 t13 0 0
+Vt14 t14 0 0
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+
+* calibration select, off
+Vs0 s0 0 0
+Vs1 s1 0 0
+Vs2 s2 0 0
+Vs3 s3 0 0
+Vs4 s4 0 0
+Vs5 s5 0 0
+Vs6 s6 0 0
+Vs7 s7 0 0
+Vs8 s8 0 0
+Vs9 s9 0 0
+Vs10 s10 0 0
+Vs11 s11 0 0
+Vs12 s12 0 0
+Vs13 s13 0 0
+Vs14 s14 0 0
+
+* outputs held at mid swing, hung from VDD
+VOUTP VDD OUTP 0.255
+VOUTN VDD OUTN 0.255
+VCAL VDD CAL 0.255
+VREF VDD REF 0.255
+
+.control
+* rout is a difference of about 1 nA in 64 uA, which the default reltol leaves 2 percent off
+option reltol = 1e-6
+
+* each cell on OUTP in turn, OUTP at VDD, at mid swing and at VDD - 0.51 V
+foreach cell t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
+  alter v$cell dc = $&vdd
+  dc VOUTP 0 0.51 0.255
+  * The braces end the variable's name, which would otherwise take in ".raw".
+  write rout_{$cell}.raw i(voutp) i(voutn) i(vcal) i(vref)
+  alter v$cell dc = 0
+end
+
+* reference cell, always on REF
+dc VREF 0 0.51 0.255
+write rout_ref.raw i(voutp) i(voutn) i(vcal) i(vref)
+
+* cost report, read by benches/cost.py
+rusage all
+.endc
+.end

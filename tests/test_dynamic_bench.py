@@ -1,0 +1,84 @@
+import os
+
+import numpy as np
+import pytest
+
+from monotrim import measure, spice
+from test_static_bench import ROOT, deck_text, run_bench
+
+SLOT = 1e-7
+# supply at code 0 by hand: 255 units in the loads, 16 in the reference cell, two bias units and IREF
+HAND_SUPPLY_MA = ((255 + 16 + 2) * 4e-6 + 16e-6) * 1e3
+# The unit sits within 0.2 percent of 4 uA at tt (doc/dac8_msb.rst), so the hand sum holds to 0.5 percent.
+HAND_TOLERANCE = 5e-3
+# The drivers' gate charge adds 1.1 percent on average over the run at tt, and is positive.
+SWITCHING_SHARE_MAX = 0.02
+
+
+def dynamic_deck(corner, codes_file, slot):
+    stop = 6 * slot + measure.UPDATE_DELAY
+    text = deck_text("dynamic.sp", corner)
+    text = text.replace(str(ROOT / "benches" / "dynamic_codes.txt"), str(codes_file))
+    assert "tran 1n 650n 0 1n" in text
+    return text.replace("tran 1n 650n 0 1n", f"tran 1n {stop * 1e9:.12g}n 0 1n")
+
+
+def figures(folder, codes_file):
+    previous = os.environ.get("SIGNOFF_DIR")
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    try:
+        values = measure.dynamic_figures("dynamic.raw", codes_file)
+        times, _ = measure.read_codes(codes_file)
+        traces = spice.read_traces(folder / "dynamic.raw", ["time", "v(outp)", "v(outn)", "i(vdd)"])
+    finally:
+        if previous is None:
+            del os.environ["SIGNOFF_DIR"]
+        else:
+            os.environ["SIGNOFF_DIR"] = previous
+    at = measure.sample_times(times)
+    values["levels"] = measure.sample(traces["time"], traces["v(outp)"] - traces["v(outn)"], at)
+    values["supply_ma"] = -1e3 * measure.sample(traces["time"], traces["i(vdd)"], at)
+    return values
+
+
+@pytest.fixture(scope="module")
+def dynamic_tt(corners, tmp_path_factory):
+    runs = {}
+    for factor in (1, 2):
+        folder = tmp_path_factory.mktemp(f"dynamic_{factor}")
+        codes_file = folder / "dynamic_codes.txt"
+        measure.write_codes(codes_file, measure.schedule("dynamic"), factor * SLOT, "test_dynamic_bench.py")
+        run_bench(folder, "dynamic", dynamic_deck(corners["tt"], codes_file, factor * SLOT))
+        runs[factor] = figures(folder, codes_file)
+    return runs
+
+
+def test_committed_codes_are_the_100_ns_schedule():
+    times, codes = measure.read_codes(ROOT / "benches" / "dynamic_codes.txt")
+    assert codes == [0, 255, 0, 127, 128, 127]
+    assert np.diff(times) == pytest.approx([SLOT] * 5)
+
+
+def test_end_of_slot_levels_hold_with_slots_twice_as_long(dynamic_tt):
+    short, long = dynamic_tt[1], dynamic_tt[2]
+    lsb = short["lsb_mv"] * 1e-3
+    assert np.max(np.abs(short["levels"] - long["levels"])) < 0.05 * lsb
+
+
+def test_settling_and_glitch_hold_with_slots_twice_as_long(dynamic_tt):
+    short, long = dynamic_tt[1], dynamic_tt[2]
+    for name in ("settle_fs_rise_ns", "settle_fs_fall_ns", "settle_mid_rise_ns", "settle_mid_fall_ns"):
+        assert short[name] == pytest.approx(long[name], abs=0.1), name
+    assert short["glitch_mid_pvs"] == pytest.approx(long["glitch_mid_pvs"], rel=0.05)
+
+
+def test_supply_against_the_sum_of_its_branches(dynamic_tt):
+    run = dynamic_tt[1]
+    assert run["supply_ma"][0] == pytest.approx(HAND_SUPPLY_MA, rel=HAND_TOLERANCE)
+    settled = float(np.mean(run["supply_ma"]))
+    assert settled < run["idd_avg_ma"] < settled * (1 + SWITCHING_SHARE_MAX)
+
+
+def test_lsb_is_the_unit_across_both_loads(dynamic_tt):
+    # a unit leaves one 500 ohm load for the other, so it moves the difference by 1000 ohm times 4 uA
+    assert dynamic_tt[1]["lsb_mv"] == pytest.approx(4.0, rel=HAND_TOLERANCE)
