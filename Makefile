@@ -67,9 +67,14 @@ rtl: check-tools $(DECODER_LIBRARY)
 netlist: check-pdk $(INSTALLED)
 	$(MONOTRIM) build design/dac8.json -o netlist
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder
+# and deletes them after loading, so two KLayout runs at once (the builds of two faults) broke each
+# other in CI. Each build folder gets a temporary folder of its own.
+LAYOUT_TMP := $(CURDIR)/build/layout/tmp
+
 layout: check-pdk check-tools
-	mkdir -p build/layout
-	klayout -zz -r layout/dac8_msb.py
+	mkdir -p build/layout $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) klayout -zz -r layout/dac8_msb.py
 
 build: check-tools rtl netlist layout
 
