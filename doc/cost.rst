@@ -184,7 +184,7 @@ A DC solve has no capacitors to integrate, so the extracted block's wiring capac
 CI
 --
 
-These times come from ``.ci/run`` in a clean clone of commit "Tests for the holes that planted bugs found" on 2026-12-23, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` makes the venv itself, so its time includes the Python packages. The pytest step carries the short form of the matching fit ("Matching of sg13_hv_nmos", Cost and CI), whose two seeds took 22 s in an earlier run of tests/test_fit.py on the same two cores, and one full run of ``monotrim check``. The short fit now also holds the current-source relations, from the same run, so that added no time. A second ``make check`` in the same clone took 7 s on the same two cores. The earlier figures of 11 s for ``make check`` and for tests/test_relations.py alone came from the run of 2026-12-22 ("Static linearity relations", Running the check).
+These times come from ``.ci/run`` in a clean clone of commit "Layout build: a temporary folder of its own for KLayout" on 2026-12-23, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` makes the venv itself, so its time includes the Python packages. The spec step ran 110 bench runs on two workers: 50 of the static bench (803 s of CPU by their own ``bench_seconds``), 10 of the dynamic bench (81 s), 5 of the rout bench (50 s) and 45 of the cell bench (11 s). The faults step builds a copy of the project for each of the two cascode_gate_tied entries and runs the cell and rout benches in them. pytest now holds the staircase at tt, the dynamic bench twice at tt and the rout bench at tt, besides the short matching fit and one full run of ``monotrim check``. The commit before it, "dac8 on schematic", took 760 s in the same way with 391 tests.
 
 .. list-table::
    :header-rows: 1
@@ -192,14 +192,14 @@ These times come from ``.ci/run`` in a clean clone of commit "Tests for the hole
    * - Step
      - Time
    * - DRC of dac8_msb
-     - 10 s
-   * - Spec rows, 5 corners and 40 samples of the cell bench
-     - 20 s
-   * - The cascode_gate_tied fault
-     - 6 s
-   * - pytest, 285 tests
-     - 31 s
-   * - ``make check``, in a separate run
-     - 7 s
+     - 8 s
+   * - Spec rows on the schematic of dac8 and the extracted dac8_msb
+     - 501 s
+   * - The two cascode_gate_tied faults
+     - 58 s
+   * - pytest, 475 tests
+     - 319 s
    * - ``make test`` (venv, build, sign-off, pytest, check)
-     - 87 s
+     - 914 s
+
+That is 15 minutes against the 45 minutes of the plan and the 60 minute limit. ``make mc`` is not part of it.
