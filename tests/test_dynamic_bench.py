@@ -1,5 +1,3 @@
-import os
-
 import numpy as np
 import pytest
 
@@ -24,17 +22,11 @@ def dynamic_deck(corner, codes_file, slot):
 
 
 def figures(folder, codes_file):
-    previous = os.environ.get("SIGNOFF_DIR")
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    try:
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_DIR", str(folder))
         values = measure.dynamic_figures("dynamic.raw", codes_file)
-        times, _ = measure.read_codes(codes_file)
-        traces = spice.read_traces(folder / "dynamic.raw", ["time", "v(outp)", "v(outn)", "i(vdd)"])
-    finally:
-        if previous is None:
-            del os.environ["SIGNOFF_DIR"]
-        else:
-            os.environ["SIGNOFF_DIR"] = previous
+    times, _ = measure.read_codes(codes_file)
+    traces = spice.read_traces(folder / "dynamic.raw", ["time", "v(outp)", "v(outn)", "i(vdd)"])
     at = measure.sample_times(times)
     values["levels"] = measure.sample(traces["time"], traces["v(outp)"] - traces["v(outn)"], at)
     values["supply_ma"] = -1e3 * measure.sample(traces["time"], traces["i(vdd)"], at)
