@@ -70,13 +70,21 @@ def device_count(netlist):
         elif DEVICE.match(line):
             devices[inside] += 1
         elif keyword.startswith("x"):
-            instances[inside].append(words[-1].lower())
+            names = [word for word in words[1:] if "=" not in word]
+            if not names:
+                raise CostError(f"instance without a subcircuit in {netlist}: {line.strip()}")
+            instances[inside].append(names[-1].lower())
+
+    # An instance of a subcircuit that the netlist does not hold would count as nothing.
+    unknown = sorted({child for children in instances.values() for child in children if child not in devices})
+    if unknown:
+        raise CostError(f"{netlist} instantiates {', '.join(unknown)}, which it does not define")
 
     # totals from the top cells down
     def total(name, path=()):
         if name in path:
             raise CostError(f"subcircuit {name} instantiates itself in {netlist}")
-        return devices[name] + sum(total(child, (*path, name)) for child in instances[name] if child in devices)
+        return devices[name] + sum(total(child, (*path, name)) for child in instances[name])
 
     used = {child for children in instances.values() for child in children}
     count = sum(total(name) for name in devices if name not in used)

@@ -183,6 +183,21 @@ def test_device_count_of_a_subcircuit_that_calls_itself_fails(tmp_path):
         cost.device_count(tmp_path / "cells.spice")
 
 
+def test_device_count_reads_the_subcircuit_before_parameters(tmp_path):
+    (tmp_path / "cells.spice").write_text(HIERARCHY.replace("XC A B leaf", "XC A B leaf scale=2"))
+    assert cost.device_count(tmp_path / "cells.spice") == 2 * (2 * 2 + 1) + 2
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XC A B leaf", "XC A B leaves"), "instantiates leaves, which it does not define"),
+    (("XC A B leaf", "XC scale=2"), "instance without a subcircuit"),
+], ids=["undefined_subcircuit", "no_subcircuit"])
+def test_device_count_refuses_what_it_cannot_count(tmp_path, change, message):
+    (tmp_path / "cells.spice").write_text(HIERARCHY.replace(*change))
+    with pytest.raises(cost.CostError, match=message):
+        cost.device_count(tmp_path / "cells.spice")
+
+
 def test_device_count_of_the_block_against_hand_count():
     # bias 6, 16 cells of 8, binary cells of 5, 4, 5 and 5, drivers of 14 and 6
     assert cost.device_count(ROOT / "netlist" / "dac8.spice") == 6 + 16 * 8 + 5 + 4 + 5 + 5 + 15 * 14 + 4 * 6
