@@ -2,17 +2,15 @@ dac8_msb cell bench
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 16u
-Xdut VDD 0 IREF OUTP OUTN CAL OUTP_ON OUTN_ON CAL_ON dac8_msb
+Xdut VDD 0 IREF OUTP OUTN OUTP_ON OUTN_ON dac8_msb
 
 * switch gates, OUTP on
 VON_P OUTP_ON 0 {vdd}
 VON_N OUTN_ON 0 0
-VON_C CAL_ON 0 0
 
 * outputs held below VDD
 VOUTP VDD OUTP 0.255
 VOUTN VDD OUTN 0.255
-VCAL VDD CAL 0.255
 
 .control
 * rout is a difference of about 1 nA in 64 uA, which the default reltol leaves 2 percent off
@@ -31,17 +29,15 @@ echo "rout_unit_mohm = $&rout_unit_mohm"
 echo "i_low_ua = $&i_low_ua"
 echo "delta_na = $&delta_na"
 
-* calibration select, CAL on and both outputs off (design review L1)
+* cell on OUTN, where calibration parks every cell but the one it measures through OUTP
 let gate_high = v(VDD)[0]
 alter VON_P dc = 0
-alter VON_C dc = gate_high
+alter VON_N dc = gate_high
 op
-let cal_ua = i(VCAL) * 1e6
+let outn_ua = i(VOUTN) * 1e6
 let leak_outp_na = abs(i(VOUTP)) * 1e9
-let leak_outn_na = abs(i(VOUTN)) * 1e9
-echo "cal_ua = $&cal_ua"
+echo "outn_ua = $&outn_ua"
 echo "leak_outp_na = $&leak_outp_na"
-echo "leak_outn_na = $&leak_outn_na"
 
 * cost report, read by benches/cost.py
 rusage all

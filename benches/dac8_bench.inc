@@ -4,19 +4,15 @@
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 16u
-Xdut VDD 0 IREF OUTP OUTN CAL REF
+Xdut VDD 0 IREF OUTP OUTN REF
 + vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14
 + vb0 vb1 vb2 vb3
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + dac8
 
-* loads
+* loads, REF's as well, all from VDD so that their currents count in the supply
 RP VDD OUTP 500
 RN VDD OUTN 500
-
-* calibration pins at VDD - 0.25 V, hung from VDD so that their currents count in the supply
-VREF VDD REF 0.25
-VCAL VDD CAL 0.25
+RREF VDD REF 500
 
 * 10 MHz clock, rising at 50 ns and every 100 ns after
 aclock 0 clk clock

@@ -2,17 +2,15 @@ dac8_msb headroom at full scale
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 16u
-Xdut VDD 0 IREF OUTP OUTN CAL OUTP_ON OUTN_ON CAL_ON dac8_msb
+Xdut VDD 0 IREF OUTP OUTN OUTP_ON OUTN_ON dac8_msb
 
-* OUTP on, the other switches off
+* OUTP on, OUTN off
 VON_P OUTP_ON 0 {vdd}
 VON_N OUTN_ON 0 0
-VON_C CAL_ON 0 0
 
 * OUTP at the bottom of the full-scale swing, 255 units of 4 uA into 500 ohm
 VOUTP VDD OUTP 0.51
 VOUTN VDD OUTN 0
-VCAL VDD CAL 0
 
 .control
 save v(OUTP) v(xdut.xcell.x) v(xdut.xcell.y) i(VOUTP) @n.xdut.xcell.xm1a.nsg13_hv_nmos[vdss] @n.xdut.xcell.xm2.nsg13_hv_nmos[vdss] @n.xdut.xcell.xsp.nsg13_hv_nmos[vdss]

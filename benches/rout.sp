@@ -4,10 +4,9 @@ dac8 output resistance bench, one cell at a time on OUTP or REF
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 16u
-Xdut VDD 0 IREF OUTP OUTN CAL REF
+Xdut VDD 0 IREF OUTP OUTN REF
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + b0 b1 b2 b3
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14
 + dac8
 
 * switch lines, every cell on OUTN
@@ -31,27 +30,9 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
 
-* calibration select, off
-Vs0 s0 0 0
-Vs1 s1 0 0
-Vs2 s2 0 0
-Vs3 s3 0 0
-Vs4 s4 0 0
-Vs5 s5 0 0
-Vs6 s6 0 0
-Vs7 s7 0 0
-Vs8 s8 0 0
-Vs9 s9 0 0
-Vs10 s10 0 0
-Vs11 s11 0 0
-Vs12 s12 0 0
-Vs13 s13 0 0
-Vs14 s14 0 0
-
 * outputs held at mid swing, hung from VDD
 VOUTP VDD OUTP 0.255
 VOUTN VDD OUTN 0.255
-VCAL VDD CAL 0.255
 VREF VDD REF 0.255
 
 .control
@@ -63,13 +44,13 @@ foreach cell t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
   alter v$cell dc = $&vdd
   dc VOUTP 0 0.51 0.255
   * The braces end the variable's name, which would otherwise take in ".raw".
-  write rout_{$cell}.raw i(voutp) i(voutn) i(vcal) i(vref)
+  write rout_{$cell}.raw i(voutp) i(voutn) i(vref)
   alter v$cell dc = 0
 end
 
 * reference cell, always on REF
 dc VREF 0 0.51 0.255
-write rout_ref.raw i(voutp) i(voutn) i(vcal) i(vref)
+write rout_ref.raw i(voutp) i(voutn) i(vref)
 
 * cost report, read by benches/cost.py
 rusage all

@@ -7,9 +7,12 @@ acode [c7 c6 c5 c4 c3 c2 c1 c0] codes
 .model codes d_source input_file="$ROOT/benches/static_codes.txt"
 
 .control
-* Each level must sit within 0.004 LSB of its operating point; reltol 1e-4 puts it within 0.002.
+* Each level must sit within 0.004 LSB of its operating point at every corner. With xtrtol 3 and the
+* run ended one slot after its last sample, the worst of 21 levels at five corners was 0.0026 LSB.
+* trtol itself does nothing here, since ngspice lowers it to 1 for any circuit with XSPICE devices.
 option reltol = 1e-4
-tran 1n 2.15u 0 50n
+set xtrtol = 3
+tran 1n 2.25u 0 50n
 
 * levels for monotrim.measure, lines for benches/cost.py
 write static.raw v(outp) v(outn) i(vdd)

@@ -7,24 +7,22 @@ dac8_msb switching bench
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 16u
-Xdut VDD 0 IREF OUTP OUTN CAL OUTP_ON OUTN_ON CAL_ON dac8_msb
+Xdut VDD 0 IREF OUTP OUTN OUTP_ON OUTN_ON dac8_msb
 
 * loads
 RP VDD OUTP 500
 RN VDD OUTN 500
-VCAL VDD CAL 0.25
 
 * switch gates, make before break
 * The gate that turns on starts at t_on or t_off, the one that turns off follows by the overlap.
 VON_P OUTP_ON 0 PULSE(0 {vdd} {t_on} {edge} {edge} {t_off + overlap - t_on - edge} {period})
 VON_N OUTN_ON 0 PULSE({vdd} 0 {t_on + overlap} {edge} {edge} {t_off - t_on - overlap - edge} {period})
-VON_C CAL_ON 0 0
 
 .control
 tran 20p 200n 0 50p
 
 * stimulus as the simulator saw it, for benches/cost.py
-write stimulus.raw v(OUTP_ON) v(OUTN_ON) v(CAL_ON)
+write stimulus.raw v(OUTP_ON) v(OUTN_ON)
 
 * final levels, the last 18 ns before each next edge
 let on_from = t_off - 20n

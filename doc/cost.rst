@@ -1,7 +1,7 @@
 Simulation cost
 ===============
 
-dac8_msb is the bias of dac8 with one 16-unit MSB cell, its cascode and its three switches. Magic extracts one device for every finger, so its 14 drawn devices become 35 extracted ones with 71 coupling capacitors. The static bench of the whole dac8 will simulate hundreds of such devices about 60 times in every CI run, so we treat run time as a budget that we measure ("Monotrim and dac8", Run time). This page gives what the benches of dac8_msb cost on the extracted netlist, what CI took, and what that tells us about the static bench of dac8.
+dac8_msb is the bias of dac8 with one 16-unit MSB cell, its cascode and its two switches. Magic extracts one device for every finger, so its 13 drawn devices become 33 extracted ones with 55 coupling capacitors. Until 2026-12-23 the cell had a third switch to a CAL pin, 14 drawn and 35 extracted devices with 71 capacitors, and the sections on dac8_msb below were measured on that cell. The static bench of the whole dac8 will simulate hundreds of such devices about 60 times in every CI run, so we treat run time as a budget that we measure ("Monotrim and dac8", Run time). This page gives what the benches of dac8_msb cost on the extracted netlist, what CI took, and what that tells us about the static bench of dac8.
 
 Every bench ends with ``rusage all``, and its post script ``benches/cost.py`` prints the device count of the netlist it ran (``bench_devices``), the elapsed time of the run (``bench_seconds``), the time spent in the analyses (``bench_analysis_seconds``), the Newton iterations and the transient timepoints. A transient bench also writes its stimulus traces, as the simulator saw them, to a raw file in its run folder and names that file to the post script with ``--stimulus``. The post script then prints ``bench_events``, the number of moves between the lower and upper quarter of each trace's range. We count events from the simulation and not from the deck's text, because the dac8 benches drive their codes through d_cosim and dac bridges, whose edges the deck does not show. A DC bench such as the cell bench prints no event count. Each run uses one thread, so we take its elapsed time as its CPU time.
 
@@ -103,74 +103,95 @@ The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of t
 Static bench of dac8
 --------------------
 
-The schematic of dac8 has 387 devices: the bias (6), 16 cells of 8 (the 15 MSB cells and the reference cell), binary cells of 5, 4, 5 and 5, 15 MSB drivers of 14 and 4 binary drivers of 6. ``benches/cost.py`` counts them by expanding every subcircuit instance, and ``tests/test_cost.py`` holds the count against that sum. The drivers alone are 234 of the 387.
+The schematic of dac8 has 251 devices: the bias (6), 16 cells of 7 (the 15 MSB cells and the reference cell, each with four tiles, a cascode and two switches), binary cells of 5, 4, 5 and 5, and 19 drivers of 6. ``benches/cost.py`` counts them by expanding every subcircuit instance, and ``tests/test_cost.py`` holds the count against that sum. The block had 387 devices while every MSB cell had a third switch to CAL and a driver of 14 devices, and its drivers alone were 234 of them. The one driver of six devices leaves 114.
 
-Each static run steps 21 codes and makes about 2,500 timepoints, of which about 1,950 are accepted. A code change costs about 96 accepted points, a binary line about as much as a thermometer line, and a settled slot costs 2. In the slot of code 32 at tt, 50 of the 96 points fall between 0.3 ns and 1.3 ns after the clock edge, at steps of 10 to 40 ps while the bridge ramps and the drivers switch, and the rest spread over the settling tail up to 66 ns. The 50 runs of ``signoff run signoff/dac8.toml`` in the working tree on 2026-12-23 ranged from 2,350 to 2,684 timepoints (mean 2,531) and took 1,403 s of CPU together, on 8 cores shared with pytest. One tt run on a core of its own (``taskset -c 6``, with another run on core 7) took 20.4 s of analysis for 2,512 timepoints, which is 21 us a device and timepoint. That is more than the 15 us of the stand-in in the plan and the 9.1 us of the switching bench above. The run took 3.4 Newton iterations a timepoint, and we have not looked further into the difference.
+Each static run steps 21 codes. At tt a code change now costs 69 accepted timepoints against 96 before, and a settled slot still costs 2. We ran the static bench at every corner with ``taskset -c N signoff sim signoff/dac8.toml static --corner C --schematic --samples 0 -j 1`` on 2026-12-23, before in a worktree of d55c53c (three switches, reltol = 1e-4) and after in the working tree (two switches, reltol = 1e-4 with xtrtol 3, "dac8", Time step). Each run had a core of its own, with other simulations on the machine's other cores. The run time is ngspice's total elapsed time of the run, which at one thread is its CPU time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Devices
-     - Timepoints
-     - Analysis (s)
-   * - static at tt, reltol = 1e-4, own core
-     - 387
-     - 2512
-     - 20.4
-   * - static at tt, reltol = 2e-4, own core
-     - 387
-     - 2135
-     - 15.7
-   * - staircase at tt, in ``tests/test_static_bench.py``
-     - 387
-     - 32241
-     - 209 to 237
+   * - Corner
+     - Timepoints before
+     - Run before (s)
+     - Timepoints after
+     - Run after (s)
+   * - tt
+     - 2,512
+     - 14.9
+     - 1,879
+     - 7.7
+   * - ss_hot
+     - 2,350
+     - 14.0
+     - 1,670
+     - 6.2
+   * - ff_cold
+     - 2,684
+     - 20.8
+     - 1,983
+     - 8.6
+   * - sf
+     - 2,515
+     - 15.3
+     - 1,898
+     - 7.4
+   * - fs
+     - 2,511
+     - 14.8
+     - 1,877
+     - 7.1
 
-A calibration cycle costs what it changes. The same bench with one select line toggled every 100 ns and the code held at 128 took 92 to 103 accepted points for each change of the selected cell, the same as a code change. A trim bit drives a switch pair like a binary line does, so we expect a decision that moves one trim bit to cost about 100 accepted points (about 125 with the rejected ones), and a cycle that changes nothing costs 2.
+A run takes about half its time before. The device count and xtrtol share the saving. The two-switch block at the old setting took 2,543 timepoints at tt in the time-step study, so the circuit change takes the cost of a timepoint down with its device count (14.5 us a device and timepoint before, 15.2 us after, at tt), and xtrtol 3 takes a quarter of the timepoints. An earlier tt run of the three-switch block took 20.4 s of analysis on a core of its own, so identical runs still vary by up to 40 percent.
+
+The staircase at tt took 23,310 timepoints and 81 s of analysis in its test, against 32,241 and 209 s to 237 s before, which brings it inside its 3 minutes.
 
 make mc
 ~~~~~~~
 
-``make mc MC_WORKERS=6`` ran the static bench 502 times on the schematic, the 500 samples at tt and the two runs at tt without mismatch that signoff adds for the rows without samples. On 2026-12-23 it took 24 min 7 s of wall time and 140 min of CPU (139 min user, 1.3 min system), on 6 of the machine's 8 cores with CI and other simulations on the rest (a load average of 7 to 8). A sample took 14.7 s to 23.6 s (mean 16.7 s) by its ``bench_seconds``, which is about 17 s of CPU a sample.
+``make mc MC_WORKERS=5`` ran the static bench 502 times on the two-switch schematic, the 500 samples at tt and the two runs at tt without mismatch that signoff adds for the rows without samples. On 2026-12-23 it took 14 min 21 s of wall time, on 5 of the machine's 8 cores with other simulations on the rest. The runs took 4,020 s of CPU together by their ``bench_seconds``, 8.0 s a sample on average. The three-switch block took 24 min 7 s with 6 workers and 140 min of CPU, 16.7 s a sample.
 
-The plan expects about 8 CPU hours for 500 samples ("Monotrim and dac8", Beyond one machine), for the calibrated bench on the extracted block. The schematic without calibration takes 2.3 hours. We measure it again once calibration makes the static run longer.
+The plan expects about 8 CPU hours for 500 samples of the calibrated bench on the extracted block ("Monotrim and dac8", Beyond one machine). At the projection below, 56 s to 66 s a run, it would be 8 to 9 hours. We measure it again once calibration exists.
 
-Projection to the extracted block
----------------------------------
+Calibrated static run on the extracted block
+---------------------------------------------
 
-Magic extracts one device for every finger. The schematic holds 692 fingers, and the array layout will add a ring of 38 dummy tiles and 3 spare tiles in the centre row, 164 fingers, and about 15 trim devices for each MSB cell ("Monotrim and dac8", Trim), 225 in all. That gives about 1,080 extracted devices. After the merge that the plan makes for the simulated netlist, with the parallel fingers of a device in one instance and the shorted dummies left out, the count is this.
+The calibrated static run of the plan steps the 21 codes, runs the calibration and steps 17 codes again ("Monotrim and dac8", Verification). Its timepoints, at the chosen setting, come from measured parts.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Merged devices
-   * - bias
-     - 6
-   * - 15 MSB cells and the reference cell, 5 each
-     - 80
-   * - binary cells, 4 each
-     - 16
-   * - trim, about 15 for each MSB cell
-     - 225
-   * - MSB drivers, 15 of 14
-     - 210
-   * - binary drivers, 4 of 6
-     - 24
+     - Timepoints
+     - From
+   * - first pass, 21 codes
+     - 1,879
+     - the static bench at tt
+   * - 16 moves of the selected cell
+     - 1,550
+     - ``tests/test_calibration_pass.py`` at tt, 1,724 timepoints in all, 74 accepted a move and 2 a quiet cycle
+   * - about 90 trim toggles, 6 a cell
+     - 4,100
+     - 39 to 44 accepted points a toggle at reltol 1e-4 in the trim stand-in ("Kit and sign-off notes", Trim toggles in a transient), 1.3 timepoints an accepted one as in our benches
+   * - about 100 quiet cycles
+     - 200
+     - 2 a cycle
+   * - second pass, 17 codes
+     - 1,520
+     - 17 of the 21 codes of the first pass
    * - total
-     - 561
+     - about 9,200
+     -
 
-That is 61 devices over the budget of 500. The drivers (234) and the trim (225) carry 82 percent of the count, and neither merges. The sources, cascodes and switches of the whole array are only 96.
+The merged extracted block counts about 6 bias devices, 16 cells of 4 (the tiles of a cell merged into one device, its cascode and two switches), 4 binary cells of 4, 19 drivers of 6, and about 13 trim devices for each of the 15 MSB cells with a few for the trim bias ("Monotrim and dac8", Run time). That is about 395 devices without the trim bias and 400 with it, inside the budget of 500. Without trim it is 200.
 
-The calibrated static run will have 142 slots, two transfers of 21 codes and about 100 calibration cycles. At about 125 timepoints for each slot that changes something, that is about 17,800 timepoints. At 21 us a device and timepoint and 561 devices, one run would cost about 210 s, against the 60 s a run of the plan. Signoff makes 50 static runs plus 5 for each fault that targets a static row, 60 once msb_width_cut and decoder_swap are in, so the static runs would take about 210 minutes of CPU, or 105 minutes on 2 cores, against 45 minutes for the whole CI. The staircase at tt on the extracted block would take 300 s to 340 s by the same scaling, against its 3 minutes. The figure that moved the most from the plan is the cost of a code change, about 125 timepoints instead of 70, followed by the drivers. Both must come down before the calibration bench runs on the extracted block. The calibration engine must change as few analog lines a cycle as it can, and the drivers must be drawn with fewer devices.
+A device and timepoint cost 15.2 us in the tt run above and 18 us on the extracted stand-in of "dac8", Time step, which carried Magic's wiring capacitance and ran beside four other runs. At 400 devices and 9,200 timepoints a run then takes 56 s to 66 s of CPU, against the 75 s a run of the plan. The three-switch block was projected at about 210 s. The 60 static runs of CI take 56 to 66 minutes of CPU, 28 to 33 minutes on 2 cores. The rest of CI took about 9 minutes in the last run (below), and DRC, LVS and extraction of dac8 and its faulted layouts are budgeted at 2 minutes, so CI would take about 40 to 45 minutes on 2 cores against its 60. The estimate rests on two figures that we have not measured on this block, the trim toggles and the 13 trim devices a cell, and its budget line is set from the first measured calibrated run.
 
 Dynamic bench of dac8
 ---------------------
 
-The dynamic bench steps 0, 255, 0, 127, 128 and 127 through the decoder with a maximum step of 1 ns over its 650 ns, at reltol = 1e-4. At tt on the schematic of 387 devices it took 1,301 timepoints, 3,862 iterations and 7.5 s of CPU, in ``signoff sim signoff/dac8.toml dynamic --schematic -j 2`` on 2026-12-23 with the rest of the machine partly busy. The five corners ranged from 1,185 to 1,370 timepoints and 6.9 s to 9.9 s. That is 15 us a device and timepoint, close to the static bench's 21 us. About half the points come from the 1 ns maximum step and half from the five code changes. A maximum step of 0.2 ns gave 3,744 timepoints and 17.5 s for figures within 0.06 ns, so we keep 1 ns.
+The dynamic bench steps 0, 255, 0, 127, 128 and 127 through the decoder with a maximum step of 1 ns over its 650 ns, at reltol = 1e-4 and without xtrtol, which did not hold its settling times at ss_hot and sf ("dac8", Dynamic bench). On the two-switch schematic of 251 devices, with a core of its own in the runs above, it took 1,140 to 1,313 timepoints and 3.7 s to 5.0 s of CPU over the five corners, 4.2 s at tt. The three-switch block took 1,185 to 1,370 timepoints and 6.6 s to 10.2 s in the same runs, 7.0 s at tt. A maximum step of 0.2 ns costs about 3,700 timepoints.
 
-On the extracted block, at 561 merged devices and 21 us a device and timepoint, a run would take about 15 s at each corner. The plan gives the dynamic, rout and sfdr benches 60 s together at each corner ("Monotrim and dac8", Run time), so the dynamic bench leaves 45 s for the other two.
+On the merged extracted block of about 400 devices, at 15 to 18 us a device and timepoint, a run would take 8 s to 9 s at each corner. The plan gives the dynamic, rout and sfdr benches 60 s together at each corner ("Monotrim and dac8", Run time).
 
 Output resistance bench
 -----------------------
@@ -179,7 +200,9 @@ The rout bench of dac8 makes 20 DC sweeps of three points each at reltol = 1e-6 
 
 Most of the cost is the first point of each sweep. ngspice solves it afresh, and at this reltol the direct Newton solve of the block runs out of its 100 iterations before gmin stepping finds the point. That comes to about 360 iterations a sweep at tt, while the other two points take about 3 each. ``option noopiter``, which skips the direct solve, cut the tt run from 7,290 to 5,250 iterations (13.1 s to 9.3 s) with the same figures. It raised ss_hot from 3,474 to 5,560 iterations, though, and saved only 11 percent of the analysis time over the five corners, so the bench does without it.
 
-A DC solve has no capacitors to integrate, so the extracted block's wiring capacitance costs nothing here, and the device count sets the cost. If the time grows in proportion to it, a run on the merged block of about 500 devices takes about 17 s at tt, the costliest corner, and one on the 561 devices of the count above about 19 s. With the dynamic bench at about 15 s, the two take about 34 s of the 60 s that the plan gives the dynamic, rout and sfdr benches at each corner ("Monotrim and dac8", Run time), which leaves about 26 s for sfdr. If that is too little, noopiter is the first lever for the rout bench.
+Those runs were on the three-switch block. On the two-switch schematic of 251 devices, in ``signoff sim signoff/dac8.toml rout --schematic --samples 0 -j 2`` on 2026-12-23 with two runs at a time on two cores, the five corners took 5,598 to 7,540 iterations and 6.2 s to 9.6 s of analysis, 8.9 s at tt and 38.8 s together.
+
+A DC solve has no capacitors to integrate, so the extracted block's wiring capacitance costs nothing here, and the device count sets the cost. If the time grows in proportion to it, a run on the merged block of about 400 devices takes about 15 s at sf, the costliest corner of that run. With the dynamic bench at 8 s to 9 s, the two take about 24 s of the 60 s that the plan gives the dynamic, rout and sfdr benches at each corner ("Monotrim and dac8", Run time), which leaves about 36 s for sfdr. If that is too little, noopiter is the first lever for the rout bench.
 
 CI
 --

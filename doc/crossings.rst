@@ -1,7 +1,7 @@
 Crossings of dac8_msb
 =====================
 
-The specification signs dac8_msb off at five corners, but its ranges allow more combinations of process, supply and temperature than those five. Before we take the corners as closed, the plan ("Monotrim and dac8", Verification) asks for one run of the short benches at the crossings that the ranges allow, with the passive corners set against the transistor corners, and for the 40 mismatch samples at ff_cold, where the trim range is tightest. This page records that run for the cell bench, the switching bench and a full-scale headroom bench. Every crossing meets both rows of dac8_msb, and no row that holds at the sign-off corners misses at a crossing.
+The specification signs dac8_msb off at five corners, but its ranges allow more combinations of process, supply and temperature than those five. Before we take the corners as closed, the plan ("Monotrim and dac8", Verification) asks for one run of the short benches at the crossings that the ranges allow, with the passive corners set against the transistor corners, and for the 40 mismatch samples at ff_cold, where the trim range is tightest. This page records that run for the cell bench, the switching bench and a full-scale headroom bench. Every crossing meets both rows of dac8_msb, and no row that holds at the sign-off corners misses at a crossing. The runs were made on 2026-12-22 on the cell of that day, which had a third switch to a CAL pin. The cell now has two switches, and the crossings have not been run on it yet.
 
 Corners
 -------
@@ -243,7 +243,7 @@ The slowest edge is OUTP turning on at the slow, hot corners, 0.625 ns at ss_hot
 Headroom
 --------
 
-``benches/headroom.sp`` solves one operating point of dac8_msb at full scale. OUTP sits at VDD minus 0.51 V (255 units of 4 uA into 500 ohm) with its switch on, and OUTN and CAL sit at VDD with their switches off. A margin is the drain-source voltage of M1 (XM1A), M2 (XM2) or the OUTP switch (XSP) above the model's saturation voltage vdss, as the sizing computes it. The plan asks for 100 mV on M1 and M2 at every corner ("Monotrim and dac8", Bias).
+``benches/headroom.sp`` solves one operating point of dac8_msb at full scale. OUTP sits at VDD minus 0.51 V (255 units of 4 uA into 500 ohm) with its switch on, and OUTN sits at VDD with its switch off (CAL did the same on the cell of these runs). A margin is the drain-source voltage of M1 (XM1A), M2 (XM2) or the OUTP switch (XSP) above the model's saturation voltage vdss, as the sizing computes it. The plan asks for 100 mV on M1 and M2 at every corner ("Monotrim and dac8", Bias).
 
 .. list-table::
    :header-rows: 1

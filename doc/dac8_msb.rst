@@ -10,7 +10,7 @@ IREF, 16 uA from the testbench, flows into a diode-connected tile XMB with its o
 
 VBC comes from a second branch. XMR, one unit finger on VBN, sinks 4 uA from the PMOS diode XMP1. XMP2 mirrors it into XMD, a long NMOS diode (1 um by 8 um) whose gate voltage is VBC. The two PMOS devices also give VBP, which the trim push will use later.
 
-The MSB cell is four tiles XM1A to XM1D in parallel (16 units, 64 uA), the cascode XM2 and three switches XSP, XSN and XSC from node Y to OUTP, OUTN and CAL. The switch gates are pins of this cell. In dac8 the hv CMOS drivers will drive them one-hot.
+The MSB cell is four tiles XM1A to XM1D in parallel (16 units, 64 uA), the cascode XM2 and two switches XSP and XSN from node Y to OUTP and OUTN. The switch gates are pins of this cell. In dac8 a six-device hv CMOS driver drives them, and calibration measures a cell through OUTP, so the cell has no third switch. An earlier cell had a third switch XSC to a CAL pin.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ The MSB cell is four tiles XM1A to XM1D in parallel (16 units, 64 uA), the casco
    * - XM2
      - cell cascode
      - 13.6 um / 0.5 um / 4
-   * - XSP, XSN, XSC
+   * - XSP, XSN
      - switches
      - 8.3 um / 0.5 um / 2
    * - XMR
@@ -55,10 +55,10 @@ Ports
    * - IREF
      - input
      - 16 uA into the block, and VBN of the array
-   * - OUTP, OUTN, CAL
+   * - OUTP, OUTN
      - output
      - cell current, 64 uA on the selected one
-   * - OUTP_ON, OUTN_ON, CAL_ON
+   * - OUTP_ON, OUTN_ON
      - input
      - switch gates, 0 V or VDD
 
@@ -147,7 +147,7 @@ These come from ``signoff run signoff/dac8.toml`` inside ``.ci/run`` in a clean 
      - 4.0850 uA
      - tt sample 19, 0.11 uA inside
 
-With CAL selected, CAL carries 64.07 uA to 64.13 uA over the five corners and each output carries at most 0.19 pA, at ss_hot. ``tests/test_cell_bench.py`` runs that case on the extracted netlist at every corner.
+With the cell on OUTN, OUTN carries the whole cell current and OUTP only the leakage of its switch. This is how calibration leaves every cell but the one it measures, so that leakage adds to the measured cell 19 times over. ``tests/test_cell_bench.py`` runs that case on the extracted netlist at every corner and holds the leakage under 1 nA.
 
 The switching bench (``benches/switching.sp``) steers the cell between OUTP and OUTN into 500 ohm loads with 0.2 ns gate edges and 0.3 ns of overlap. Each settling time runs from the first gate edge of its transition, so the one after OUTP turns off includes the 0.3 ns overlap. On the extracted netlist, ``signoff sim signoff/dac8_crossings.toml switching`` gave a 32.0 mV output step that settles to 0.5 LSB (1 mV) within 0.575 ns to 0.625 ns when OUTP turns on and 0.515 ns to 0.575 ns when it turns off, over the five corners ("Crossings of dac8_msb", Switching bench). That is the cell alone, without the wiring and the switches of the other cells on the output, so it is a floor for the dynamic rows and not a figure for them. No row uses this bench yet, so ``signoff run`` does not run it.
 

@@ -1,9 +1,9 @@
 Design review
 =============
 
-dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell, has the decoder with its Icarus and d_cosim tests, and holds the whole dac8 on its schematic with static, dynamic and output resistance benches and the 500-sample run of ``make mc``. Trim, calibration and the array layout are open in signoff/pending.
+dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell of two switches, has the decoder with its Icarus and d_cosim tests, and holds the whole dac8 on its schematic with static, dynamic and output resistance benches and the 500-sample run of ``make mc``. Trim, calibration and the array layout are open in signoff/pending.
 
-The "dac8 design review" read the plan, "Monotrim and dac8", for ordinary operation (O), limits and mode changes (L) and budgets (B). Its later sections read the landed dac8_msb as a circuit, as code and by runs at the crossings (C), and tried the next four work orders against signoff (W). A further section read the orders for the release 2 benches, the trim and the calibration (D). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
+The "dac8 design review" read the plan, "Monotrim and dac8", for ordinary operation (O), limits and mode changes (L) and budgets (B). Its later sections read the landed dac8_msb as a circuit, as code and by runs at the crossings (C), and tried the next four work orders against signoff (W). A further section read the orders for the release 2 benches, the trim and the calibration (D), and the last one the two-switch cell and calibration through the output (R). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
 
 Plan
 ----
@@ -22,7 +22,7 @@ Plan
      - ``doc/cost.rst`` for dac8_msb and for the static bench of dac8 on its schematic, with the projection to the extracted block.
    * - O2, supply without REF and CAL
      - minor
-     - REF and CAL sources hang from VDD.
+     - The cell has no CAL pin any more, and REF has a 500 ohm load from VDD like OUTP and OUTN.
      - ``benches/dac8_bench.inc``. ``test_supply_against_the_sum_of_its_branches`` in ``tests/test_static_bench.py`` holds the supply at code 0 against the hand sum of loads, reference cell, bias and IREF (1.1096 mA against 1.1099 mA at tt) and against an operating point.
    * - O3, degeneration relation misstated
      - minor
@@ -38,8 +38,8 @@ Plan
      - Not built yet (trim sizing).
    * - L1, CAL switch beside an output switch
      - serious
-     - One-hot drivers, make before break over all three switches.
-     - ``tests/test_cell_bench.py``, CAL on at five corners on the extracted cell. ``tests/test_drivers.py`` drives an MSB driver of dac8 through every hand-over between OUTP, OUTN and CAL at five corners.
+     - The CAL switch is gone. Calibration measures a cell through OUTP with every other cell on OUTN.
+     - ``test_cell_on_outn_leaves_outp_with_leakage`` in ``tests/test_cell_bench.py``, at five corners on the extracted cell. ``tests/test_drivers.py`` drives the one driver of dac8 with an MSB cell and with the 1-unit cell through both hand-overs at five corners, and ``tests/test_calibration_pass.py`` runs each MSB cell alone on OUTP at five corners.
    * - L2, faults missing the simulated view
      - serious
      - Every fault build remakes what its patch touches.
@@ -196,3 +196,31 @@ Release 2 benches
      - serious
      - The sigma of inl_mid_lsb is held against the relation at code 128, and the distribution of inl_raw against the brute-force largest INL at the same unit sigma.
      - ``test_relation_against_hand_number`` and ``test_mid_sigma_is_held_against_the_relation_only`` in ``tests/test_mc.py``. The run of ``make mc MC_WORKERS=6`` on 2026-12-23 ("dac8", Monte Carlo over 500 samples) gave a ratio of 0.974 for the mid-code sigma, and 0.990, 1.017 and 1.003 for the mean, 95th percentile and share within 0.5 LSB of inl_raw.
+
+Two-switch cell and calibration through the output
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Finding
+     - Severity
+     - Fix
+     - Shown by
+   * - R1, trim over its device budget
+     - serious
+     - Trim sources on a trim diode of their own at a low overdrive.
+     - Not built yet (trim).
+   * - R2, run-time estimate on an untested setting
+     - serious
+     - The static bench's setting is chosen by runs at every corner against operating points, and held on a stand-in of the extracted block.
+     - ``test_levels_against_operating_points`` in ``tests/test_static_bench.py`` holds all 21 levels against operating points at five corners. The study of eleven settings and the extracted stand-in are in "dac8", Time step. xtrtol 3 with reltol 2e-4, the plan's setting, missed at three corners (0.0078 LSB at ff_cold), so the bench runs xtrtol 3 at reltol 1e-4. "Simulation cost" projects the calibrated run from it.
+   * - R3, reference cell wired to OUTP and OUTN
+     - serious
+     - The reference cell's switches go to REF with the gate at VDD and to OUTN with the gate at VSS.
+     - ``test_reference_carries_sixteen_units`` in ``tests/test_static_bench.py`` holds the REF current at all 21 codes within 0.1 percent of 16 units of the cell bench at tt (64.092 uA).
+   * - R4, decoder fault rebuilding an unused library
+     - serious
+     - The fault build runs vlnggen on the digital top.
+     - Not built yet (the digital top comes with the calibration engine).

@@ -29,7 +29,6 @@ INSTANCES = {
     "XM2": "cascode",
     "XSP": "switch",
     "XSN": "switch",
-    "XSC": "switch",
 }
 
 MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "nmosHV": "nmosHV", "pmosHV": "pmosHV"}
@@ -154,7 +153,7 @@ def build(devices):
     tile = devices["XM1A"]
     pitch_x, _ = tile_pitch(tile)
     finger_tile = tile.width / tile.finger_count
-    row = ["XM2", "XSP", "XSN", "XSC"]
+    row = ["XM2", "XSP", "XSN"]
     bias_row = ["XMR", "XMD", "XMBC"]
     finger = {name: devices[name].width / devices[name].finger_count for name in devices}
     tallest = max(finger[name] for name in row + bias_row + ["XMP1", "XMP2"])
@@ -206,7 +205,7 @@ def build(devices):
     # pmos block, right of the switch row above the tiles
     pmos = devices["XMP1"]
     finger_p = pmos.width / pmos.finger_count
-    well_left = sg13.snap(mos["XSC"].active.right + WELL_GAP)
+    well_left = sg13.snap(mos["XSN"].active.right + WELL_GAP)
     x_ntap = well_left + WELL_EDGE
     x_mp1 = x_ntap + 1.0 + 1.0
     x_mp2 = x_mp1 + sg13.active_width(pmos.length, pmos.finger_count) + GATE_TAP + DEVICE_GAP
@@ -285,8 +284,8 @@ def build(devices):
     drawing.via(x_vbc, y_vbc, "Metal2", "Metal3")
 
     # switches: sources on the Y band, drains and gates up to the labels
-    drawing.box("Metal2", xm2.drains[0].left - 0.1, low_band[0], mos["XSC"].sources[-1].right + 0.1, low_band[1])
-    for name, out, control in [("XSP", "OUTP", "OUTP_ON"), ("XSN", "OUTN", "OUTN_ON"), ("XSC", "CAL", "CAL_ON")]:
+    drawing.box("Metal2", xm2.drains[0].left - 0.1, low_band[0], mos["XSN"].sources[-1].right + 0.1, low_band[1])
+    for name, out, control in [("XSP", "OUTP", "OUTP_ON"), ("XSN", "OUTN", "OUTN_ON")]:
         switch = mos[name]
         for strip in switch.sources:
             drawing.strip_vias(strip, *low_band)

@@ -124,6 +124,21 @@ def rebuild_error(levels, level_error_lsb=LEVEL_ERROR_LSB, thermometer_bits=4, b
     return float(error)
 
 
+def level_errors(levels, reference, thermometer_bits=4, binary_bits=4):
+    """Each isolating level's distance from a reference level of the same code, in LSB of the reference.
+
+    The reference is usually an operating point of the block at each code, and its LSB is its
+    own full scale over the number of steps.
+    """
+    measured = checked_levels(levels, thermometer_bits, binary_bits)
+    held = checked_levels(reference, thermometer_bits, binary_bits)
+    full_scale = 2 ** (thermometer_bits + binary_bits) - 1
+    lsb = abs(held[full_scale] - held[0]) / full_scale
+    if not lsb > 0:
+        raise MeasureError("the reference levels at 0 and full scale are equal, so they give no LSB")
+    return {code: abs(measured[code] - held[code]) / lsb for code in measured}
+
+
 def largest_supply_current(levels, thermometer_bits=4, binary_bits=4):
     """Largest rebuilt supply current over all codes, in the unit of the levels."""
     return float(np.max(rebuild(levels, thermometer_bits, binary_bits)))

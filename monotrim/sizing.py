@@ -33,8 +33,7 @@ INPUT_KEYS = {
     "cascode": ("overdrive_v", "l_um", "fingers"),
     "switch": ("overdrive_v", "l_um", "fingers"),
     "bias": ("pmos_w_um", "pmos_l_um", "diode_w_um", "diode_l_um"),
-    "driver": ("l_um", "inverter_pmos_w_um", "inverter_nmos_w_um", "select_pull_up_w_um", "output_pull_up_w_um",
-               "cal_pull_up_w_um", "binary_pull_up_w_um", "pull_down_w_um", "pull_down_l_um"),
+    "driver": ("l_um", "inverter_pmos_w_um", "inverter_nmos_w_um", "pull_up_w_um", "pull_down_w_um", "pull_down_l_um"),
     "mismatch": ("fit",),
     "signoff": ("limits",),
 }
@@ -428,12 +427,10 @@ def binary_devices(devices, numbers):
 def driver_devices(driver):
     """Switch drivers, strong pull-ups against long and weak pull-downs so that the rising gate wins the crossing."""
     nmos, pmos, length = "sg13_hv_nmos", "sg13_hv_pmos", driver["l_um"]
-    pull_ups = {kind: device(pmos, driver[f"{kind}_w_um"], length, 1, f"driver {kind.replace('_', ' ')}")
-                for kind in ("select_pull_up", "output_pull_up", "cal_pull_up", "binary_pull_up")}
     return {
         "inverter_pmos": device(pmos, driver["inverter_pmos_w_um"], length, 1, "driver inverter pmos"),
         "inverter_nmos": device(nmos, driver["inverter_nmos_w_um"], length, 1, "driver inverter nmos"),
-        **pull_ups,
+        "pull_up": device(pmos, driver["pull_up_w_um"], length, 1, "driver pull-up"),
         "pull_down": device(nmos, driver["pull_down_w_um"], driver["pull_down_l_um"], 1, "driver pull-down"),
     }
 
@@ -457,10 +454,9 @@ def headroom_deck(design, name, corner):
         netlist,
         f"VDD VDD 0 {vdd}",
         f"IREF VDD IREF {numbers['iref_ua']:g}u",
-        "Xdut VDD 0 IREF OUTP OUTN CAL VDD 0 0 dac8_msb",
+        "Xdut VDD 0 IREF OUTP OUTN VDD 0 dac8_msb",
         f"VP VDD OUTP {numbers['swing_v']:.4f}",
         "VN VDD OUTN 0",
-        "VC VDD CAL 0",
         f".save v(outp) v(xdut.xcell.x) v(xdut.xcell.y) v(xdut.vbc) v(iref) i(vp) {probes}",
         ".op",
         ".end",

@@ -19,6 +19,14 @@ from monotrim import kit as kits
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
+CONTROL = re.compile(r"^\s*\.control\b", re.IGNORECASE | re.MULTILINE)
+FIGURE_LINE = re.compile(r"\s*\w+\s*=")
+# Error:, ERROR:, PPerror: and Error during 'write' all end a word in error.
+ERROR_WORD = re.compile(r"\w*error\b", re.IGNORECASE)
+# An unknown command, a failed meas and a missing vector in print or if do not say error.
+WORDLESS_ERROR = re.compile(r"no such command available|^\s*\.?meas\b.*\bfailed!|is not available or has zero length",
+                            re.IGNORECASE)
+
 
 class SpiceError(RuntimeError):
     pass
@@ -62,17 +70,46 @@ class KitNGspice(NGspiceSimulator):
         if not cls.is_available():
             raise SpiceError("ngspice executable not found")
         netlist = Path(netlist_file)
-        command = [
-            *cls.spice_exe, *(cmd_line_switches or []), "-b",
-            "-o", str(netlist.with_suffix(".log")),
-            "-r", str(netlist.with_suffix(".raw")),
-            str(netlist),
-        ]
+        command = [*cls.spice_exe, *(cmd_line_switches or []), "-b", "-o", str(netlist.with_suffix(".log"))]
+
+        # With -r, a batch run repeats the analyses after the .control section ends and then
+        # rewrites or deletes the -r file. A deck with a control section writes its own raw files.
+        if not has_control(read_text(netlist)):
+            command += ["-r", str(netlist.with_suffix(".raw"))]
+
         with netlist.with_suffix(".out").open("w") as output:
             return subprocess.run(
-                command, env=ngspice_environment(kits.get_kit()), cwd=cwd, timeout=timeout,
+                [*command, str(netlist)], env=ngspice_environment(kits.get_kit()), cwd=cwd, timeout=timeout,
                 stdout=output, stderr=subprocess.STDOUT,
             ).returncode
+
+
+def has_control(deck: str) -> bool:
+    return CONTROL.search(deck) is not None
+
+
+# log checks
+def error_lines(text: str) -> list[str]:
+    """Lines of an ngspice log that report an error.
+
+    ngspice prints a control-section error into the log and goes on, and still exits 0.
+    The deck's title and its figure lines may hold the word, and so may a quoted file name.
+    """
+    found = []
+    for line in text.splitlines():
+        if line.startswith("Circuit:") or FIGURE_LINE.match(line):
+            continue
+        bare = re.sub(r'"[^"]*"', '""', line)
+        if ERROR_WORD.search(bare) or WORDLESS_ERROR.search(bare):
+            found.append(line.strip())
+    return found
+
+
+def check_log(log: str | Path, name: str) -> None:
+    errors = error_lines(read_text(log))
+    if errors:
+        more = f", and {len(errors) - 1} more" if len(errors) > 1 else ""
+        raise SpiceError(f"ngspice error in {name}: {errors[0]!r}{more}, see {log}")
 
 
 @dataclass
@@ -103,7 +140,10 @@ def run_decks(decks: dict[str, str], folder: str | Path, workers: int = 2,
     """Run each deck once as worker<k>/<name>.cir under folder and return the runs by name.
 
     Each worker owns one folder with its own .spiceinit, because ngspice reads
-    .spiceinit from its working folder and not from the deck's.
+    .spiceinit from its working folder and not from the deck's. A deck without a
+    .control section gets <name>.raw from ngspice's -r, and a deck with one writes
+    its raw files itself, so its run.raw is there only if it writes <name>.raw.
+    With check, a run fails on a non-zero exit and on any error line in its log.
     """
     if not decks:
         raise SpiceError("no decks to run")
@@ -151,6 +191,9 @@ def run_decks(decks: dict[str, str], folder: str | Path, workers: int = 2,
     if check and failed:
         listing = ", ".join(f"{run.name} (exit {run.returncode}, {run.log})" for run in failed)
         raise SpiceError(f"ngspice failed: {listing}")
+    if check:
+        for run in runs.values():
+            check_log(run.log, run.name)
     return runs
 
 

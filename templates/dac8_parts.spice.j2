@@ -12,7 +12,7 @@
 {{- mos("MD", "VBC", "VBC", "VSS", "VSS", devices.cascode_diode) }}
 .ends dac8_bias
 
-.subckt dac8_cell VSS VBN VBC OUTP OUTN CAL OUTP_ON OUTN_ON CAL_ON
+.subckt dac8_cell VSS VBN VBC OUTP OUTN OUTP_ON OUTN_ON
 
 * four source tiles
 {%- for tile in "ABCD" %}
@@ -25,5 +25,4 @@
 * switches
 {{- mos("SP", "OUTP", "OUTP_ON", "Y", "VSS", devices.switch) }}
 {{- mos("SN", "OUTN", "OUTN_ON", "Y", "VSS", devices.switch) }}
-{{- mos("SC", "CAL", "CAL_ON", "Y", "VSS", devices.switch) }}
 .ends dac8_cell

@@ -1,9 +1,11 @@
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from monotrim import kit as kits
-from monotrim import sizing
+from monotrim import sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -40,3 +42,22 @@ def bench_deck(corners):
         ])
 
     return deck
+
+
+@pytest.fixture(scope="session")
+def ngspice_batch():
+    """A batch run of a stand-in deck in its own folder, failed on its exit or on an error line in its log.
+
+    We pass no -r, so a deck writes its raw files from its control section.
+    """
+    def run(deck, timeout=60):
+        deck = Path(deck)
+        log = deck.with_suffix(".log")
+        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=deck.parent, capture_output=True,
+                              text=True, env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=timeout)
+        if done.returncode != 0:
+            raise spice.SpiceError(f"ngspice exit {done.returncode} on {deck}, see {log}")
+        spice.check_log(log, deck.stem)
+        return log
+
+    return run

@@ -7,7 +7,7 @@ import pytest
 from monotrim import sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURES = ("unit_ua", "rout_unit_mohm", "i_low_ua", "delta_na", "cal_ua", "leak_outp_na", "leak_outn_na")
+FIGURES = ("unit_ua", "rout_unit_mohm", "i_low_ua", "delta_na", "outn_ua", "leak_outp_na")
 
 # Parametrisation needs the corners at collection, before any fixture runs.
 CORNERS = sizing.corners_of(sizing.read_inputs(ROOT / "design" / "dac8.in.toml"))
@@ -50,12 +50,11 @@ def test_unit_is_cell_current_over_sixteen(schematic):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_calibration_select_leaves_outputs_with_leakage(tmp_path, extracted, run_bench, corner):
-    # design review L1: with CAL on, CAL takes the whole cell current and both outputs only leak
+def test_cell_on_outn_leaves_outp_with_leakage(tmp_path, extracted, run_bench, corner):
+    # Calibration measures one cell on OUTP with the 19 others on OUTN, so their OUTP switches may only leak.
     figures = run_bench(tmp_path, extracted, corner)
-    assert figures["cal_ua"] == pytest.approx(16 * figures["unit_ua"], rel=1e-3)
+    assert figures["outn_ua"] == pytest.approx(16 * figures["unit_ua"], rel=1e-3)
     assert figures["leak_outp_na"] < 1
-    assert figures["leak_outn_na"] < 1
 
 
 def test_sizing_operating_point_against_the_bench(schematic):

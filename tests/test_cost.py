@@ -149,8 +149,8 @@ def test_missing_environment_fails():
 
 
 def test_device_count_of_the_schematic_against_hand_count():
-    # six bias devices, four tiles, the cascode and three switches
-    assert cost.device_count(ROOT / "netlist" / "dac8_msb.spice") == 6 + 4 + 1 + 3
+    # six bias devices, four tiles, the cascode and two switches
+    assert cost.device_count(ROOT / "netlist" / "dac8_msb.spice") == 6 + 4 + 1 + 2
 
 
 HIERARCHY = """.subckt leaf A B
@@ -199,5 +199,5 @@ def test_device_count_refuses_what_it_cannot_count(tmp_path, change, message):
 
 
 def test_device_count_of_the_block_against_hand_count():
-    # bias 6, 16 cells of 8, binary cells of 5, 4, 5 and 5, drivers of 14 and 6
-    assert cost.device_count(ROOT / "netlist" / "dac8.spice") == 6 + 16 * 8 + 5 + 4 + 5 + 5 + 15 * 14 + 4 * 6
+    # bias 6, 16 cells of 7, binary cells of 5, 4, 5 and 5, 19 drivers of 6
+    assert cost.device_count(ROOT / "netlist" / "dac8.spice") == 6 + 16 * 7 + 5 + 4 + 5 + 5 + 19 * 6

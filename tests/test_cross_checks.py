@@ -23,8 +23,8 @@ def operating_point(corner, levels, probes):
     """
     lines = ["* dac8_msb operating points", f".lib cornerMOShv.lib {kits.corner_section(corner.process)}",
              f".temp {corner.temp}", NETLIST, f"VDD VDD 0 {corner.vdd}", "IREF VDD IREF 16u",
-             "Xdut VDD 0 IREF OUTP OUTN CAL VDD 0 0 dac8_msb",
-             "VOUT VDD OUTP 0", "VN VDD OUTN 0", "VC VDD CAL 0", ".control", "set numdgt = 12"]
+             "Xdut VDD 0 IREF OUTP OUTN VDD 0 dac8_msb",
+             "VOUT VDD OUTP 0", "VN VDD OUTN 0", ".control", "set numdgt = 12"]
     for index, level in enumerate(levels):
         lines += [f"alter VOUT dc = {level}", "op", f"let current_{index} = i(VOUT)", f"print current_{index}"]
         for name, probe in probes.items():

@@ -211,7 +211,7 @@ def bench_mismatches(log_text):
     """The bench's mismatch count. ngspice exits 0 when d_cosim cannot load its library, so the log decides."""
     if LOAD_FAILURE in log_text:
         raise DecoderError(f"the decoder bench ran without its library: {LOAD_FAILURE}")
-    errors = [line for line in log_text.splitlines() if line.lstrip().lower().startswith("error")]
+    errors = spice.error_lines(log_text)
     if errors:
         raise DecoderError(f"the decoder bench printed an error: {errors[0]}")
     try:
@@ -438,12 +438,13 @@ def test_decoder_bench_without_its_library_fails(tmp_path, corners):
 @pytest.mark.parametrize("log, message", [
     (f"Message: {LOAD_FAILURE} x.so.\nmismatches = 0\n", "without its library"),
     ("Error: RHS \"wrong\" invalid\nmismatches = 0\n", "printed an error"),
+    ("repeat: no such command available in ngspice\nmismatches = 0\n", "printed an error"),
     ("decoder: no mismatch count\n", "mismatches"),
     ("mismatches = 0\nmismatches = 0\n", "mismatches"),
     ("mismatches = 2.5\n", "not a count"),
     ("mismatches = 257\n", "not a count"),
     ("mismatches = -1\n", "not a count"),
-], ids=["no library", "error", "no figure", "twice", "fraction", "above 256", "negative"])
+], ids=["no library", "error", "unknown command", "no figure", "twice", "fraction", "above 256", "negative"])
 def test_bench_log_refused(log, message):
     with pytest.raises(DecoderError, match=message):
         bench_mismatches(log)

@@ -13,10 +13,13 @@ BLOCK = (ROOT / "netlist" / "dac8.spice").read_text()
 CROSSING_MARGIN_V = 0.25
 EDGE = 1e-9
 
-# input edges of the MSB driver, (time, t, s) after each, and the gates that hand over
-STEPS = [(20e-9, 1, 0), (60e-9, 0, 0), (100e-9, 0, 1), (140e-9, 0, 0), (180e-9, 1, 0), (220e-9, 1, 1), (260e-9, 1, 0)]
-HANDOVERS = [("n", "p"), ("p", "n"), ("n", "c"), ("c", "n"), ("n", "p"), ("p", "c"), ("c", "p")]
-STOP = 300e-9
+# input edges of the driver, (time, line) after each, and the gates that hand over
+STEPS = [(20e-9, 1), (60e-9, 0), (100e-9, 1), (140e-9, 0)]
+HANDOVERS = [("n", "p"), ("p", "n"), ("n", "p"), ("p", "n")]
+STOP = 180e-9
+
+# The MSB cell has the widest switches to drive, the 1-unit cell the least current to recharge Y with.
+CELLS = {"msb": "Xcell 0 IREF VBC OUTP OUTN p n dac8_cell", "lsb1": "Xcell 0 IREF VBC OUTP OUTN p n dac8_lsb1"}
 
 
 class CrossingError(ValueError):
@@ -38,45 +41,48 @@ def crossing(time, rising, falling, start, stop):
     return float(level[index] + fraction * (level[index + 1] - level[index]))
 
 
-def pwl(levels, vdd):
+def pwl(levels, vdd, late=0.0):
+    """Levels after each step with 1 ns edges, a falling edge starting late by the given time."""
     points = [(0.0, levels[0])]
-    for (time, *_), level in zip(STEPS, levels[1:]):
-        points += [(time, points[-1][1]), (time + EDGE, level)]
+    for (time, _), level in zip(STEPS, levels[1:]):
+        start = time + (late if level < points[-1][1] else 0)
+        points += [(start, points[-1][1]), (start + EDGE, level)]
     return "PWL(" + " ".join(f"{time:.4g} {level * vdd:.4g}" for time, level in points) + ")"
 
 
-def driver_deck(corner, gates=None):
-    """dac8's own bias, cell and MSB driver, or the cell's gates straight from sources."""
+def driver_deck(corner, cell="msb", gates=None):
+    """dac8's own bias, a cell and its driver, or the cell's gates straight from sources."""
     process, vdd, temp = corner
-    t = [0] + [step[1] for step in STEPS]
-    s = [0] + [step[2] for step in STEPS]
-    lines = ["* MSB driver crossings", f".lib cornerMOShv.lib {kits.corner_section(process)}", f".temp {temp}", BLOCK,
-             f"VDD VDD 0 {vdd}", "IREF VDD IREF 16u", "Xbias VDD 0 IREF VBC dac8_bias",
-             "Xcell 0 IREF VBC OUTP OUTN CAL p n c dac8_cell", "RP VDD OUTP 500", "RN VDD OUTN 500", "VCAL VDD CAL 0.25"]
+    line = [0] + [step[1] for step in STEPS]
+    lines = ["* driver crossings", f".lib cornerMOShv.lib {kits.corner_section(process)}", f".temp {temp}", BLOCK,
+             f"VDD VDD 0 {vdd}", "IREF VDD IREF 16u", "Xbias VDD 0 IREF VBC dac8_bias", CELLS[cell],
+             "RP VDD OUTP 500", "RN VDD OUTN 500"]
     if gates is None:
-        lines += ["Xdrive VDD 0 T S p n c dac8_driver_msb", f"VT T 0 {pwl(t, vdd)}", f"VS S 0 {pwl(s, vdd)}"]
+        lines += ["Xdrive VDD 0 D p n dac8_driver", f"VD D 0 {pwl(line, vdd)}"]
     else:
         lines += [f"V{name} {name} 0 {source}" for name, source in gates.items()]
-    lines += [".control", "option reltol = 1e-4", f"tran 10p {STOP:g} 0 20p", "write gates.raw v(p) v(n) v(c)",
+    lines += [".control", "option reltol = 1e-4", f"tran 10p {STOP:g} 0 20p", "write gates.raw v(p) v(n)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def crossings(run):
-    traces = spice.read_traces(run.deck.parent / "gates.raw", ["time", "v(p)", "v(n)", "v(c)"])
+    traces = spice.read_traces(run.deck.parent / "gates.raw", ["time", "v(p)", "v(n)"])
     time = traces["time"]
     found = []
-    for (start, *_), (old, new), stop in zip(STEPS, HANDOVERS, [step[0] for step in STEPS[1:]] + [STOP]):
+    for (start, _), (old, new), stop in zip(STEPS, HANDOVERS, [step[0] for step in STEPS[1:]] + [STOP]):
         found.append(crossing(time, traces[f"v({new})"], traces[f"v({old})"], start, stop))
-    top = np.max([traces[f"v({gate})"] for gate in "pnc"], axis=0)
+    top = np.maximum(traces["v(p)"], traces["v(n)"])
     return found, float(np.min(top[time > 1e-9]))
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold", "sf", "fs"])
-def test_gates_cross_high(corners, corner, tmp_path):
-    run = spice.run_decks({"driver": driver_deck(corners[corner])}, tmp_path, workers=1)["driver"]
+def test_gates_cross_high(corners, corner, cell, tmp_path):
+    run = spice.run_decks({"driver": driver_deck(corners[corner], cell)}, tmp_path, workers=1)["driver"]
     levels, lowest_top = crossings(run)
     vdd = corners[corner].vdd
+    assert len(levels) == len(HANDOVERS)
     assert min(levels) >= vdd - CROSSING_MARGIN_V
     assert lowest_top >= vdd - CROSSING_MARGIN_V
 
@@ -84,16 +90,9 @@ def test_gates_cross_high(corners, corner, tmp_path):
 def test_fixed_offset_fails_at_ss_hot(corners, tmp_path):
     # design review C1: 1 ns edges with the turning-off gate 0.3 ns late left both switches off
     vdd = corners["ss_hot"].vdd
-    states = [(0, 0)] + [(t, s) for _, t, s in STEPS]
-    gates = {"p": [t and not s for t, s in states], "n": [not t and not s for t, s in states], "c": [s for _, s in states]}
-    sources = {}
-    for name, levels in gates.items():
-        points = [(0.0, levels[0])]
-        for (time, *_), level in zip(STEPS, levels[1:]):
-            start = time + (0.3e-9 if level < points[-1][1] else 0)
-            points += [(start, points[-1][1]), (start + EDGE, level)]
-        sources[name] = "PWL(" + " ".join(f"{time:.4g} {level * vdd:.4g}" for time, level in points) + ")"
-    run = spice.run_decks({"offset": driver_deck(corners["ss_hot"], sources)}, tmp_path, workers=1)["offset"]
+    line = [0] + [step[1] for step in STEPS]
+    sources = {"p": pwl(line, vdd, late=0.3e-9), "n": pwl([1 - level for level in line], vdd, late=0.3e-9)}
+    run = spice.run_decks({"offset": driver_deck(corners["ss_hot"], gates=sources)}, tmp_path, workers=1)["offset"]
     levels, _ = crossings(run)
     assert min(levels) < vdd - CROSSING_MARGIN_V
 

@@ -87,6 +87,17 @@ def test_missing_figure_fails(runs):
         mc.read_samples(runs, 5)
 
 
+def test_negative_inl_raw_fails(tmp_path, cases):
+    folder = write_runs(tmp_path / "static", [0.1, -1e-6, 0.2], INL_MID[:3], IDD[:3], cases)
+    with pytest.raises(MonteCarloError, match="tt_sample_2.*inl_raw_lsb = -1e-06 is negative"):
+        mc.read_samples(folder, 3)
+
+
+def test_zero_inl_raw_is_read(tmp_path, cases):
+    folder = write_runs(tmp_path / "static", [0.1, 0.0, 0.2], INL_MID[:3], IDD[:3], cases)
+    assert [sample["inl_raw_lsb"] for sample in mc.read_samples(folder, 3)] == [0.1, 0.0, 0.2]
+
+
 def test_missing_log_fails(runs):
     (runs / "tt_sample_2" / "post.log").unlink()
     with pytest.raises(MonteCarloError, match="post script log not found.*tt_sample_2"):
@@ -119,7 +130,8 @@ def test_brute_force_share_against_the_sizing():
     assert prediction["inl_raw"]["within"] == pytest.approx(design["unit"]["brute_force_yield"], abs=1e-3)
 
 
-@pytest.mark.parametrize("measured, inside", [(0.79, False), (0.81, True), (1.24, True), (1.26, False)])
+@pytest.mark.parametrize("measured, inside", [(0.79, False), (0.8, True), (0.81, True), (1.24, True), (1.25, True),
+                                              (1.26, False)])
 def test_ratio_window_edges(measured, inside):
     row = mc.ratio_row("figure", measured, 1.0, "hand")
     assert row["ratio"] == pytest.approx(measured)

@@ -160,6 +160,49 @@ def test_rebuild_refuses_bad_levels(change, message):
         measure.rebuild(levels)
 
 
+# levels against a reference
+def falling_levels(step=0.004):
+    return {code: 1.0 - step * code for code in measure.isolating_codes()}
+
+
+@pytest.mark.parametrize("offset, inside", [(0.0039, True), (0.0041, False)])
+def test_level_error_just_inside_and_past_its_bound(offset, inside):
+    # 4 mV a code, so one code moved by offset LSB reads offset LSB and the rest 0
+    reference = falling_levels()
+    levels = dict(reference)
+    levels[96] += offset * 0.004
+    errors = measure.level_errors(levels, reference)
+    assert errors[96] == pytest.approx(offset, rel=1e-6)
+    assert max(error for code, error in errors.items() if code != 96) == pytest.approx(0, abs=1e-12)
+    assert (max(errors.values()) <= measure.LEVEL_ERROR_LSB) == inside
+
+
+@pytest.mark.parametrize("first, second", [(0.001, 0.003), (0.003, 0.001)], ids=["larger_last", "larger_first"])
+def test_level_error_worst_in_either_order(first, second):
+    reference = falling_levels()
+    levels = dict(reference)
+    levels[4] -= first * 0.004
+    levels[240] += second * 0.004
+    errors = measure.level_errors(levels, reference)
+    worst = max(errors, key=errors.get)
+    assert worst == (240 if second > first else 4)
+    assert errors[worst] == pytest.approx(max(first, second), rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda levels, reference: levels.pop(112), "no level for code 112"),
+    (lambda levels, reference: reference.pop(255), "no level for code 255"),
+    (lambda levels, reference: levels.update({16: "1.2.3"}), "level of code 16 is not a number"),
+    (lambda levels, reference: reference.update({255: reference[0]}), "give no LSB"),
+], ids=["missing_level", "missing_reference", "garbled", "flat_reference"])
+def test_level_error_refuses_bad_levels(change, message):
+    reference = falling_levels()
+    levels = dict(reference)
+    change(levels, reference)
+    with pytest.raises(MeasureError, match=message):
+        measure.level_errors(levels, reference)
+
+
 # code files
 def test_codes_written_and_read_back(tmp_path):
     path = tmp_path / "codes.txt"
@@ -203,15 +246,26 @@ def test_committed_code_files_equal_a_fresh_write(name, capsys):
     (["0 0s 0s 0s 0s 0s 0s 0s 0s", "1e-07 0s 0s 0s 0s 0s 0s 0s 1s", "2.5e-07 0s 0s 0s 0s 0s 0s 1s 0s"], "off the slot grid"),
     (["1e-07 0s 0s 0s 0s 0s 0s 0s 0s", "2e-07 0s 0s 0s 0s 0s 0s 0s 1s"], "off the slot grid"),
     (["0 0s 0s 0s 0s 0s 0s 0s 0s", "1.5e-07 0s 0s 0s 0s 0s 0s 0s 1s"], "whole number"),
+    (["0 0s 0s 0s 0s 0s 0s 0s 0s", "1.00001e-07 0s 0s 0s 0s 0s 0s 0s 1s"], "whole number"),
+    (["0 0s 0s 0s 0s 0s 0s 0s 0s", "1.000000002e-07 0s 0s 0s 0s 0s 0s 0s 1s"], "whole number"),
     (["0 0s 0s 0s 0s 0s 0s 0s 0s", "1e-07 0s 0s 0s 0s 0s 0s 0s 2s"], "'2s' is neither 0s nor 1s"),
     (["0 0s 0s 0s 0s 0s 0s 0s 0s", "1e-07 0s 0s 0s 0s 0s 0s 1s"], "7 bits, expected 8"),
     (["0 0s 0s 0s 0s 0s 0s 0s 0s"], "at least two"),
-], ids=["garbled", "falling", "off_grid", "late_start", "slot", "bad_bit", "short", "one_code"])
+], ids=["garbled", "falling", "off_grid", "late_start", "slot", "slot_1ps_off", "slot_past_tolerance", "bad_bit",
+        "short", "one_code"])
 def test_bad_code_files(tmp_path, rows, message):
     path = tmp_path / "codes.txt"
     path.write_text("* a hand-made file\n" + "\n".join(rows) + "\n")
     with pytest.raises(MeasureError, match=message):
         measure.read_codes(path)
+
+
+def test_slot_inside_its_tolerance_is_read(tmp_path):
+    # half the grid tolerance off
+    path = tmp_path / "codes.txt"
+    path.write_text("0 0s 0s 0s 0s 0s 0s 0s 0s\n1.00000000005e-07 0s 0s 0s 0s 0s 0s 0s 1s\n")
+    _, codes = measure.read_codes(path)
+    assert codes == [0, 1]
 
 
 def test_sample_between_timepoints():
@@ -255,14 +309,14 @@ def stand_in(codes, name, shift=0.0):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, ngspice_batch):
     folder = tmp_path_factory.mktemp("measure")
     static = list(reversed(measure.isolating_codes()))
     schedules = {"static": (static, FULL_SCALE_SHIFT), "staircase": (list(range(256)), 0.0)}
     for name, (codes, shift) in schedules.items():
         measure.write_codes(folder / f"{name}_codes.txt", codes, 1e-7, "test_measure.py")
         (folder / f"{name}.cir").write_text(stand_in(codes, name, shift))
-        subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, check=True, capture_output=True, timeout=60)
+        ngspice_batch(folder / f"{name}.cir")
     measure.write_codes(folder / "short_codes.txt", [code for code in static if code != 16], 1e-7, "test_measure.py")
     measure.write_codes(folder / "repeated_codes.txt", static + [16], 1e-7, "test_measure.py")
     return folder
@@ -399,12 +453,12 @@ ROUT_SCENARIOS = {
 
 
 @pytest.fixture(scope="module")
-def rout_runs(tmp_path_factory, cases):
+def rout_runs(tmp_path_factory, cases, ngspice_batch):
     folders = {}
     for name, (currents, stops, traces) in ROUT_SCENARIOS.items():
         folder = tmp_path_factory.mktemp(f"rout_{name}")
         (folder / "rout.cir").write_text(rout_stand_in(currents, stops, traces))
-        subprocess.run(["ngspice", "-b", "rout.cir"], cwd=folder, check=True, capture_output=True, timeout=60)
+        ngspice_batch(folder / "rout.cir")
         folders[name] = folder
 
     # healthy run with one cell's raw file garbled

@@ -3,16 +3,15 @@ import pytest
 from monotrim import measure, spice
 from test_static_bench import MSB, deck_text, run_bench
 
-CURRENTS = ("i(voutp)", "i(voutn)", "i(vcal)", "i(vref)")
+CURRENTS = ("i(voutp)", "i(voutn)", "i(vref)")
 CHECKED_CELL = "t7"
 
-# The block's MSB cell is the dac8_cell of dac8_msb on the same dac8_bias, with OUTN and CAL held at the
-# same 0.255 V drop and its OUTP switch driven to VDD. The gates draw no DC current, so sharing the bias
-# with 19 other cells leaves VBN and VBC where they are. What the cell bench lacks is the 19 OUTP switches
-# of the other cells, off, on OUTP. Their leakage is at most what the 15 off switches on CAL carry, scaled
-# to 19, about 0.12 pA at tt, against the 0.89 nA by which the cell's current falls over the swing, so the
-# loading moves the figure by under 0.02 percent (the reference cell, alone on REF, reads 0.08 percent
-# over the MSB cells at ss_hot). The solver at reltol 1e-6 puts the cell bench within 0.001 percent of
+# The block's MSB cell is the dac8_cell of dac8_msb on the same dac8_bias, with OUTN held at the same
+# 0.255 V drop and its OUTP switch driven to VDD. The gates draw no DC current, so sharing the bias with
+# 19 other cells leaves VBN and VBC where they are. What the cell bench lacks is the 19 OUTP switches of
+# the other cells, off, on OUTP. The sweep of the reference cell has every cell off OUTP, so its OUTP
+# current is that leakage, and it must stay far below the 0.89 nA by which the cell's current falls over
+# the swing at tt. The solver at reltol 1e-6 puts the cell bench within 0.001 percent of
 # an operating point printed to 12 digits (test_rout_against_a_second_simulation). We hold the two
 # figures within 1 percent, which leaves the solver room and still fails a factor of 2 or a swapped sense.
 ROUT_TOLERANCE = 0.01
@@ -47,7 +46,7 @@ def cell_tt(bench_deck, tmp_path_factory):
 def test_msb_cell_against_the_cell_bench(rout_tt, cell_tt):
     figures, _, currents = rout_tt
     swept = currents[CHECKED_CELL]["i(voutp)"]
-    leakage = 19 / 15 * max(abs(currents[CHECKED_CELL]["i(vcal)"]))
+    leakage = max(abs(currents["ref"]["i(voutp)"]))
     assert leakage < LOADING_BOUND * (swept[0] - swept[-1])
     assert figures[f"rout_{CHECKED_CELL}_mohm"] == pytest.approx(cell_tt["rout_unit_mohm"], rel=ROUT_TOLERANCE)
 

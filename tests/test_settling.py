@@ -1,6 +1,5 @@
 import math
 import re
-import subprocess
 
 import numpy as np
 import pytest
@@ -133,9 +132,9 @@ def stand_in_deck(taus, name="dynamic"):
     ])
 
 
-def run_stand_in(folder, taus, name):
+def run_stand_in(folder, taus, name, ngspice_batch):
     (folder / f"{name}.cir").write_text(stand_in_deck(taus, name))
-    subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, check=True, capture_output=True, timeout=60)
+    ngspice_batch(folder / f"{name}.cir")
 
 
 # taus of the steps 0-255, 255-0, 0-127, 127-128, 128-127, with the rising or the falling one slower
@@ -143,11 +142,11 @@ ORDERS = {"rise_slower": [3e-9, 2e-9, 1e-9, 1.5e-9, 1e-9], "fall_slower": [2e-9,
 
 
 @pytest.fixture(scope="module")
-def dynamic_runs(tmp_path_factory):
+def dynamic_runs(tmp_path_factory, ngspice_batch):
     folder = tmp_path_factory.mktemp("dynamic")
     measure.write_codes(folder / "dynamic_codes.txt", measure.schedule("dynamic"), SLOT, "test_settling.py")
     for name, taus in ORDERS.items():
-        run_stand_in(folder, taus, name)
+        run_stand_in(folder, taus, name, ngspice_batch)
     return folder
 
 
@@ -189,8 +188,8 @@ def test_dynamic_refusals(dynamic_runs, monkeypatch, capsys, arguments, message)
     assert not re.search(r"^\s*\w+\s*=", output.out, re.M)
 
 
-def test_slow_step_in_a_run_prints_no_figure(dynamic_runs, monkeypatch, capsys):
-    run_stand_in(dynamic_runs, [3e-9, 2e-9, 1e-9, 100e-9, 1e-9], "slow_mid")
+def test_slow_step_in_a_run_prints_no_figure(dynamic_runs, monkeypatch, capsys, ngspice_batch):
+    run_stand_in(dynamic_runs, [3e-9, 2e-9, 1e-9, 100e-9, 1e-9], "slow_mid", ngspice_batch)
     monkeypatch.setenv("SIGNOFF_DIR", str(dynamic_runs))
     assert measure.main(["dynamic", "--raw", "slow_mid.raw", "--codes", str(dynamic_runs / "dynamic_codes.txt")]) == 1
     output = capsys.readouterr()

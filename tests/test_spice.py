@@ -1,3 +1,6 @@
+import math
+import re
+
 import pytest
 
 from monotrim import kit as kits
@@ -109,3 +112,82 @@ def test_values():
 def test_bad_values(text, message):
     with pytest.raises(SpiceError, match=message):
         spice.parse_values(text, ["unit_ua"])
+
+
+def test_deck_without_control_runs_once(dividers):
+    assert spice.read_text(dividers["third"].log).count("Doing analysis") == 1
+
+
+# decks with a control section
+@pytest.fixture(scope="module")
+def rc_deck(cases):
+    return (cases / "rc_control.cir").read_text()
+
+
+@pytest.fixture(scope="module")
+def rc_run(rc_deck, tmp_path_factory):
+    return spice.run_decks({"rc_control": rc_deck}, tmp_path_factory.mktemp("rc"), workers=1)["rc_control"]
+
+
+def test_control_section_runs_once(rc_run):
+    # With -r, ngspice ran the transient a second time and printed a second report.
+    log = spice.read_text(rc_run.log)
+    for line in ("Total analysis time", "Total elapsed time", "Transient timepoints"):
+        assert len(re.findall(rf"^{line} .*= ", log, re.MULTILINE)) == 1, line
+    assert log.count("Doing analysis") == 1
+
+
+def test_raw_named_like_its_deck_is_kept(rc_run):
+    # It holds only the traces that the control section wrote. -r once deleted it.
+    traces = spice.read_traces(rc_run.raw)
+    assert sorted(traces) == ["v(mid)", "v(out)"]
+
+    # 2.2 V through 1.67 kohm into 1 nF, six time constants after the step
+    assert traces["v(out)"][-1] == pytest.approx(2.2 * (1 - math.exp(-6)), rel=1e-3)
+
+
+# error lines
+@pytest.mark.parametrize("line, printed", [
+    ("nosuchcommand 1 2", "no such command available"),
+    ("let doubled = nosuchvector * 2", "nosuchvector is not available"),
+    ("meas tran late when v(out)=5 rise=1", "Error: measure  late"),
+    ("write missing.raw v(nowhere)", "nowhere is not available"),
+    ("print nowhere", "nowhere is not available"),
+    ("let ratio = 1/0", "Error: argument out of range"),
+], ids=["unknown_command", "undefined_vector", "failed_meas", "write_missing", "print_missing", "divide"])
+def test_control_error_fails_the_run(rc_deck, tmp_path, line, printed):
+    deck = rc_deck.replace("rusage all", f"{line}\nrusage all")
+    with pytest.raises(SpiceError, match=rf"ngspice error in broken: '[^']*{re.escape(printed)}"):
+        spice.run_decks({"broken": deck}, tmp_path, workers=1)
+    assert (tmp_path / "worker0" / "broken.log").is_file()
+
+
+def test_error_in_title_and_figure_names_passes(rc_deck, tmp_path):
+    deck = rc_deck.replace("* rc divider", "* error budget of an rc divider")
+    deck = deck.replace("rusage all", "let level_error = v(out)[0]\nprint level_error\n"
+                                      "echo \"rebuild_error_lsb = 0.01\"\nrusage all")
+    run = spice.run_decks({"error_budget": deck}, tmp_path / "error", workers=1)["error_budget"]
+    assert run.values("level_error", "rebuild_error_lsb") == {"level_error": 0.0, "rebuild_error_lsb": 0.01}
+
+
+def test_batch_helper_fails_on_a_control_error(rc_deck, tmp_path, ngspice_batch):
+    (tmp_path / "clean.cir").write_text(rc_deck)
+    ngspice_batch(tmp_path / "clean.cir")
+    (tmp_path / "broken.cir").write_text(rc_deck.replace("rusage all", "nosuchcommand\nrusage all"))
+    with pytest.raises(SpiceError, match="ngspice error in broken: 'nosuchcommand: no such command available"):
+        ngspice_batch(tmp_path / "broken.cir")
+
+
+@pytest.mark.parametrize("text, found", [
+    ("Error: RHS \"nosuchvector * 2\" invalid\n", 1),
+    ("PPerror: syntax error in line segment\n", 1),
+    ("Error during 'write': no writable vector found.\n", 1),
+    (" meas tran late when v(out)=5 rise=1 failed!\n", 1),
+    ("ERROR: fatal error in ngspice, exit(1)\n", 1),
+    ("Circuit: * error budget\n", 0),
+    ("inl_error_lsb = 0.2\n", 0),
+    ('binary raw file "/tmp/error/worker0/x.raw"\n', 0),
+    ("Note: Dynamic gmin stepping completed\n", 0),
+], ids=["rhs", "parser", "write", "meas", "fatal", "title", "figure", "file_name", "note"])
+def test_error_lines(text, found):
+    assert len(spice.error_lines(text)) == found

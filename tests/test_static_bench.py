@@ -13,8 +13,7 @@ BLOCK = (ROOT / "netlist" / "dac8.spice").read_text()
 MSB = (ROOT / "netlist" / "dac8_msb.spice").read_text()
 LOAD_FAILURE = "d_cosim failed to load simulation binary"
 
-# Codes held against an operating point: a binary cell, the major carry and full scale
-CHECKED_CODES = (1, 128, 255)
+CORNERS = ["tt", "ss_hot", "ff_cold", "sf", "fs"]
 
 # A rebuilt code draws on up to six levels, L(16 u) once, the four binary levels once and L(0) four
 # times, and the staircase on one. With each level off by up to 0.004 LSB and the errors independent,
@@ -56,9 +55,10 @@ def run_bench(folder, name, text):
         raise BenchError(f"ngspice exit {done.returncode} on {deck}, see {log}")
     if LOAD_FAILURE in log_text:
         raise BenchError(f"{name} ran without the decoder library: {LOAD_FAILURE}")
-    errors = [line for line in log_text.splitlines() if "error" in line.lower() or "too small" in line]
-    if errors:
-        raise BenchError(f"{name} printed: {errors[0].strip()}")
+    aborted = [line for line in log_text.splitlines() if "too small" in line or "aborted" in line]
+    if aborted:
+        raise BenchError(f"{name} printed: {aborted[0].strip()}")
+    spice.check_log(log, name)
     return folder
 
 
@@ -77,25 +77,61 @@ def levels(folder, raw, codes):
 def operating_deck(corner, codes):
     """dac8 with its switch lines held by DC sources at each code, and one .op a code."""
     process, vdd, temp = corner
-    ports = " ".join([f"vt{j}" for j in range(15)] + [f"vb{i}" for i in range(4)] + ["0"] * 15)
+    ports = " ".join([f"vt{j}" for j in range(15)] + [f"vb{i}" for i in range(4)])
     lines = ["* dac8 operating points", f".lib cornerMOShv.lib {kits.corner_section(process)}", f".temp {temp}",
-             BLOCK, f"VDD VDD 0 {vdd}", "IREF VDD IREF 16u", f"Xdut VDD 0 IREF OUTP OUTN CAL REF {ports} dac8",
-             "RP VDD OUTP 500", "RN VDD OUTN 500", "VREF VDD REF 0.25", "VCAL VDD CAL 0.25"]
+             BLOCK, f"VDD VDD 0 {vdd}", "IREF VDD IREF 16u", f"Xdut VDD 0 IREF OUTP OUTN REF {ports} dac8",
+             "RP VDD OUTP 500", "RN VDD OUTN 500", "RREF VDD REF 500"]
     lines += [f"Vt{j} vt{j} 0 0" for j in range(15)] + [f"Vb{i} vb{i} 0 0" for i in range(4)]
     lines += [".control", "option reltol = 1e-6", "set numdgt = 12"]
     for code in codes:
         on = measure.lines(code)
         lines += [f"alter V{line} dc = {vdd if line in on else 0}" for line in [f"t{j}" for j in range(15)] + [f"b{i}" for i in range(4)]]
         lines += ["op", f"let level_{code} = v(outp) - v(outn)", f"let supply_{code} = -i(vdd)",
-                  f"let load_{code} = (2 * {vdd} - v(outp) - v(outn)) / 500", f"let reference_{code} = i(vref)",
+                  f"let load_{code} = (2 * {vdd} - v(outp) - v(outn)) / 500", f"let reference_{code} = ({vdd} - v(ref)) / 500",
                   f"print level_{code} supply_{code} load_{code} reference_{code}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
 @pytest.fixture(scope="module")
-def static_tt(corners, tmp_path_factory):
-    folder = run_bench(tmp_path_factory.mktemp("static"), "static", deck_text("static.sp", corners["tt"]))
-    return levels(folder, "static.raw", "static_codes.txt")
+def static_at(corners, tmp_path_factory):
+    """Levels and supply of the static bench at a corner, run once a module."""
+    found = {}
+
+    def run(corner):
+        if corner not in found:
+            folder = tmp_path_factory.mktemp(f"static_{corner}")
+            run_bench(folder, "static", deck_text("static.sp", corners[corner]))
+            found[corner] = levels(folder, "static.raw", "static_codes.txt")
+        return found[corner]
+
+    return run
+
+
+@pytest.fixture(scope="module")
+def operating_at(corners, tmp_path_factory):
+    """Operating points of the block at the 21 codes of the static bench."""
+    found = {}
+
+    def run(corner):
+        if corner not in found:
+            codes = measure.isolating_codes()
+            folder = tmp_path_factory.mktemp(f"operating_{corner}")
+            deck = operating_deck(corners[corner], codes)
+            names = [f"{kind}_{code}" for code in codes for kind in ("level", "supply", "load", "reference")]
+            found[corner] = spice.run_decks({"operating": deck}, folder, workers=1)["operating"].values(*names)
+        return found[corner]
+
+    return run
+
+
+@pytest.fixture(scope="module")
+def static_tt(static_at):
+    return static_at("tt")
+
+
+@pytest.fixture(scope="module")
+def operating_tt(operating_at):
+    return operating_at("tt")
 
 
 @pytest.fixture(scope="module")
@@ -103,15 +139,6 @@ def staircase_tt(corners, tmp_path_factory):
     folder = run_bench(tmp_path_factory.mktemp("staircase"), "staircase", deck_text("staircase.sp", corners["tt"]))
     output, _ = levels(folder, "staircase.raw", "staircase_codes.txt")
     return np.array([output[code] for code in range(256)])
-
-
-@pytest.fixture(scope="module")
-def operating_tt(corners, tmp_path_factory):
-    codes = (0, *CHECKED_CODES)
-    folder = tmp_path_factory.mktemp("operating")
-    run = spice.run_decks({"operating": operating_deck(corners["tt"], codes)}, folder, workers=1)["operating"]
-    names = [f"{kind}_{code}" for code in codes for kind in ("level", "supply", "load", "reference")]
-    return run.values(*names)
 
 
 @pytest.fixture(scope="module")
@@ -124,11 +151,20 @@ def lsb_of(output):
     return abs(output[255] - output[0]) / 255
 
 
-def test_levels_against_operating_points(static_tt, operating_tt):
-    output, _ = static_tt
-    lsb = lsb_of(output)
-    for code in CHECKED_CODES:
-        assert abs(output[code] - operating_tt[f"level_{code}"]) <= measure.LEVEL_ERROR_LSB * lsb, code
+@pytest.mark.parametrize("corner", CORNERS)
+def test_levels_against_operating_points(static_at, operating_at, corner):
+    output, _ = static_at(corner)
+    points = operating_at(corner)
+    errors = measure.level_errors(output, {code: points[f"level_{code}"] for code in measure.isolating_codes()})
+    worst = max(errors, key=errors.get)
+    assert len(errors) == 21
+    assert errors[worst] <= measure.LEVEL_ERROR_LSB, f"code {worst} is {errors[worst]:.4f} LSB off"
+
+
+def test_reference_carries_sixteen_units(operating_tt, msb_unit_ua):
+    # design review R3: REF takes the whole current of the reference cell at every code
+    for code in measure.isolating_codes():
+        assert operating_tt[f"reference_{code}"] == pytest.approx(16 * msb_unit_ua * 1e-6, rel=1e-3), code
 
 
 def test_rebuild_against_the_staircase(static_tt, staircase_tt):

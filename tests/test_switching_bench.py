@@ -6,7 +6,7 @@ from monotrim import spice
 from monotrim.spice import SpiceError
 
 # A stand-in cell: 64 uA steered by the gate voltage into the output, CAP on each output.
-STAND_IN = """.subckt dac8_msb VDD VSS IREF OUTP OUTN CAL OUTP_ON OUTN_ON CAL_ON
+STAND_IN = """.subckt dac8_msb VDD VSS IREF OUTP OUTN OUTP_ON OUTN_ON
 GP OUTP VSS OUTP_ON VSS {64u / vdd}
 GN OUTN VSS OUTN_ON VSS {64u / vdd}
 CP OUTP VDD CAP
