@@ -184,7 +184,9 @@ The calibrated static run of the plan steps the 21 codes, runs the calibration a
 
 The merged extracted block counts about 6 bias devices, 16 cells of 4 (the tiles of a cell merged into one device, its cascode and two switches), 4 binary cells of 4, 19 drivers of 6, and about 13 trim devices for each of the 15 MSB cells with a few for the trim bias ("Monotrim and dac8", Run time). That is about 395 devices without the trim bias and 400 with it, inside the budget of 500. Without trim it is 200.
 
-A device and timepoint cost 15.2 us in the tt run above and 18 us on the extracted stand-in of "dac8", Time step, which carried Magic's wiring capacitance and ran beside four other runs. At 400 devices and 9,200 timepoints a run then takes 56 s to 66 s of CPU, against the 75 s a run of the plan. The three-switch block was projected at about 210 s. The 60 static runs of CI take 56 to 66 minutes of CPU, 28 to 33 minutes on 2 cores. The rest of CI took about 9 minutes in the last run (below), and DRC, LVS and extraction of dac8 and its faulted layouts are budgeted at 2 minutes, so CI would take about 40 to 45 minutes on 2 cores against its 60. The estimate rests on two figures that we have not measured on this block, the trim toggles and the 13 trim devices a cell, and its budget line is set from the first measured calibrated run.
+The extracted stand-in that held the time step ("dac8", Time step) is the dac8 schematic with each of the 15 MSB cells and the reference cell replaced by the cell part of Magic's netlist of dac8_msb. A scratch script took Magic's netlist from ``signoff extract signoff/dac8.toml dac8_msb``, kept the devices whose drain or source is on the cell's X or Y (the 16 tile fingers, 4 cascode fingers and 2 switches of 2 fingers) and the coupling capacitors on the cell's nets, dropped the 9 bias devices and the capacitors on bias nets, renamed IREF to VBN and Magic's vbc to VBC, and put the few capacitors to VDD on VSS, since the cell has no VDD pin. The stand-in has 523 devices and no merge, and its binary cells, bias and drivers are the schematic's. At tt it took 1,766 timepoints and 16.8 s of analysis, beside four other runs.
+
+A device and timepoint cost 15.2 us in the tt run above and 18 us on that stand-in, which carried Magic's wiring capacitance and ran beside four other runs. At 400 devices and 9,200 timepoints a run then takes 56 s to 66 s of CPU, against the 75 s a run of the plan. The three-switch block was projected at about 210 s. The 60 static runs of CI take 56 to 66 minutes of CPU, 28 to 33 minutes on 2 cores. The rest of ``make test`` took about 7 minutes in the last run (634 s less half of the 388 s of static runs, "CI" below), and about 8 with the dynamic and rout benches on 400 devices in place of 251. DRC, LVS and extraction of dac8 and its faulted layouts are budgeted at 2 minutes, so CI would take about 38 to 43 minutes on 2 cores against its 60. The estimate rests on two figures that we have not measured on this block, the trim toggles and the 13 trim devices a cell, and its budget line is set from the first measured calibrated run.
 
 Dynamic bench of dac8
 ---------------------
@@ -207,22 +209,28 @@ A DC solve has no capacitors to integrate, so the extracted block's wiring capac
 CI
 --
 
-These times come from ``.ci/run`` in a clean clone of commit "Layout build: a temporary folder of its own for KLayout" on 2026-12-23, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` makes the venv itself, so its time includes the Python packages. The spec step ran 110 bench runs on two workers: 50 of the static bench (803 s of CPU by their own ``bench_seconds``), 10 of the dynamic bench (81 s), 5 of the rout bench (50 s) and 45 of the cell bench (11 s). The faults step builds a copy of the project for each of the two cascode_gate_tied entries and runs the cell and rout benches in them. pytest now holds the staircase at tt, the dynamic bench twice at tt and the rout bench at tt, besides the short matching fit and one full run of ``monotrim check``. The commit before it, "dac8 on schematic", took 760 s in the same way with 391 tests.
+These times come from ``.ci/run`` in a clean clone of commit "dac8 on two switches a cell" on 2026-12-23, with an empty HOME and held to two cores with ``taskset -c 0,1``. ``make test`` makes the venv itself, so its time includes the Python packages. The spec step ran 110 bench runs on two workers: 50 of the static bench (388 s of CPU by their own ``bench_seconds``), 10 of the dynamic bench (46 s), 5 of the rout bench (38 s) and 45 of the cell bench (13 s). The faults step builds a copy of the project for each of the two cascode_gate_tied entries and runs the cell and rout benches in them. pytest now also holds the static bench against operating points at all five corners, runs the one-hot calibration pass at all five corners and the dynamic bench once more with a 0.2 ns step. The commit before, "Layout build: a temporary folder of its own for KLayout", took the times in the last column on the three-switch block.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time
+     - Three-switch block
    * - DRC of dac8_msb
+     - 9 s
      - 8 s
    * - Spec rows on the schematic of dac8 and the extracted dac8_msb
+     - 270 s
      - 501 s
    * - The two cascode_gate_tied faults
+     - 40 s
      - 58 s
-   * - pytest, 475 tests
-     - 319 s
+   * - pytest
+     - 285 s, 532 tests and one listed miss
+     - 319 s, 475 tests
    * - ``make test`` (venv, build, sign-off, pytest, check)
+     - 634 s
      - 914 s
 
-That is 15 minutes against the 45 minutes of the plan and the 60 minute limit. ``make mc`` is not part of it.
+That is under 11 minutes against the 60 minute limit. ``make mc`` is not part of it. With the calibrated static run on the extracted block the static runs alone would take 28 to 33 minutes on 2 cores (above).

@@ -188,7 +188,7 @@ ngspice lowers trtol to 1 for any circuit that holds an XSPICE device, and every
 
 xtrtol 3 with reltol 2e-4 looked safe at tt, where it is 0.0026 LSB off, and it is the setting that the plan's run-time estimate rests on. At ff_cold it is 0.0078 LSB off, twice the bound, so we did not choose it. The looser settings do not fall in order, and the level at 255, reached from 240 by turning on the four binary cells, is the most sensitive in most of them. Ending the run one slot after the last sample costs two timepoints and brought the worst level of xtrtol 3 from 0.0035 to 0.0026 LSB, so we take both.
 
-We held the chosen setting once more on a stand-in of the extracted block (design review R2). It is the dac8 schematic with each of the 15 MSB cells and the reference cell replaced by the extracted cell of dac8_msb: Magic's netlist of the built layout, with the six bias devices and the capacitors on bias nets left out, IREF taken as VBN and Magic's vbc as VBC. The cell has no VDD pin, so its few capacitors to VDD go to VSS, which is the same node for a transient. Each such cell has 24 devices (16 tile fingers, 4 cascode fingers and 2 fingers a switch) and 41 coupling capacitors, and the stand-in has 523 devices. Its worst level over the five corners was 0.0028 LSB, at sf on code 255, and 0.0013 LSB at tt (1,766 timepoints). The staircase bench uses the same setting.
+We held the chosen setting once more on a stand-in of the extracted block (design review R2). It is the dac8 schematic with each of the 15 MSB cells and the reference cell replaced by the extracted cell of dac8_msb: Magic's netlist of the built layout, with the nine extracted devices of the bias and the capacitors on bias nets left out, IREF taken as VBN and Magic's vbc as VBC. The cell has no VDD pin, so its few capacitors to VDD go to VSS, which is the same node for a transient. Each such cell has 24 devices (16 tile fingers, 4 cascode fingers and 2 fingers a switch) and 41 coupling capacitors, and the stand-in has 523 devices. Its worst level over the five corners was 0.0028 LSB, at sf on code 255, and 0.0013 LSB at tt (1,766 timepoints). The staircase bench uses the same setting.
 
 Calibration pass
 ~~~~~~~~~~~~~~~~
@@ -238,7 +238,7 @@ For example, code 37 is 32 + 4 + 1. Its lines are t0, t1, b2 and b0, so its rebu
 Results on the schematic
 ------------------------
 
-These come from ``signoff run signoff/dac8.toml`` in the working tree on 2026-12-23, on the schematic, 50 runs of the static bench (5 corners, 40 samples at tt and the 5 runs at vdd = 3.3 V that the supply row adds).
+These come from ``signoff run signoff/dac8.toml`` inside ``.ci/run`` in a clean clone of commit "dac8 on two switches a cell" on 2026-12-23, on the two-switch schematic, 50 runs of the static bench (5 corners, 40 samples at tt and the 5 runs at vdd = 3.3 V that the supply row adds).
 
 .. list-table::
    :header-rows: 1
@@ -250,16 +250,16 @@ These come from ``signoff run signoff/dac8.toml`` in the working tree on 2026-12
      - Worst corner or sample
    * - supply_static
      - at most 1.4 mA at 3.3 V
-     - 1.1099 mA
-     - 1.1103 mA
+     - 1.1097 mA
+     - 1.1105 mA
      - ff_cold at 3.3 V
    * - inl_raw (stretch, a note)
      - at most 0.5 LSB
-     - 0.157 LSB
-     - 0.329 LSB
-     - tt sample 9
+     - 0.110 LSB
+     - 0.387 LSB
+     - tt sample 32
 
-inl_raw is met on the schematic by every one of the 40 samples. The rebuild check differed from the measured full scale by at most 0.0024 LSB over the 50 runs. The six calibrated rows stand in ``signoff/pending`` on the schematic, because the static bench prints no calibrated figure before calibration exists.
+inl_raw is met on the schematic by every one of the 40 samples. The rebuild check differed from the measured full scale by at most 0.0039 LSB over the 50 runs, against its bound of 0.04 LSB. The six calibrated rows stand in ``signoff/pending`` on the schematic, because the static bench prints no calibrated figure before calibration exists. The three-switch block gave 1.1099 mA to 1.1103 mA and 0.157 LSB to 0.329 LSB, and the seeds no longer draw the same samples ("Monte Carlo over 500 samples").
 
 Checks against a second view
 ----------------------------

@@ -114,14 +114,14 @@ The table is the ``operating_points`` section that ``make size`` writes into ``d
 Layout
 ------
 
-``layout/dac8_msb.py`` draws the cell with the kit's nmosHV and pmosHV PCells. XMB and the four cell tiles sit side by side at the tile pitch of the array, 14.5 um by 4.5 um. The switch row with XM2, the switches and the NMOS bias devices sits above them, and the PMOS mirror sits to the right of the switches in its own NWell with an ntap to VDD. One closed ptap ring on VSS surrounds every device, the PMOS well included. The outputs and the switch gates leave on Metal3 to labels at the top, away from the bias lines. The cell is 1346 um2 with 82.5 fF of extracted wiring capacitance.
+``layout/dac8_msb.py`` draws the cell with the kit's nmosHV and pmosHV PCells. XMB and the four cell tiles sit side by side at the tile pitch of the array, 14.5 um by 4.5 um. The switch row with XM2, the switches and the NMOS bias devices sits above them, and the PMOS mirror sits to the right of the switches in its own NWell with an ntap to VDD. One closed ptap ring on VSS surrounds every device, the PMOS well included. The outputs and the switch gates leave on Metal3 to labels at the top, away from the bias lines. The cell is 1346 um2 with 78.8 fF of extracted wiring capacitance (82.5 fF with the third switch, whose place in the switch row now stays empty).
 
 ``make layout`` runs KLayout with TMPDIR set to ``build/layout/tmp``. The kit's PCell library writes its preprocessed modules to fixed names such as ``rfpmos_code_pre.py`` in the temporary folder and deletes them once loaded, so two KLayout runs that start together can delete each other's file. That happened in CI on 2026-12-23, when signoff built the two cascode_gate_tied faults at once, and the fault build failed with a missing ``/tmp/rfpmos_code_pre.py``. In a trial the same day, four copies of the layout build started together three times over lost 2 of 12 runs with the shared folder and none with a folder each. We did not change the temporary folder of the KLayout runs that signoff starts itself.
 
 Results
 -------
 
-These come from ``signoff run signoff/dac8.toml`` inside ``.ci/run`` in a clean clone of the repairs of dac8_msb on 2026-12-22, on Magic's extracted netlist, after the cell bench tightened its reltol for the output resistance. DRC, LVS, extraction and the cascode_gate_tied fault pass. The fault, whose patch ties XM2's gate to X in the template and the layout alike, brings msb_rout down to 8.8 MOhm at ff_cold and 27.7 MOhm at most over the five corners.
+These come from ``signoff run signoff/dac8.toml`` inside ``.ci/run`` in a clean clone of commit "dac8 on two switches a cell" on 2026-12-23, on Magic's extracted netlist of the two-switch cell. DRC, LVS, extraction and the cascode_gate_tied fault pass. The fault, whose patch ties XM2's gate to X in the template and the layout alike, brings msb_rout down to 9.9 MOhm at ff_cold and 27.8 MOhm at most over the five corners. The three-switch cell gave the same figures within 0.002 uA and 1 MOhm at the corners, and its 40 samples ran from 3.9285 uA to 4.0850 uA.
 
 .. list-table::
    :header-rows: 1
@@ -143,9 +143,9 @@ These come from ``signoff run signoff/dac8.toml`` inside ``.ci/run`` in a clean 
      - ff_cold
    * - msb_unit_current_mc
      - 3.8 uA to 4.2 uA
-     - 3.9285 uA
-     - 4.0850 uA
-     - tt sample 19, 0.11 uA inside
+     - 3.9303 uA
+     - 4.0814 uA
+     - tt sample 12, 0.12 uA inside
 
 With the cell on OUTN, OUTN carries the whole cell current and OUTP only the leakage of its switch. This is how calibration leaves every cell but the one it measures, so that leakage adds to the measured cell 19 times over. ``tests/test_cell_bench.py`` runs that case on the extracted netlist at every corner and holds the leakage under 1 nA.
 
