@@ -114,7 +114,7 @@ The table is the ``operating_points`` section that ``make size`` writes into ``d
 Layout
 ------
 
-``layout/dac8_msb.py`` draws the cell with the kit's nmosHV and pmosHV PCells. XMB and the four cell tiles sit side by side at the tile pitch of the array, 14.5 um by 4.5 um. The switch row with XM2, the switches and the NMOS bias devices sits above them, and the PMOS mirror sits to the right of the switches in its own NWell with an ntap to VDD. One closed ptap ring on VSS surrounds every device, the PMOS well included. The outputs and the switch gates leave on Metal3 to labels at the top, away from the bias lines. The cell is 1346 um2 with 78.8 fF of extracted wiring capacitance (82.5 fF with the third switch, whose place in the switch row now stays empty).
+``layout/dac8_msb.py`` draws the cell with the kit's nmosHV and pmosHV PCells. XMB and the four cell tiles sit side by side at the tile pitch of the array, 14.5 um by 4.5 um. The switch row with XM2, the switches and the NMOS bias devices sits above them, and the PMOS mirror sits to the right of the switches in its own NWell with an ntap to VDD. One closed ptap ring on VSS surrounds every device, the PMOS well included. The outputs and the switch gates leave on Metal3 to labels at the top, away from the bias lines. The cell is 1346 um2 with 78.8 fF of extracted wiring capacitance (82.5 fF with the third switch). Without it the PMOS mirror moves left, and the width of the tile row still sets the outline.
 
 ``make layout`` runs KLayout with TMPDIR set to ``build/layout/tmp``. The kit's PCell library writes its preprocessed modules to fixed names such as ``rfpmos_code_pre.py`` in the temporary folder and deletes them once loaded, so two KLayout runs that start together can delete each other's file. That happened in CI on 2026-12-23, when signoff built the two cascode_gate_tied faults at once, and the fault build failed with a missing ``/tmp/rfpmos_code_pre.py``. In a trial the same day, four copies of the layout build started together three times over lost 2 of 12 runs with the shared folder and none with a folder each. We did not change the temporary folder of the KLayout runs that signoff starts itself.
 
