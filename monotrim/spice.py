@@ -23,9 +23,10 @@ CONTROL = re.compile(r"^\s*\.control\b", re.IGNORECASE | re.MULTILINE)
 FIGURE_LINE = re.compile(r"\s*\w+\s*=")
 # Error:, ERROR:, PPerror: and Error during 'write' all end a word in error.
 ERROR_WORD = re.compile(r"\w*error\b", re.IGNORECASE)
-# An unknown command, a failed meas and a missing vector in print or if do not say error.
-WORDLESS_ERROR = re.compile(r"no such command available|^\s*\.?meas\b.*\bfailed!|is not available or has zero length",
-                            re.IGNORECASE)
+# An unknown command, a failed meas, a missing vector in print or if, an aborted analysis and a
+# d_cosim library that did not load do not say error, and ngspice still exits 0 after each.
+WORDLESS_ERROR = re.compile(r"no such command available|^\s*\.?meas\b.*\bfailed!|is not available or has zero length"
+                            r"|Timestep too small|simulation\(s\) aborted|d_cosim failed to load", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -110,6 +111,18 @@ def check_log(log: str | Path, name: str) -> None:
     if errors:
         more = f", and {len(errors) - 1} more" if len(errors) > 1 else ""
         raise SpiceError(f"ngspice error in {name}: {errors[0]!r}{more}, see {log}")
+
+
+def run_batch(deck: str | Path, timeout: float = 600.0) -> Path:
+    """One batch run of a deck in its own folder without -r, failed on its exit or an error line. It returns the log."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=deck.parent, capture_output=True,
+                          env=ngspice_environment(kits.get_kit()), timeout=timeout)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exit {done.returncode} on {deck}, see {log}")
+    check_log(log, deck.stem)
+    return log
 
 
 @dataclass

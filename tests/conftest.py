@@ -1,5 +1,3 @@
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -46,18 +44,5 @@ def bench_deck(corners):
 
 @pytest.fixture(scope="session")
 def ngspice_batch():
-    """A batch run of a stand-in deck in its own folder, failed on its exit or on an error line in its log.
-
-    We pass no -r, so a deck writes its raw files from its control section.
-    """
-    def run(deck, timeout=60):
-        deck = Path(deck)
-        log = deck.with_suffix(".log")
-        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=deck.parent, capture_output=True,
-                              text=True, env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=timeout)
-        if done.returncode != 0:
-            raise spice.SpiceError(f"ngspice exit {done.returncode} on {deck}, see {log}")
-        spice.check_log(log, deck.stem)
-        return log
-
-    return run
+    """A batch run of a stand-in deck in its own folder, without -r, failed on its exit or an error line in its log."""
+    return spice.run_batch

@@ -7,7 +7,7 @@ import pytest
 
 from monotrim import kit as kits
 from monotrim import measure, spice
-from test_static_bench import BLOCK, ROOT, operating_deck, run_bench
+from test_static_bench import BLOCK, ROOT, operating_at, run_bench  # noqa: F401, operating_at is a fixture
 
 PASS = Path(__file__).parent / "cases" / "onehot_pass.v"
 CORNERS = ["tt", "ss_hot", "ff_cold", "sf", "fs"]
@@ -85,22 +85,15 @@ def runs(corners, library, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def operating(corners, tmp_path_factory):
+def operating(corners, operating_at):
     """Cell 0 alone on OUTP is code 16, and at nominal every MSB cell carries what cell 0 does."""
-    found = {}
+    def currents(corner):
+        vdd = corners[corner].vdd
+        points = operating_at(corner)
+        outp_v = (2 * vdd - 500 * points["load_16"] + points["level_16"]) / 2
+        return (vdd - outp_v) / 500, points["reference_16"]
 
-    def run(corner):
-        if corner not in found:
-            vdd = corners[corner].vdd
-            folder = tmp_path_factory.mktemp(f"onehot_operating_{corner}")
-            deck = operating_deck(corners[corner], [16])
-            values = spice.run_decks({"operating": deck}, folder, workers=1)["operating"].values(
-                "level_16", "load_16", "reference_16")
-            outp_v = (2 * vdd - 500 * values["load_16"] + values["level_16"]) / 2
-            found[corner] = ((vdd - outp_v) / 500, values["reference_16"])
-        return found[corner]
-
-    return run
+    return currents
 
 
 @pytest.mark.parametrize("corner", CORNERS)

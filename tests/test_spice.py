@@ -184,10 +184,14 @@ def test_batch_helper_fails_on_a_control_error(rc_deck, tmp_path, ngspice_batch)
     ("Error during 'write': no writable vector found.\n", 1),
     (" meas tran late when v(out)=5 rise=1 failed!\n", 1),
     ("ERROR: fatal error in ngspice, exit(1)\n", 1),
+    ('doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 1.25e-20: trouble with node "iref"\n', 1),
+    ("tran simulation(s) aborted\n", 1),
+    ("Message: d_cosim failed to load simulation binary build/rtl/dac8_decoder.so\n", 1),
     ("Circuit: * error budget\n", 0),
     ("inl_error_lsb = 0.2\n", 0),
     ('binary raw file "/tmp/error/worker0/x.raw"\n', 0),
     ("Note: Dynamic gmin stepping completed\n", 0),
-], ids=["rhs", "parser", "write", "meas", "fatal", "title", "figure", "file_name", "note"])
+], ids=["rhs", "parser", "write", "meas", "fatal", "timestep", "aborted", "d_cosim", "title", "figure", "file_name",
+        "note"])
 def test_error_lines(text, found):
     assert len(spice.error_lines(text)) == found

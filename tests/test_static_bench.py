@@ -1,5 +1,4 @@
 import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +10,6 @@ from monotrim import measure, spice
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = (ROOT / "netlist" / "dac8.spice").read_text()
 MSB = (ROOT / "netlist" / "dac8_msb.spice").read_text()
-LOAD_FAILURE = "d_cosim failed to load simulation binary"
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "sf", "fs"]
 
@@ -28,10 +26,6 @@ STAIRCASE_TOLERANCE_LSB = 0.02
 CELL_TOLERANCE_LSB = 0.02
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def deck_text(bench, corner, netlist=BLOCK, root=ROOT):
     """A bench as signoff runs it: the shared part read in, models, corner and cell added."""
     process, vdd, temp = corner
@@ -43,22 +37,14 @@ def deck_text(bench, corner, netlist=BLOCK, root=ROOT):
 
 
 def run_bench(folder, name, text):
-    """One batch run without -r, which would run the control section's transient a second time."""
+    """One batch run without -r, which would run the control section's transient a second time.
+
+    A run that aborts, fails to load the decoder or prints an error fails in spice.run_batch.
+    """
     folder = Path(folder)
     spice.prepare_worker(folder, kits.get_kit())
-    deck, log = folder / f"{name}.cir", folder / f"{name}.log"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder, capture_output=True,
-                          env=spice.ngspice_environment(kits.get_kit()), timeout=1800)
-    log_text = log.read_text(errors="replace") if log.is_file() else ""
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exit {done.returncode} on {deck}, see {log}")
-    if LOAD_FAILURE in log_text:
-        raise BenchError(f"{name} ran without the decoder library: {LOAD_FAILURE}")
-    aborted = [line for line in log_text.splitlines() if "too small" in line or "aborted" in line]
-    if aborted:
-        raise BenchError(f"{name} printed: {aborted[0].strip()}")
-    spice.check_log(log, name)
+    (folder / f"{name}.cir").write_text(text)
+    spice.run_batch(folder / f"{name}.cir", timeout=1800)
     return folder
 
 
