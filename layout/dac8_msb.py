@@ -31,6 +31,16 @@ INSTANCES = {
     "XSN": "switch",
 }
 
+# where each device of the switch and bias rows carries its sources and drains
+BANDS = {
+    "XMR": ("bottom", "top"),
+    "XMD": ("bottom", None),
+    "XMBC": ("bottom", "bottom"),
+    "XM2": ("top", "bottom"),
+    "XSP": ("bottom", "top"),
+    "XSN": ("bottom", "top"),
+}
+
 MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "nmosHV": "nmosHV", "pmosHV": "pmosHV"}
 
 # floorplan, in um
@@ -39,6 +49,7 @@ MARGIN = 0.6
 TRACK = 0.3
 TRACK_PITCH = 0.8
 GATE_TAP = 0.8
+IREF_INSET = 0.35
 DEVICE_GAP = 1.6
 WELL_EDGE = 0.7
 # NWell to the switch row: the NMOS thick oxide's 0.4 um over Activ and the 0.86 um TGO.e space
@@ -65,49 +76,13 @@ def place(drawing, device, left, bottom):
     return drawing.mos(device.model, device.width, device.length, device.finger_count, left, bottom)
 
 
-# tile
-
-TILE_ACTIV_Y = 0.9
-
-
-def band_height(finger):
-    """Height of a Metal2 band, two of which share one finger's length."""
-    return min(1.0, (finger - 0.9) / 2)
-
-
-def tile_pitch(tile):
-    width = sg13.active_width(tile.length, tile.finger_count)
-    finger = tile.width / tile.finger_count
-    return math.ceil((width + 1.6) / 0.5) * 0.5, math.ceil((TILE_ACTIV_Y + finger + 0.6) / 0.5) * 0.5
+def place_carried(drawing, device, left, bottom, sources, drains):
+    return drawing.carried_mos(device.model, device.width, device.length, device.finger_count,
+                               left, bottom, sources, drains)
 
 
 def draw_tile(drawing, tile, left, bottom):
-    """One tile in its pitch cell, lower left corner at (left, bottom).
-
-    The gate line (Metal1, bottom) and the source band (Metal2) run the full pitch, so
-    tiles in a row join them by abutment. The drain band ends in a Via2 pad at its centre,
-    where a Metal3 line leaves upwards.
-    """
-    pitch_x = tile_pitch(tile)[0]
-    width = sg13.active_width(tile.length, tile.finger_count)
-    finger = tile.width / tile.finger_count
-    band = band_height(finger)
-    active_x, active_y = sg13.snap(left + (pitch_x - width) / 2), bottom + TILE_ACTIV_Y
-    mos = place(drawing, tile, active_x, active_y)
-    gate_line = drawing.gate_contact(mos, "bottom", span=(left, left + pitch_x))
-
-    source_band = drawing.box("Metal2", left, active_y + 0.2, left + pitch_x, active_y + 0.2 + band)
-    for strip in mos.sources:
-        drawing.strip_vias(strip, source_band.bottom, source_band.top)
-
-    top = active_y + finger - 0.2
-    drain_band = drawing.box("Metal2", mos.drains[0].left - 0.1, top - band, mos.drains[-1].right + 0.1, top)
-    for strip in mos.drains:
-        drawing.strip_vias(strip, drain_band.bottom, drain_band.top)
-    drain_x = sg13.snap(drain_band.center().x)
-    drain_y = sg13.snap(drain_band.center().y)
-    drawing.via(drain_x, drain_y, "Metal2", "Metal3")
-    return {"mos": mos, "gate": gate_line, "source": source_band, "drain": (drain_x, drain_y)}
+    return drawing.tile(tile.model, tile.width, tile.length, tile.finger_count, left, bottom)
 
 
 # routing
@@ -151,20 +126,22 @@ def build(devices):
     drawing = sg13.Drawing("dac8_msb")
     router = Router(drawing)
     tile = devices["XM1A"]
-    pitch_x, _ = tile_pitch(tile)
+    pitch_x, _ = sg13.tile_pitch(tile.width, tile.length, tile.finger_count)
     finger_tile = tile.width / tile.finger_count
     row = ["XM2", "XSP", "XSN"]
     bias_row = ["XMR", "XMD", "XMBC"]
     finger = {name: devices[name].width / devices[name].finger_count for name in devices}
-    tallest = max(finger[name] for name in row + bias_row + ["XMP1", "XMP2"])
+    gate_top = max([finger[name] + sg13.CARRY for name in row + bias_row] +
+                   [finger[name] + sg13.GATE_END + sg13.GATE_BAR / 2 for name in ["XMP1", "XMP2"]])
 
     # heights
+    # Bands keep GATE_REACH from the via pads on the X and IREF tracks as they do from a gate bar.
     y_tiles = RING + MARGIN
-    y_x = y_tiles + TILE_ACTIV_Y + finger_tile + 0.9
+    y_x = y_tiles + sg13.tile_height(finger_tile) + sg13.GATE_REACH
     y_xb = y_x + TRACK_PITCH
     y_iref = y_xb + TRACK_PITCH
-    y_switch = y_iref + 1.2
-    y_vbc = y_switch + tallest + 1.2
+    y_switch = y_iref + sg13.GATE_REACH + sg13.BAND_GAP + sg13.BAND
+    y_vbc = y_switch + gate_top + 0.85
     y_vbp = y_vbc + TRACK_PITCH
     y_label = y_vbp + 1.0
     y_top = y_label + 0.8 + RING
@@ -177,7 +154,7 @@ def build(devices):
     cursor = x_inner + 1.2
     bias = {}
     for name in bias_row:
-        bias[name] = place(drawing, devices[name], cursor, y_switch)
+        bias[name] = place_carried(drawing, devices[name], cursor, y_switch, *BANDS[name])
         cursor = bias[name].active.right + DEVICE_GAP + GATE_TAP
     bias_right = bias["XMBC"].active.right
 
@@ -187,7 +164,10 @@ def build(devices):
     cascode_offset = sg13.strip_offset(cascode.length, middle)
     last_drain = tile.finger_count if tile.finger_count % 2 else tile.finger_count - 1
     tile_offset = (pitch_x - sg13.active_width(tile.length, tile.finger_count)) / 2 + sg13.strip_offset(tile.length, (1 + last_drain) / 2)
-    x_tiles = max(x_inner + MARGIN, bias_right + 1.2 + GATE_TAP + DEVICE_GAP + cascode_offset - pitch_x - tile_offset)
+    # The IREF drop of the tile gates keeps a track pitch right of XMR's, which long tiles would
+    # otherwise bring onto the same Via2.
+    x_tiles = max(x_inner + MARGIN, gate_tap_x(bias["XMR"]) + TRACK_PITCH - IREF_INSET,
+                  bias_right + 1.2 + GATE_TAP + DEVICE_GAP + cascode_offset - pitch_x - tile_offset)
     x_tiles = sg13.snap(math.ceil(x_tiles / 0.5) * 0.5)
     tiles = {}
     for slot, name in enumerate(["XMB", "XM1A", "XM1B", "XM1C", "XM1D"]):
@@ -198,7 +178,7 @@ def build(devices):
     mos = {}
     cursor = x_cascode
     for name in row:
-        mos[name] = place(drawing, devices[name], cursor, y_switch)
+        mos[name] = place_carried(drawing, devices[name], cursor, y_switch, *BANDS[name])
         cursor = mos[name].active.right + DEVICE_GAP + GATE_TAP + 0.6
     mos.update(bias)
 
@@ -230,16 +210,16 @@ def build(devices):
 
     # IREF: tile gate line up to its track, XMR gate and XMBC drain down to it
     gate_line = tiles["XMB"]["gate"]
-    x_iref = x_tiles + 0.35
+    x_iref = x_tiles + IREF_INSET
     router.drop(x_iref, gate_line.center().y, y_iref)
 
     xmr = mos["XMR"]
-    xmr_gate = drawing.gate_contact(xmr, "bottom", span=(xmr.fingers[0].left - GATE_TAP, xmr.fingers[-1].right))
+    xmr_gate = drawing.gate_contact(xmr, "top", span=(xmr.fingers[0].left - GATE_TAP, xmr.fingers[-1].right))
     router.drop(gate_tap_x(xmr), xmr_gate.center().y, y_iref)
 
     xmbc = mos["XMBC"]
-    low = y_switch + 0.5
-    router.drop(xmbc.drains[0].center().x, low, y_iref)
+    low = sum(xmbc.bands["bottom"]) / 2
+    router.drop(xmbc.drains[0].center().x, low, y_iref, bottom="Metal2")
     ends = [x_iref, gate_tap_x(xmr), xmbc.drains[0].center().x]
     router.track(y_iref, min(ends), max(ends))
     drawing.label("Metal2", "IREF", x_iref, y_iref)
@@ -248,7 +228,7 @@ def build(devices):
     xb_x, xb_y = tiles["XMB"]["drain"]
     router.riser(xb_x, xb_y, y_xb)
     drawing.via(xb_x, y_xb, "Metal2", "Metal3")
-    router.drop(xmbc.sources[0].center().x, low, y_xb)
+    router.drop(xmbc.sources[0].center().x, low, y_xb, bottom="Metal2")
     router.track(y_xb, xb_x, xmbc.sources[0].center().x)
 
     # X: tile drains up to the X track, the track to XM2's sources
@@ -262,14 +242,8 @@ def build(devices):
 
     # cascode: drains on the Y band below, sources on the X band above
     xm2 = mos["XM2"]
-    cascode_finger = finger["XM2"]
-    low_band = (y_switch + 0.2, y_switch + 0.2 + band_height(cascode_finger))
-    high_band = (y_switch + cascode_finger - 0.2 - band_height(cascode_finger), y_switch + cascode_finger - 0.2)
-    drawing.box("Metal2", xm2.sources[0].left - 0.1, high_band[0], xm2.sources[-1].right + 0.1, high_band[1])
-    for strip in xm2.sources:
-        drawing.strip_vias(strip, *high_band)
-    for strip in xm2.drains:
-        drawing.strip_vias(strip, *low_band)
+    low_band = xm2.bands["bottom"]
+    high_band = xm2.bands["top"]
     x_riser = xm2.strips[middle].center().x
     y_high = sum(high_band) / 2
     drawing.via(x_riser, y_high, "Metal2", "Metal3")
@@ -287,13 +261,10 @@ def build(devices):
     drawing.box("Metal2", xm2.drains[0].left - 0.1, low_band[0], mos["XSN"].sources[-1].right + 0.1, low_band[1])
     for name, out, control in [("XSP", "OUTP", "OUTP_ON"), ("XSN", "OUTN", "OUTN_ON")]:
         switch = mos[name]
-        for strip in switch.sources:
-            drawing.strip_vias(strip, *low_band)
-        top = y_switch + finger[name]
-        for strip in switch.drains:
-            drawing.strip_vias(strip, top - 0.8, top - 0.2, top="Metal3")
         x_out = switch.drains[len(switch.drains) // 2].center().x
-        router.riser(x_out, top - 0.5, y_label)
+        y_out = sum(switch.bands["top"]) / 2
+        drawing.via(x_out, y_out, "Metal2", "Metal3")
+        router.riser(x_out, y_out, y_label)
         drawing.label("Metal3", out, x_out, y_label)
         bar = drawing.gate_contact(switch, "top", span=(switch.fingers[0].left - GATE_TAP, switch.fingers[-1].right))
         x_on = gate_tap_x(switch)
@@ -303,16 +274,14 @@ def build(devices):
 
     # bias row: XMR source and XMD source to the ring on Metal2
     xmd = mos["XMD"]
-    y_vss = y_switch + 0.5
-    for strip in (xmr.sources[0], xmd.sources[0]):
-        drawing.strip_vias(strip, y_vss - 0.2, y_vss + 0.2)
+    y_vss = sum(xmr.bands["bottom"]) / 2
     router.track(y_vss, x_ring + RING / 2, xmd.sources[0].center().x)
     drawing.via(x_ring + RING / 2, y_vss, "Metal1", "Metal2")
 
     # VBP: XMR drain up to its track
-    top = y_switch + finger["XMR"]
-    drawing.strip_vias(xmr.drains[0], top - 0.8, top - 0.2, top="Metal3")
-    router.riser(xmr.drains[0].center().x, top - 0.5, y_vbp)
+    y_vbp_from = sum(xmr.bands["top"]) / 2
+    drawing.via(xmr.drains[0].center().x, y_vbp_from, "Metal2", "Metal3")
+    router.riser(xmr.drains[0].center().x, y_vbp_from, y_vbp)
     drawing.via(xmr.drains[0].center().x, y_vbp, "Metal2", "Metal3")
 
     # VBC: XMD diode and XMBC gate up to the track

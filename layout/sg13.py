@@ -43,13 +43,29 @@ METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
 METAL_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144}
 PSD_OVER_TAP = 0.03
 
-# MOS PCell outline: contact strip, gate spacing and Activ end
+# MOS PCell outline: contact strip, gate spacing, Activ end and gate end cap
 STRIP = 0.16
 STRIP_TO_GATE = 0.11
 ACTIV_END = 0.07
+GATE_END = 0.18
 
 # the kit's ntap1 draws nBuLay, which must be 1 um wide (NBL.a)
 NTAP_MIN = 1.0
+
+# carried strips: Metal2 bands outside the Activ, the gate bar beyond the band on its side
+BAND = 0.5
+BAND_GAP = 0.2
+# A single via's Metal2 pad grows to 0.39 um for its area, so 0.45 um keeps one on the
+# gate bar 0.255 um from the band (M2.b).
+GATE_REACH = 0.45
+CARRY = BAND_GAP + BAND + GATE_REACH
+
+# narrowest finger that a carried device or a tile draws clean, the model's own floor
+TILE_MIN_FINGER = 0.3
+
+# tile: gate line centre and Activ above the tile's lower edge
+TILE_GATE_Y = 0.55
+TILE_ACTIV_Y = TILE_GATE_Y + CARRY
 
 
 def snap(value):
@@ -94,6 +110,18 @@ def strip_offset(l, index):
     return ACTIV_END + STRIP / 2 + index * finger_pitch(l)
 
 
+def tile_pitch(w, l, ng):
+    """Pitch of a tile of ng fingers in x and y, on a 0.5 um grid."""
+    finger = to_um(w) / int(ng)
+    return (math.ceil((active_width(l, ng) + 1.6) / 0.5) * 0.5,
+            math.ceil((tile_height(finger) + 0.6) / 0.5) * 0.5)
+
+
+def tile_height(finger):
+    """Top of a tile's drain band above the tile's lower edge."""
+    return TILE_ACTIV_Y + finger + BAND_GAP + BAND
+
+
 class Mos:
     """A placed nmosHV or pmosHV with its strips and fingers in top-cell um.
 
@@ -111,6 +139,7 @@ class Mos:
         self.fingers = fingers
         self.outline = outline
         self.gate = None
+        self.bands = {}
 
     @property
     def sources(self):
@@ -213,15 +242,23 @@ class Drawing:
         """Tie all fingers of a device with a poly bar and contact it to a Metal1 bar.
 
         The bar lies beyond the poly end caps, so its contacts keep 0.27 um from Activ.
+        On a device with bands the fingers run on past the band on that side to the bar.
         Returns the Metal1 bar, which reaches from span[0] to span[1] in x when given.
         """
         left, right = mos.fingers[0].left, mos.fingers[-1].right
+        reach = CARRY - GATE_BAR / 2 if mos.bands else None
         if side == "bottom":
-            edge = mos.fingers[0].bottom
+            edge = mos.active.bottom - reach if reach else mos.fingers[0].bottom
             bar = self.box("GatPoly", left, edge - GATE_BAR, right, edge)
         else:
-            edge = mos.fingers[0].top
+            edge = mos.active.top + reach if reach else mos.fingers[0].top
             bar = self.box("GatPoly", left, edge, right, edge + GATE_BAR)
+        if reach:
+            for finger in mos.fingers:
+                if side == "bottom":
+                    self.box("GatPoly", finger.left, edge, finger.right, finger.bottom)
+                else:
+                    self.box("GatPoly", finger.left, finger.top, finger.right, edge)
         y = bar.center().y
         pitch = CONT + CONT_SPACE
         for finger in mos.fingers:
@@ -235,6 +272,66 @@ class Drawing:
         metal = self.box("Metal1", min(x1, left), y - half, max(x2, right), y + half)
         mos.gate = metal
         return metal
+
+    def carried_mos(self, model, w, l, ng, x, y, sources="bottom", drains="top"):
+        """A device whose source and drain strips are carried past its Activ to Metal2 bands.
+
+        Each band is BAND high and lies BAND_GAP outside the Activ, so its height does not
+        depend on the finger width. The sources and the drains each get a band over their own
+        strips, on the side named ("top", "bottom" or None for strips left as drawn). The gate
+        bar of gate_contact then lies GATE_REACH beyond the band on its side.
+        """
+        w_um = to_um(w)
+        try:
+            finger = w_um / int(ng)
+        except (TypeError, ValueError):
+            finger = None
+        if finger is not None and 0 < finger < TILE_MIN_FINGER - 1e-9:
+            raise ValueError(f"{model} finger width {finger:g} um is under TILE_MIN_FINGER, {TILE_MIN_FINGER:g} um, "
+                             f"the narrowest finger that a tile or a carried device draws clean")
+        mos = self.mos(model, w, l, ng, x, y)
+        mos.bands = {
+            "bottom": (snap(mos.active.bottom - BAND_GAP - BAND), snap(mos.active.bottom - BAND_GAP)),
+            "top": (snap(mos.active.top + BAND_GAP), snap(mos.active.top + BAND_GAP + BAND)),
+        }
+        mos.source_band = self.carry(mos, mos.sources, sources)
+        mos.drain_band = self.carry(mos, mos.drains, drains)
+        return mos
+
+    def carry(self, mos, strips, side):
+        """Run strips out to the band on side, with a via each and a Metal2 band over them all."""
+        if side is None:
+            return None
+        if side not in mos.bands:
+            raise ValueError(f"band side {side!r} is neither top nor bottom")
+        y1, y2 = mos.bands[side]
+        middle = (y1 + y2) / 2
+        for strip in strips:
+            if side == "bottom":
+                self.box("Metal1", strip.left, middle, strip.right, strip.bottom)
+            else:
+                self.box("Metal1", strip.left, strip.top, strip.right, middle)
+            self.strip_vias(strip, y1, y2)
+        return self.box("Metal2", strips[0].left - 0.1, y1, strips[-1].right + 0.1, y2)
+
+    def tile(self, model, w, l, ng, left, bottom):
+        """One source tile in its pitch cell, lower left corner at (left, bottom).
+
+        The gate line (Metal1) and the source band (Metal2) below the Activ run the full
+        pitch, so tiles in a row join them by abutment. The drain band above the Activ ends
+        in a Via2 pad at its centre, where a Metal3 line leaves upwards.
+        """
+        pitch_x = tile_pitch(w, l, ng)[0]
+        width = active_width(l, ng)
+        active_x = snap(left + (pitch_x - width) / 2)
+        mos = self.carried_mos(model, w, l, ng, active_x, bottom + TILE_ACTIV_Y, sources="bottom", drains="top")
+        gate_line = self.gate_contact(mos, "bottom", span=(left, left + pitch_x))
+        y1, y2 = mos.bands["bottom"]
+        source_band = self.box("Metal2", left, y1, left + pitch_x, y2)
+        drain = mos.drain_band
+        drain_x, drain_y = snap(drain.center().x), snap(drain.center().y)
+        self.via(drain_x, drain_y, "Metal2", "Metal3")
+        return {"mos": mos, "gate": gate_line, "source": source_band, "drain": (drain_x, drain_y)}
 
     def ptap(self, x, y, w, l):
         cell = self.pcell("ptap1", {"w": um(w), "l": um(l)}, x, y)

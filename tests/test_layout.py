@@ -1,20 +1,26 @@
 import json
 import os
 import subprocess
+import sys
+import tempfile
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 REFUSALS = ROOT / "tests" / "cases" / "sg13_refusals.json"
+SIGNOFF_CONFIG = ROOT / "tests" / "cases" / "dac8_msb_layout.toml"
 
 
 def klayout(script, **values):
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
     options = [item for name, value in values.items() for item in ("-rd", f"{name}={value}")]
+    # The kit's PCells write their modules under fixed names in TMPDIR, so each run gets its own.
     # A garbled PCell parameter can leave klayout spinning, so a run that hangs fails here.
-    return subprocess.run(["klayout", "-zz", *options, "-r", str(script)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=300)
+    with tempfile.TemporaryDirectory(prefix="klayout-") as temporary:
+        environment["TMPDIR"] = temporary
+        return subprocess.run(["klayout", "-zz", *options, "-r", str(script)], cwd=ROOT, env=environment,
+                              capture_output=True, text=True, timeout=300)
 
 
 def test_missing_design_refused(tmp_path):
@@ -59,3 +65,51 @@ def test_drawing_refusals(refusals, case):
     else:
         assert outcome.get("error") == case.get("error", "ValueError"), outcome
         assert case["refused"] in outcome["message"], outcome
+
+
+# narrow fingers, drawn and run through signoff drc and lvs
+
+# finger width, length and count of each role that the layout draws from the design file
+NARROW_SIZES = {
+    "cascode": (1.0, 0.5, 4),
+    "bias_cascode": (1.0, 0.5, 1),
+    "switch": (1.6, 0.5, 2),
+    "cascode_diode": (0.5, 10.0, 1),
+}
+
+# unit finger of each variant, at L = 3.3 um; 0.3 um is the 0.75 width cut of 0.4 um
+NARROW_UNITS = {"unit_400nm": 0.4, "unit_300nm": 0.3}
+
+
+def narrow_design(path, unit_finger):
+    design = json.loads((ROOT / "design" / "dac8.json").read_text())
+    sizes = dict(NARROW_SIZES, unit=(unit_finger, 3.3, 1), tile=(unit_finger, 3.3, 4))
+    for role, (finger, length, count) in sizes.items():
+        design["devices"][role].update(w_um=round(finger * count, 4), l_um=length, ng=count, finger_w_um=finger)
+    path.write_text(json.dumps(design, indent=1))
+
+
+@pytest.mark.parametrize("variant", NARROW_UNITS)
+def test_narrow_fingers_pass_drc_and_lvs(tmp_path, variant):
+    design = tmp_path / f"{variant}.json"
+    narrow_design(design, NARROW_UNITS[variant])
+
+    netlists = tmp_path / "netlist"
+    built = subprocess.run([sys.executable, "-m", "monotrim.cli", "build", str(design), "-o", str(netlists)],
+                           cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                           capture_output=True, text=True, timeout=120)
+    assert built.returncode == 0, built.stdout + built.stderr
+
+    layout = tmp_path / "dac8_msb.gds"
+    drawn = klayout(ROOT / "layout" / "dac8_msb.py", design=design, output=layout)
+    assert drawn.returncode == 0 and layout.exists(), drawn.stdout + drawn.stderr
+
+    out = tmp_path / "signoff"
+    run = subprocess.run(["signoff", "run", str(SIGNOFF_CONFIG), "--only", "drc,lvs", "-j", "2", "--out", str(out),
+                          "-D", f"variant={variant}", "-D", f"gds={layout}", "-D", f"schematic={netlists / 'dac8_msb.spice'}"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log
+    assert run.stdout.strip().splitlines()[-1].startswith(f"SIGNOFF PARTIAL dac8_msb_layout-{variant} "), log
+    checks = json.loads((out / "report.json").read_text())["checks"]
+    assert {name: checks[name]["status"] for name in ("drc", "lvs")} == {"drc": "pass", "lvs": "pass"}, log

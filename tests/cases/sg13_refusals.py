@@ -12,6 +12,9 @@ def run(case):
     if case["call"] == "mos":
         mos = drawing.mos(case["model"], case["w"], case["l"], case["ng"], 0.0, 0.0)
         return f"{mos.model} ng={mos.ng}, finger {mos.finger_width:g} um"
+    if case["call"] == "tile":
+        tile = drawing.tile(case["model"], case["w"], case["l"], case["ng"], 0.0, 0.0)
+        return f"tile ng={tile['mos'].ng}, finger {tile['mos'].finger_width:g} um"
     if case["call"] in ("ntap", "ptap"):
         metal = getattr(drawing, case["call"])(0.0, 0.0, case["w"], case["l"])
         if not metal:
