@@ -12,6 +12,8 @@ acode [c7 c6 c5 c4 c3 c2 c1 c0] codes
 * trtol itself does nothing here, since ngspice lowers it to 1 for any circuit with XSPICE devices.
 option reltol = 1e-4
 set xtrtol = 3
+* Gear as in the static bench, whose levels this staircase checks
+option method = gear
 tran 1n 25.75u 0 50n
 
 * levels for monotrim.measure, lines for benches/cost.py

@@ -8,10 +8,13 @@ acode [c7 c6 c5 c4 c3 c2 c1 c0] codes
 
 .control
 * Each level must sit within 0.004 LSB of its operating point at every corner. With xtrtol 3 and the
-* run ended one slot after its last sample, the worst of 21 levels at five corners was 0.0026 LSB.
+* run ended one slot after its last sample, the worst of 21 levels at five corners was 0.0016 LSB.
 * trtol itself does nothing here, since ngspice lowers it to 1 for any circuit with XSPICE devices.
+* Gear integration, because with the narrow unit the trapezoidal rule rang point to point on the
+* settled outputs by 0.12 mV, 0.016 LSB at code 255.
 option reltol = 1e-4
 set xtrtol = 3
+option method = gear
 tran 1n 2.25u 0 50n
 
 * levels for monotrim.measure, lines for benches/cost.py

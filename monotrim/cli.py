@@ -23,8 +23,13 @@ def size(arguments: argparse.Namespace) -> int:
     design = sizing.size(inputs, corners, arguments.work)
     design["operating_points"] = sizing.headroom(design, corners, f"{arguments.work}/headroom")
     sizing.write(design, arguments.output)
+    chosen = design["search"]["chosen"]
+    print(f"overdrives: unit {chosen['unit_v']} V, cascode {chosen['cascode_v']} V, switch {chosen['switch_v']} V, "
+          f"diode {chosen['diode_w_um']}/{design['search']['diode_l_um']} um, worst margin {chosen['worst']}")
+    for step in design["search"]["one_step_higher"]:
+        print(f"  {step['overdrive']} at {step['tried_v']} V: {step['found']}")
     print(f"wrote {arguments.output}: unit {design['devices']['unit']['w_um']}/{design['devices']['unit']['l_um']} um, "
-          f"sigma {design['unit']['sigma_pct']} percent")
+          f"sigma {design['unit']['sigma_pct']} percent, cell gate area {chosen['cell_area_um2']} um2")
     return 0
 
 

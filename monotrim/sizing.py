@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -18,6 +19,30 @@ FINE_GRID_UM = 0.01
 SATURATION_MARGIN_V = 0.1
 REFERENCE_LENGTHS_UM = (0.5, 1, 1.5, 2, 3, 4, 6, 8, 10)
 
+# overdrive search
+SEARCH_STEP_V = 0.05
+SEARCH_RANGES_V = {"unit": (0.3, 1.2), "cascode": (0.15, 1.0), "switch": (0.2, 1.0)}
+DIODE_WIDTHS_UM = (0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0)
+ANCHOR_DIODES_UM = (0.3, 0.6, 1.2, 4.0)
+# A candidate is simulated whole when its margin from the tables falls short by no more than this,
+# because the tables take each device's neighbours at reference sizes.
+PREDICTION_GUARD_V = 0.02
+VERIFY_BATCH = 8
+# Circuits in one deck of the search, so that a deck of the tables stays near 1,000 devices
+DECK_CIRCUITS = 60
+
+# Narrowest finger that the tile of layout/sg13.py draws clean (TILE_MIN_FINGER there)
+TILE_FLOOR_UM = 0.3
+# The planted msb_width_cut fault draws the unit 25 percent narrower, and that finger must draw too.
+WIDTH_CUT = 0.75
+LSB_WIDTH_FLOOR_UM = 0.3
+
+# merged devices of dac8, as the template draws it: the tiles of a cell merge into one device
+DEVICE_BUDGET = 500
+BIAS_DEVICES = 6
+CELL_DEVICES = 4
+DRIVER_DEVICES = 6
+
 # Project root, for the limits file the sizing input names
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,17 +52,20 @@ TEMPLATE_CELL_UNITS = 16
 TEMPLATE = f"templates/{build.CELLS['dac8_msb']}"
 
 INPUT_KEYS = {
-    "dac": ("name", "thermometer_bits", "binary_bits", "unit_current_ua", "load_ohm", "vdd"),
+    "dac": ("name", "thermometer_bits", "binary_bits", "unit_current_ua", "load_ohm", "vdd", "vdd_min"),
     "yield": ("samples", "all_pass_probability", "inl_limit_lsb", "brute_force_samples", "seed"),
-    "unit": ("overdrive_v",),
-    "cascode": ("overdrive_v", "l_um", "fingers"),
-    "switch": ("overdrive_v", "l_um", "fingers"),
-    "bias": ("pmos_w_um", "pmos_l_um", "diode_w_um", "diode_l_um"),
+    "unit": (),
+    "cascode": ("l_um", "fingers"),
+    "switch": ("l_um", "fingers"),
+    "bias": ("pmos_w_um", "pmos_l_um", "diode_l_um"),
+    "trim": ("step_units", "overdrive_v", "devices_per_cell", "bias_devices"),
     "driver": ("l_um", "inverter_pmos_w_um", "inverter_nmos_w_um", "pull_up_w_um", "pull_down_w_um", "pull_down_l_um"),
     "mismatch": ("fit",),
-    "signoff": ("limits",),
+    "signoff": ("limits", "crossings"),
 }
-TEXT_KEYS = ("name", "limits", "fit")
+TEXT_KEYS = ("name", "limits", "fit", "crossings")
+# optional bounds on the search, in [unit], [cascode] and [switch]
+BOUND_KEYS = ("min_overdrive_v", "max_overdrive_v")
 
 
 class SizingError(ValueError):
@@ -59,6 +87,15 @@ def read_inputs(path):
                     raise SizingError(f"{path}: [{table}] {key} = {value!r} is not a name")
             elif not is_number(value) or value <= 0:
                 raise SizingError(f"{path}: [{table}] {key} = {value!r} is not a positive number")
+    for kind in SEARCH_RANGES_V:
+        for key in BOUND_KEYS:
+            value = inputs[kind].get(key)
+            if value is not None and (not is_number(value) or value <= 0):
+                raise SizingError(f"{path}: [{kind}] {key} = {value!r} is not a positive number")
+        unknown = set(inputs[kind]) - set(INPUT_KEYS[kind]) - set(BOUND_KEYS)
+        if unknown:
+            raise SizingError(f"{path}: [{kind}] has unknown keys {', '.join(sorted(unknown))}; the overdrives "
+                              f"are the search's, and the input may only bound them with {' or '.join(BOUND_KEYS)}")
     return inputs
 
 
@@ -109,7 +146,39 @@ def read_corners(path):
 
 
 def corners_of(inputs):
-    return read_corners(limits_path(inputs))
+    """The corners of the limits file and then the crossings, held against the lowest supply of the range."""
+    corners = read_corners(limits_path(inputs))
+    crossings = ROOT / inputs["signoff"]["crossings"]
+    for name, corner in read_corners(crossings).items():
+        if name in corners:
+            raise SizingError(f"{crossings}: corner {name} is in the limits file too")
+        corners[name] = corner
+    check_lowest_supply(corners, inputs["dac"]["vdd_min"])
+    return corners
+
+
+def check_lowest_supply(corners, vdd_min):
+    """Refuse corners that leave out the lowest supply of the range, where the headroom is least."""
+    if not corners:
+        raise SizingError("no corners to hold the headroom against")
+    lowest = min(corner.vdd for corner in corners.values())
+    if not math.isclose(lowest, vdd_min, abs_tol=1e-9):
+        raise SizingError(f"the lowest supply of the corners is {lowest} V, not the {vdd_min} V at the bottom of "
+                          f"the range, so the headroom would not be held where it is least")
+
+
+# overdrive grid of the search
+def search_grid(inputs):
+    """Overdrives the search tries for the unit, the cascode and the switch, narrowed by the input's bounds."""
+    grid = {}
+    for kind, (low, high) in SEARCH_RANGES_V.items():
+        low = max(low, inputs[kind].get("min_overdrive_v", low))
+        high = min(high, inputs[kind].get("max_overdrive_v", high))
+        steps = math.floor((high - low) / SEARCH_STEP_V + 1e-9)
+        if high < low - 1e-9:
+            raise SizingError(f"[{kind}] bounds leave no overdrive between {low} V and {high} V")
+        grid[kind] = [round(low + step * SEARCH_STEP_V, 3) for step in range(steps + 1)]
+    return grid
 
 
 # numbers taken from the input
@@ -138,20 +207,20 @@ def derive(inputs, corners):
     swing = dac["load_ohm"] * full_scale_units * unit_current_ua * 1e-6
 
     # headroom at the lowest supply
-    # This stack bound is a necessary condition only, since it takes the input overdrives for the
-    # saturation voltages. The simulated run in headroom() decides the rest and raises on any margin under 100 mV.
+    # This stack bound is a necessary condition only, since it takes the lowest overdrives of the search
+    # for the saturation voltages. The simulated runs of the search decide the rest.
     if not corners:
         raise SizingError("no corners to hold the headroom against")
     lowest = min(corners, key=lambda name: corners[name].vdd)
-    stack = (inputs["unit"]["overdrive_v"] + inputs["cascode"]["overdrive_v"] + inputs["switch"]["overdrive_v"]
-             + 3 * SATURATION_MARGIN_V)
+    grid = search_grid(inputs)
+    stack = sum(values[0] for values in grid.values()) + 3 * SATURATION_MARGIN_V
     low_output = corners[lowest].vdd - swing
     if low_output < stack:
         raise SizingError(
             f"no headroom: a full-scale swing of {swing:.4g} V ({full_scale_units} units of {unit_current_ua} uA "
             f"into {dac['load_ohm']} ohm) leaves the output at {low_output:.4g} V at {lowest} "
             f"({corners[lowest].vdd} V), below the {stack:.4g} V that the unit source, the cascode and the switch "
-            f"need at their overdrives with {SATURATION_MARGIN_V * 1000:.0f} mV saturation margin each")
+            f"need at their lowest overdrives with {SATURATION_MARGIN_V * 1000:.0f} mV saturation margin each")
 
     return {
         "msb_cell_units": cell_units,
@@ -339,41 +408,403 @@ def width_for(curves, length_um, current_a, overdrive_v):
     return up_to_grid(current_a / density_at(curves, length_um, overdrive_v))
 
 
+# unit at the width floor
+def unit_floor_um():
+    """Narrowest unit finger whose 25 percent cut the tile still draws."""
+    return up_to_grid(TILE_FLOOR_UM / WIDTH_CUT)
+
+
+def length_for_width(curves, width_um, current_a, overdrive_v):
+    """Finger length on the grid that carries the current at the overdrive with the given width."""
+    positive(width_um, "finger width")
+    positive(current_a, "finger current")
+    if not curves:
+        raise SizingError("no overdrive curves")
+    lengths = np.array(sorted(curves))
+    densities = np.array([density_at(curves, length, overdrive_v) for length in lengths])
+    if np.any(np.diff(densities) >= 0):
+        raise SizingError(f"the current density at {overdrive_v} V does not fall with L over the reference lengths")
+    needed = current_a / width_um
+    if not densities[-1] <= needed <= densities[0]:
+        raise SizingError(f"a {width_um} um finger carries {current_a * 1e6:.4g} uA at {overdrive_v} V only with "
+                          f"L outside {lengths[0]:g} to {lengths[-1]:g} um")
+    return up_to_grid(float(np.exp(np.interp(np.log(needed), np.log(densities[::-1]), np.log(lengths[::-1])))))
+
+
+def unit_at(curves, mismatch, sigma, current_a, overdrive_v):
+    """Unit W, L, sigma and what set them: the target sigma, or the width floor of the cut tile."""
+    w_um, l_um, found = unit_size(curves, mismatch, sigma, current_a, overdrive_v)
+    floor = unit_floor_um()
+    set_by = "sigma"
+    if w_um < floor:
+        w_um, l_um, set_by = floor, length_for_width(curves, floor, current_a, overdrive_v), "width floor"
+        found = unit_mismatch(mismatch, w_um, l_um, overdrive_v)
+    check_finger(w_um, l_um, f"unit at {overdrive_v} V")
+    check_finger(to_fine_grid(w_um * WIDTH_CUT), l_um, f"unit at {overdrive_v} V cut to {WIDTH_CUT}")
+    if w_um * WIDTH_CUT < TILE_FLOOR_UM - 1e-9:
+        raise SizingError(f"unit at {overdrive_v} V: the cut finger of {w_um * WIDTH_CUT:.3f} um is under the "
+                          f"tile's {TILE_FLOOR_UM} um")
+    return {"w_um": w_um, "l_um": l_um, "sigma": found, "set_by": set_by}
+
+
+def scaled_down(msb, units, cell_units, what):
+    """A cascode or switch scaled to a binary cell's current, longer at the width floor so that W/L holds."""
+    fingers = max(1, msb["ng"] * units // cell_units)
+    raw = msb["w_um"] * units / cell_units / fingers
+    width, length = to_fine_grid(raw), msb["l_um"]
+    if width < LSB_WIDTH_FLOOR_UM:
+        width, length = LSB_WIDTH_FLOOR_UM, up_to_fine_grid(msb["l_um"] * LSB_WIDTH_FLOOR_UM / raw)
+    return device(msb["model"], width, length, fingers, what)
+
+
+def up_to_fine_grid(value):
+    return round(math.ceil(value / FINE_GRID_UM - 1e-9) * FINE_GRID_UM, 2)
+
+
+# parts of one candidate
+def unit_parts(unit, numbers):
+    nmos = "sg13_hv_nmos"
+    parts = {"unit": device(nmos, unit["w_um"], unit["l_um"], 1, "unit"),
+             "tile": device(nmos, unit["w_um"], unit["l_um"], numbers["tile_units"], "tile")}
+    for units in numbers["binary_units"]:
+        if units < numbers["tile_units"]:
+            parts[f"lsb{units}_source"] = device(nmos, unit["w_um"], unit["l_um"], units, f"lsb{units} source")
+            parts[f"lsb{units}_dummy"] = device(nmos, unit["w_um"], unit["l_um"], numbers["tile_units"] - units,
+                                                f"lsb{units} dummy")
+    return parts
+
+
+def steering_parts(kind, inputs, numbers, curves, overdrive_v):
+    """The MSB cell's cascode or switch at an overdrive, with its copies in the bias and the binary cells.
+
+    The binary cells' devices scale with the cell's current at the MSB cell's length, so that X and Y
+    sit where they do in an MSB cell (a full MSB cascode put X 50 to 150 mV high).
+    """
+    table = inputs[kind]
+    if table["l_um"] not in curves:
+        raise SizingError(f"{kind} length must be among the reference lengths {REFERENCE_LENGTHS_UM}")
+    current = numbers["cell_current_ua"] * 1e-6 / table["fingers"]
+    width = width_for(curves, table["l_um"], current, overdrive_v)
+    msb = device("sg13_hv_nmos", width, table["l_um"], table["fingers"], f"{kind} at {overdrive_v} V")
+    parts = {kind: msb}
+    if kind == "cascode":
+        parts["bias_cascode"] = device(msb["model"], width, table["l_um"], 1, f"bias cascode at {overdrive_v} V")
+    for units in numbers["binary_units"]:
+        parts[f"lsb{units}_{kind}"] = scaled_down(msb, units, numbers["msb_cell_units"],
+                                                  f"lsb{units} {kind} at {overdrive_v} V")
+    return parts
+
+
+def diode_part(inputs, width_um):
+    return {"cascode_diode": device("sg13_hv_nmos", width_um, inputs["bias"]["diode_l_um"], 1, "cascode diode")}
+
+
+def bias_parts(inputs):
+    bias = inputs["bias"]
+    return {"bias_pmos": device("sg13_hv_pmos", bias["pmos_w_um"], bias["pmos_l_um"], 1, "bias pmos")}
+
+
+def cell_area(devices, numbers):
+    """Gate area of an MSB cell: its unit fingers, the cascode and both switches."""
+    def area(name):
+        return devices[name]["w_um"] * devices[name]["l_um"]
+    return numbers["cell_tiles"] * area("tile") + area("cascode") + 2 * area("switch")
+
+
+# trim and device budget
+def trim_projection(inputs, curves):
+    """The one-step trim finger at the trim diode's overdrive, one finger at the longest reference length.
+
+    The trim is sized from simulation once it is drawn. Until then this holds its finger inside the
+    model and its count against the budget.
+    """
+    trim = inputs["trim"]
+    current = trim["step_units"] * inputs["dac"]["unit_current_ua"] * 1e-6
+    length = max(curves)
+    width = to_fine_grid(current / density_at(curves, length, trim["overdrive_v"]))
+    return {"step_ua": round(current * 1e6, 4), "overdrive_v": trim["overdrive_v"],
+            "finger": device("sg13_hv_nmos", width, length, 1, "one-step trim finger"),
+            "devices_per_cell": trim["devices_per_cell"], "bias_devices": trim["bias_devices"]}
+
+
+def device_budget(numbers, trim):
+    """Merged devices of dac8 by part, refused over the budget."""
+    cells = numbers["codes"] // numbers["msb_cell_units"]
+    thermometer = cells - 1
+    binary = len(numbers["binary_units"])
+    counts = {
+        "bias": BIAS_DEVICES,
+        "cells": (cells + binary) * CELL_DEVICES,
+        "drivers": (thermometer + binary) * DRIVER_DEVICES,
+        "trim": thermometer * trim["devices_per_cell"] + trim["bias_devices"],
+    }
+    counts["without_trim"] = counts["bias"] + counts["cells"] + counts["drivers"]
+    counts["total"] = counts["without_trim"] + counts["trim"]
+    counts["budget"] = DEVICE_BUDGET
+    if counts["total"] > DEVICE_BUDGET:
+        raise SizingError(f"dac8 comes to {counts['total']} merged devices with its trim, over the budget of "
+                          f"{DEVICE_BUDGET}")
+    return counts
+
+
+# overdrive search
+MARGIN_DEVICES = {"m1_margin_v": "M1", "m2_margin_v": "M2", "switch_margin_v": "switch"}
+
+
+def worst_margin(table):
+    """The least margin over corners and devices, as (value, corner, device)."""
+    short_margins(table)
+    return min(((row[key], corner, MARGIN_DEVICES[key]) for corner, row in table.items() for key in MARGIN_DEVICES),
+               key=lambda entry: entry[0])
+
+
+class Tables:
+    """Each device's operating points over its overdrives, and the margins they predict.
+
+    Y is set by the switch alone, whose gate sits at VDD, and X by the diode and the cascode, so a
+    candidate's margins come from the runs that varied its own devices. X and the cascode's saturation
+    voltage are taken linearly in VBC between the anchor diodes of the cascode's runs. The unit moves X
+    too, through the current that XMR feeds the diode, so X takes the shift that each unit gave in its run.
+    """
+
+    def __init__(self, values, corners, points):
+        self.values = values
+        self.corners = list(corners)
+
+        def array(kind, key):
+            return np.array([[points[kind, value][corner][key] for corner in self.corners]
+                             for value in values[kind]])
+
+        self.m1_vdss = array("unit", "m1_vdss_v")
+        self.y = array("switch", "y_v")
+        self.out = array("switch", "out_v")
+        self.switch_vdss = array("switch", "switch_vdss_v")
+        self.vbc = array("diode", "vbc_v")
+
+        shape = (len(values["cascode"]), len(values["diode"]), len(self.corners))
+        self.x, self.m2_vdss = np.empty(shape), np.empty(shape)
+        for i, cascode in enumerate(values["cascode"]):
+            for k, corner in enumerate(self.corners):
+                anchors = sorted((points["cascode", (cascode, width)][corner] for width in values["anchor"]),
+                                 key=lambda point: point["vbc_v"])
+                vbc = [point["vbc_v"] for point in anchors]
+                if np.any(np.diff(vbc) <= 0):
+                    raise SizingError(f"{corner}: the anchor diodes of the cascode at {cascode} V give no rising VBC")
+                self.x[i, :, k] = np.interp(self.vbc[:, k], vbc, [point["x_v"] for point in anchors])
+                self.m2_vdss[i, :, k] = np.interp(self.vbc[:, k], vbc, [point["m2_vdss_v"] for point in anchors])
+        reference = points["cascode", (values["cascode"][0], values["anchor"][1])]
+        self.x_shift = array("unit", "x_v") - np.array([reference[corner]["x_v"] for corner in self.corners])
+
+    def index(self, kind, value):
+        return self.values[kind].index(value)
+
+    def margins(self, unit_v, cascode_v, switch_v, diode_w):
+        """Predicted margins of one candidate, by corner."""
+        u, c, s, d = (self.index("unit", unit_v), self.index("cascode", cascode_v), self.index("switch", switch_v),
+                      self.index("diode", diode_w))
+        x = self.x[c, d] + self.x_shift[u]
+        return {corner: {"m1_margin_v": float(x[k] - self.m1_vdss[u, k]),
+                         "m2_margin_v": float(self.y[s, k] - x[k] - self.m2_vdss[c, d, k]),
+                         "switch_margin_v": float(self.out[s, k] - self.y[s, k] - self.switch_vdss[s, k])}
+                for k, corner in enumerate(self.corners)}
+
+    def best_diodes(self):
+        """For every unit, cascode and switch overdrive, the diode with the greatest worst margin, and that margin."""
+        # axes: unit, cascode, switch, diode, corner
+        x = self.x[None, :, None, :, :] + self.x_shift[:, None, None, None, :]
+        m1 = x - self.m1_vdss[:, None, None, None, :]
+        m2 = self.y[None, None, :, None, :] - x - self.m2_vdss[None, :, None, :, :]
+        m3 = (self.out - self.y - self.switch_vdss)[None, None, :, None, :]
+        worst = np.minimum(np.minimum(m1, m2), m3).min(axis=4)
+        best = worst.argmax(axis=3)
+        return best, np.take_along_axis(worst, best[..., None], axis=3)[..., 0]
+
+
+def pick(candidates, limit=SATURATION_MARGIN_V):
+    """The candidate of least area whose simulated worst margin is at least the limit, or None."""
+    passed = [candidate for candidate in candidates if candidate["simulated"][0] >= limit]
+    return min(passed, key=lambda candidate: (candidate["area_um2"], candidate["key"])) if passed else None
+
+
+def describe(worst):
+    value, corner, name = worst
+    return f"{name} {value:.3f} V at {corner}"
+
+
+class Parts:
+    """Devices of every overdrive on the grid, and the refusals of those outside the model."""
+
+    def __init__(self, inputs, numbers, curves, mismatch, sigma):
+        grid = search_grid(inputs)
+        current = inputs["dac"]["unit_current_ua"] * 1e-6
+        self.units, self.parts, self.refused = {}, {"unit": {}, "cascode": {}, "switch": {}}, []
+        for value in grid["unit"]:
+            try:
+                self.units[value] = unit_at(curves, mismatch, sigma, current, value)
+                self.parts["unit"][value] = unit_parts(self.units[value], numbers)
+            except SizingError as error:
+                self.refused.append({"overdrive": "unit", "value_v": value, "reason": str(error)})
+        for kind in ("cascode", "switch"):
+            for value in grid[kind]:
+                try:
+                    self.parts[kind][value] = steering_parts(kind, inputs, numbers, curves, value)
+                except SizingError as error:
+                    self.refused.append({"overdrive": kind, "value_v": value, "reason": str(error)})
+        for kind in self.parts:
+            if not self.parts[kind]:
+                raise SizingError(f"no {kind} overdrive between {grid[kind][0]} V and {grid[kind][-1]} V stays "
+                                  f"inside the model")
+        self.grid = grid
+        self.diodes = {width: diode_part(inputs, width) for width in DIODE_WIDTHS_UM}
+        self.bias = bias_parts(inputs)
+
+    def devices(self, unit_v, cascode_v, switch_v, diode_w):
+        return (self.parts["unit"][unit_v] | self.parts["cascode"][cascode_v] | self.parts["switch"][switch_v]
+                | self.diodes[diode_w] | self.bias)
+
+
+def search_tables(parts, numbers, corners, folder, workers):
+    """Runs of each device over its overdrives, the others held at reference sizes."""
+    values = {kind: list(parts.parts[kind]) for kind in ("unit", "cascode", "switch")}
+    values["diode"] = list(DIODE_WIDTHS_UM)
+    values["anchor"] = list(ANCHOR_DIODES_UM)
+    reference = {kind: values[kind][0] for kind in ("unit", "cascode", "switch")}
+    diode = ANCHOR_DIODES_UM[1]
+
+    circuits, keys = [], []
+    for value in values["unit"]:
+        circuits.append(parts.devices(value, reference["cascode"], reference["switch"], diode))
+        keys.append(("unit", value))
+    for value in values["switch"]:
+        circuits.append(parts.devices(reference["unit"], reference["cascode"], value, diode))
+        keys.append(("switch", value))
+    for width in values["diode"]:
+        circuits.append(parts.devices(reference["unit"], reference["cascode"], reference["switch"], width))
+        keys.append(("diode", width))
+    for value in values["cascode"]:
+        for width in values["anchor"]:
+            circuits.append(parts.devices(reference["unit"], value, reference["switch"], width))
+            keys.append(("cascode", (value, width)))
+
+    points = stack_points(circuits, numbers, corners, folder, workers)
+    return Tables(values, corners, dict(zip(keys, points)))
+
+
+def search(inputs, numbers, corners, curves, mismatch, sigma, folder, workers=2):
+    """The unit, cascode and switch overdrives and the cascode diode of least cell area that keep every margin.
+
+    Tables of each device over its overdrives predict every candidate's margins with its best diode.
+    Candidates then run whole in order of area, from the least, and the first that keeps 100 mV on every
+    device at every corner is the answer. Every candidate of less area is outside the model, short in
+    the tables by more than the guard, or short in its own run.
+    """
+    parts = Parts(inputs, numbers, curves, mismatch, sigma)
+    tables = search_tables(parts, numbers, corners, Path(folder) / "tables", workers)
+
+    best, predicted = tables.best_diodes()
+    candidates = []
+    for (u, c, w), diode in np.ndenumerate(best):
+        key = (tables.values["unit"][u], tables.values["cascode"][c], tables.values["switch"][w])
+        width = tables.values["diode"][diode]
+        devices = parts.devices(*key, width)
+        candidates.append({"key": key, "diode_w_um": width, "area_um2": cell_area(devices, numbers),
+                           "predicted_v": float(predicted[u, c, w]), "devices": devices})
+    candidates.sort(key=lambda candidate: (candidate["area_um2"], candidate["key"]))
+    hopeful = [candidate for candidate in candidates
+               if candidate["predicted_v"] >= SATURATION_MARGIN_V - PREDICTION_GUARD_V]
+
+    # whole runs in order of area
+    chosen, simulated = None, []
+    for start in range(0, len(hopeful), VERIFY_BATCH):
+        batch = hopeful[start:start + VERIFY_BATCH]
+        simulate(batch, numbers, corners, Path(folder) / f"verify_{start // VERIFY_BATCH}", workers)
+        simulated += batch
+        chosen = pick(batch)
+        if chosen:
+            break
+    if chosen is None:
+        raise SizingError(f"no candidate of the {len(candidates)} keeps {SATURATION_MARGIN_V * 1000:.0f} mV "
+                          f"of saturation margin on every device at every corner")
+
+    # what stops each overdrive one step higher
+    def predicted_worst(candidate):
+        return worst_margin(tables.margins(*candidate["key"], candidate["diode_w_um"]))
+
+    steps = []
+    for index, kind in enumerate(("unit", "cascode", "switch")):
+        values = parts.grid[kind]
+        position = values.index(chosen["key"][index])
+        if position + 1 == len(values):
+            steps.append({"overdrive": kind, "tried_v": None, "bound": "range", "found": "top of the search range"})
+            continue
+        key = list(chosen["key"])
+        key[index] = values[position + 1]
+        refusal = next((entry for entry in parts.refused
+                        if entry["overdrive"] == kind and entry["value_v"] == key[index]), None)
+        if refusal:
+            steps.append({"overdrive": kind, "tried_v": key[index], "bound": "model", "found": refusal["reason"]})
+            continue
+        step = next(candidate for candidate in candidates if candidate["key"] == tuple(key))
+        if "simulated" not in step:
+            simulate([step], numbers, corners, Path(folder) / f"step_{kind}", workers)
+        entry = {"overdrive": kind, "tried_v": key[index], "diode_w_um": step["diode_w_um"],
+                 "cell_area_um2": round(step["area_um2"], 3), "predicted": describe(predicted_worst(step)),
+                 "simulated": describe(step["simulated"])}
+        if step["simulated"][0] < SATURATION_MARGIN_V:
+            entry |= {"bound": "headroom", "found": f"{describe(step['simulated'])}, under "
+                                                    f"{SATURATION_MARGIN_V * 1000:.0f} mV"}
+        else:
+            entry |= {"bound": "area", "found": f"keeps its margins but needs {step['area_um2']:.3f} um2 "
+                                                f"against {chosen['area_um2']:.3f}"}
+        steps.append(entry)
+
+    record = {
+        "objective": "least gate area of an MSB cell (its 16 unit fingers, the cascode and both switches)",
+        "margin_v": SATURATION_MARGIN_V,
+        "step_v": SEARCH_STEP_V,
+        "overdrives_v": parts.grid,
+        "diode_l_um": inputs["bias"]["diode_l_um"],
+        "diode_widths_um": list(DIODE_WIDTHS_UM),
+        "prediction_guard_v": PREDICTION_GUARD_V,
+        "corners": list(corners),
+        "candidates": len(candidates),
+        "outside_model": parts.refused,
+        "short_in_tables": len(candidates) - len(hopeful),
+        "simulated": len(simulated),
+        "chosen": {
+            "unit_v": chosen["key"][0], "cascode_v": chosen["key"][1], "switch_v": chosen["key"][2],
+            "diode_w_um": chosen["diode_w_um"], "cell_area_um2": round(chosen["area_um2"], 3),
+            "predicted": describe(predicted_worst(chosen)), "worst": describe(chosen["simulated"]),
+        },
+        "one_step_higher": steps,
+    }
+    return chosen, parts, record
+
+
+def simulate(candidates, numbers, corners, folder, workers):
+    for candidate, point in zip(candidates, stack_points([c["devices"] for c in candidates], numbers, corners,
+                                                         folder, workers)):
+        candidate["margins"] = {corner: margins_of(values) for corner, values in point.items()}
+        candidate["simulated"] = worst_margin(candidate["margins"])
+
+
 # sizes
-def size(inputs, corners, folder):
+def size(inputs, corners, folder, workers=2):
     numbers = derive(inputs, corners)
     dac = inputs["dac"]
-    unit_current = dac["unit_current_ua"] * 1e-6
-    cell_current = numbers["cell_current_ua"] * 1e-6
     mismatch = fitted_mismatch(inputs)
     target = unit_sigma_target(inputs)
     curves = overdrive_curves(Path(folder) / "reference")
+    trim = trim_projection(inputs, curves)
+    budget = device_budget(numbers, trim)
 
-    # unit source
-    overdrive = inputs["unit"]["overdrive_v"]
-    unit_w, unit_l, unit_sigma = unit_size(curves, mismatch, target["brute_force_sigma_pct"] / 100,
-                                           unit_current, overdrive)
-
-    # cascodes and switches
-    cascode, switch, bias = inputs["cascode"], inputs["switch"], inputs["bias"]
-    if cascode["l_um"] not in curves or switch["l_um"] not in curves:
-        raise SizingError(f"cascode and switch lengths must be among the reference lengths {REFERENCE_LENGTHS_UM}")
-    cascode_w = width_for(curves, cascode["l_um"], cell_current / cascode["fingers"], cascode["overdrive_v"])
-    switch_w = width_for(curves, switch["l_um"], cell_current / switch["fingers"], switch["overdrive_v"])
-
-    nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
-    devices = {
-        "unit": device(nmos, unit_w, unit_l, 1, "unit"),
-        "tile": device(nmos, unit_w, unit_l, numbers["tile_units"], "tile"),
-        "cascode": device(nmos, cascode_w, cascode["l_um"], cascode["fingers"], "cascode"),
-        "bias_cascode": device(nmos, cascode_w, cascode["l_um"], 1, "bias cascode"),
-        "switch": device(nmos, switch_w, switch["l_um"], switch["fingers"], "switch"),
-        "bias_pmos": device(pmos, bias["pmos_w_um"], bias["pmos_l_um"], 1, "bias pmos"),
-        "cascode_diode": device(nmos, bias["diode_w_um"], bias["diode_l_um"], 1, "cascode diode"),
-    }
-
-    devices |= binary_devices(devices, numbers)
+    chosen, parts, record = search(inputs, numbers, corners, curves, mismatch, target["brute_force_sigma_pct"] / 100,
+                                   Path(folder) / "search", workers)
+    unit_v, cascode_v, switch_v = chosen["key"]
+    unit = parts.units[unit_v]
+    devices = dict(chosen["devices"])
     devices |= driver_devices(inputs["driver"])
+    devices = {name: devices[name] for name in DEVICE_ORDER if name in devices} | devices
 
     return {
         "generated_by": "monotrim size design/dac8.in.toml (make size)",
@@ -385,43 +816,26 @@ def size(inputs, corners, folder):
         "yield": target,
         "unit": {
             "current_ua": dac["unit_current_ua"],
-            "overdrive_v": overdrive,
-            "area_um2": round(unit_w * unit_l, 3),
-            "sigma_pct": round(unit_sigma * 100, 3),
+            "overdrive_v": unit_v,
+            "area_um2": round(unit["w_um"] * unit["l_um"], 3),
+            "sigma_pct": round(unit["sigma"] * 100, 3),
+            "set_by": unit["set_by"],
             "brute_force_yield": round(montecarlo.inl_yield(
-                unit_sigma, dac["thermometer_bits"], dac["binary_bits"], inputs["yield"]["inl_limit_lsb"],
+                unit["sigma"], dac["thermometer_bits"], dac["binary_bits"], inputs["yield"]["inl_limit_lsb"],
                 samples=inputs["yield"]["brute_force_samples"], seed=inputs["yield"]["seed"]), 5),
-            "bosch_yield": round(relations.bosch_yield(dac["thermometer_bits"] + dac["binary_bits"], unit_sigma), 5),
+            "bosch_yield": round(relations.bosch_yield(dac["thermometer_bits"] + dac["binary_bits"], unit["sigma"]), 5),
             "targets": target["row"],
         },
-        "cascode": {"overdrive_v": cascode["overdrive_v"], "targets": "no yield, sized for headroom"},
-        "switch": {"overdrive_v": switch["overdrive_v"], "targets": "no yield, sized for headroom"},
+        "cascode": {"overdrive_v": cascode_v, "targets": "no yield, sized with the switch for headroom"},
+        "switch": {"overdrive_v": switch_v, "targets": "no yield, sized with the cascode for headroom"},
+        "search": record,
+        "trim": trim,
+        "device_budget": budget,
         "devices": devices,
     }
 
 
-def binary_devices(devices, numbers):
-    """Sources, cascodes and switches of the binary cells.
-
-    A cell of fewer units than a tile keeps the tile's four fingers and ties the unused ones as a
-    dummy. The cascode and the switches scale with the cell's current at the MSB cell's length,
-    so that X and Y sit where they do in an MSB cell (a full MSB cascode put X 50 to 150 mV high).
-    """
-    cell_units, tile_units = numbers["msb_cell_units"], numbers["tile_units"]
-    unit = devices["unit"]
-    found = {}
-    for units in numbers["binary_units"]:
-        name = f"lsb{units}"
-        if units < tile_units:
-            found[f"{name}_source"] = device(unit["model"], unit["finger_w_um"], unit["l_um"], units, f"{name} source")
-            found[f"{name}_dummy"] = device(unit["model"], unit["finger_w_um"], unit["l_um"], tile_units - units,
-                                            f"{name} dummy")
-        for kind in ("cascode", "switch"):
-            msb = devices[kind]
-            fingers = max(1, msb["ng"] * units // cell_units)
-            finger_w = to_fine_grid(msb["w_um"] * units / cell_units / fingers)
-            found[f"{name}_{kind}"] = device(msb["model"], finger_w, msb["l_um"], fingers, f"{name} {kind}")
-    return found
+DEVICE_ORDER = ("unit", "tile", "cascode", "bias_cascode", "switch", "bias_pmos", "cascode_diode")
 
 
 def driver_devices(driver):
@@ -436,52 +850,95 @@ def driver_devices(driver):
 
 
 # headroom over corners
-def saturation_probes(design):
-    """The model's saturation voltage of M1, M2 and the OUTP switch, by device kind."""
-    return {kind: f"@n.xdut.xcell.x{name}.n{design['devices'][kind]['model']}[vdss]"
-            for name, kind in (("m1a", "tile"), ("m2", "cascode"), ("sp", "switch"))}
+STACK_PROBES = {"m1": "xm1a", "m2": "xm2", "switch": "xsp"}
+CELL_NAMES = re.compile(r"\b(dac8_msb|dac8_bias|dac8_cell)\b")
 
 
-def headroom_deck(design, name, corner):
+def stack_deck(netlists, numbers, name, corner):
+    """One operating point of several dac8_msb at full scale, OUTP at its lowest level and on."""
     process, vdd, temp = corner
-    numbers = design["derived"]
-    netlist = build.netlist("dac8_msb", design)
-    probes = " ".join(saturation_probes(design).values())
-    return "\n".join([
-        f"* headroom of dac8_msb at {name}",
-        f".lib cornerMOShv.lib {kits.corner_section(process)}",
-        f".temp {temp}",
-        netlist,
-        f"VDD VDD 0 {vdd}",
-        f"IREF VDD IREF {numbers['iref_ua']:g}u",
-        "Xdut VDD 0 IREF OUTP OUTN VDD 0 dac8_msb",
-        f"VP VDD OUTP {numbers['swing_v']:.4f}",
-        "VN VDD OUTN 0",
-        f".save v(outp) v(xdut.xcell.x) v(xdut.xcell.y) v(xdut.vbc) v(iref) i(vp) {probes}",
-        ".op",
-        ".end",
-        "",
-    ])
+    lines = [f"* dac8_msb stacks at {name}",
+             f".lib cornerMOShv.lib {kits.corner_section(process)}",
+             f".temp {temp}",
+             f"VDD VDD 0 {vdd}"]
+    saves = []
+    for index, netlist in enumerate(netlists):
+        lines.append(CELL_NAMES.sub(lambda match: f"{match.group(1)}_{index}", netlist))
+        lines += [f"IREF{index} VDD IREF{index} {numbers['iref_ua']:g}u",
+                  f"X{index} VDD 0 IREF{index} OUTP{index} OUTN{index} VDD 0 dac8_msb_{index}",
+                  f"VP{index} VDD OUTP{index} {numbers['swing_v']:.4f}",
+                  f"VN{index} VDD OUTN{index} 0"]
+        saves += [name for name, _ in stack_names(index)]
+    lines += [".save " + " ".join(name.removeprefix("v(").removesuffix(")") if "@" in name else name
+                                  for name in saves), ".op", ".end", ""]
+    return "\n".join(lines)
+
+
+def stack_names(index):
+    """Raw-file names of one stack and the keys they are read into."""
+    cell = f"x{index}.xcell"
+    names = [(f"v(outp{index})", "out_v"), (f"v({cell}.x)", "x_v"), (f"v({cell}.y)", "y_v"),
+             (f"v(x{index}.vbc)", "vbc_v"), (f"v(iref{index})", "vbn_v"), (f"i(vp{index})", "outp_a")]
+    names += [(f"v(@n.{cell}.{probe}.nsg13_hv_nmos[vdss])", f"{device}_vdss_v")
+              for device, probe in STACK_PROBES.items()]
+    return names
+
+
+def stack_points(circuits, numbers, corners, folder, workers=2):
+    """Node voltages and saturation voltages of each circuit's stack, by corner."""
+    netlists = [build.netlist("dac8_msb", {"devices": devices, "derived": numbers}) for devices in circuits]
+    for devices in circuits:
+        models = {devices[kind]["model"] for kind in ("tile", "cascode", "switch")}
+        if models != {"sg13_hv_nmos"}:
+            raise SizingError(f"the stack probes read sg13_hv_nmos, and the stack holds {', '.join(sorted(models))}")
+    # A crossing that changes only the passives has the transistors of a sign-off corner, so it runs once.
+    simulated = {}
+    for corner_name, corner in corners.items():
+        simulated.setdefault(corner, corner_name)
+    chunks = range(0, len(netlists), DECK_CIRCUITS)
+    decks = {}
+    for corner, corner_name in simulated.items():
+        for start in chunks:
+            decks[f"{corner_name}_{start // DECK_CIRCUITS}"] = stack_deck(
+                netlists[start:start + DECK_CIRCUITS], numbers, corner_name, corner)
+    runs = spice.run_decks(decks, folder, workers)
+
+    points = [{} for _ in circuits]
+    for corner_name, corner in corners.items():
+        for start in chunks:
+            run = runs[f"{simulated[corner]}_{start // DECK_CIRCUITS}"]
+            for index in range(min(DECK_CIRCUITS, len(circuits) - start)):
+                names = stack_names(index)
+                values = run.traces(*(name for name, _ in names))
+                point = {}
+                for name, key in names:
+                    value = float(values[name][0])
+                    if not math.isfinite(value):
+                        raise SizingError(f"{corner_name}: {name} is not a finite number")
+                    point[key] = value
+                point["unit_ua"] = point.pop("outp_a") / numbers["msb_cell_units"] * 1e6
+                points[start + index][corner_name] = point
+    return points
+
+
+def margins_of(point):
+    """Drain-source voltage above the model's saturation voltage, for M1, M2 and the OUTP switch."""
+    return {
+        "m1_margin_v": point["x_v"] - point["m1_vdss_v"],
+        "m2_margin_v": point["y_v"] - point["x_v"] - point["m2_vdss_v"],
+        "switch_margin_v": point["out_v"] - point["y_v"] - point["switch_vdss_v"],
+    }
 
 
 def headroom(design, corners, folder, workers=2):
     """Saturation margins of M1, M2 and the output switch at the lowest output level, every corner."""
-    decks = {name: headroom_deck(design, name, corner) for name, corner in corners.items()}
-    runs = spice.run_decks(decks, folder, workers)
-    cell_units = design["derived"]["msb_cell_units"]
+    point = stack_points([design["devices"]], design["derived"], corners, folder, workers)[0]
     table = {}
-    for corner, run in runs.items():
-        names = ["v(outp)", "v(xdut.xcell.x)", "v(xdut.xcell.y)", "v(xdut.vbc)", "v(iref)", "i(vp)"]
-        vdss = {kind: f"v({probe})" for kind, probe in saturation_probes(design).items()}
-        values = {name: float(wave[0]) for name, wave in run.traces(*names, *vdss.values()).items()}
-        x, y, out = values["v(xdut.xcell.x)"], values["v(xdut.xcell.y)"], values["v(outp)"]
+    for corner, values in point.items():
         table[corner] = {
-            "x_v": round(x, 3), "y_v": round(y, 3), "vbc_v": round(values["v(xdut.vbc)"], 3),
-            "vbn_v": round(values["v(iref)"], 3),
-            "unit_ua": round(values["i(vp)"] / cell_units * 1e6, 4),
-            "m1_margin_v": round(x - values[vdss["tile"]], 3),
-            "m2_margin_v": round(y - x - values[vdss["cascode"]], 3),
-            "switch_margin_v": round(out - y - values[vdss["switch"]], 3),
+            "x_v": round(values["x_v"], 3), "y_v": round(values["y_v"], 3), "vbc_v": round(values["vbc_v"], 3),
+            "vbn_v": round(values["vbn_v"], 3), "unit_ua": round(values["unit_ua"], 4),
+            **{key: round(value, 3) for key, value in margins_of(values).items()},
         }
     short = short_margins(table)
     if short:

@@ -20,8 +20,8 @@ def kit() -> kits.Kit:
 
 @pytest.fixture(scope="session")
 def corners() -> dict[str, sizing.Corner]:
-    """dac8's corners, read from the limits file its sizing input names."""
-    return sizing.corners_of(sizing.read_inputs(ROOT / "design" / "dac8.in.toml"))
+    """dac8's sign-off corners, read from the limits file its sizing input names, without the crossings."""
+    return sizing.read_corners(sizing.limits_path(sizing.read_inputs(ROOT / "design" / "dac8.in.toml")))
 
 
 @pytest.fixture(scope="session")

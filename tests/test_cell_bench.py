@@ -9,8 +9,8 @@ from monotrim import sizing, spice
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("unit_ua", "rout_unit_mohm", "i_low_ua", "delta_na", "outn_ua", "leak_outp_na")
 
-# Parametrisation needs the corners at collection, before any fixture runs.
-CORNERS = sizing.corners_of(sizing.read_inputs(ROOT / "design" / "dac8.in.toml"))
+# Parametrisation needs the sign-off corners at collection, before any fixture runs.
+CORNERS = sizing.read_corners(sizing.limits_path(sizing.read_inputs(ROOT / "design" / "dac8.in.toml")))
 
 
 @pytest.fixture(scope="module")

@@ -71,7 +71,7 @@ def test_halved_rout_sweep_is_caught(cell_bench, second_rout):
 def headroom_point(corners, tmp_path_factory):
     probes = {}
     for device in ("xm1a", "xm2", "xsp"):
-        for quantity in ("vdss", "vds", "vgs", "vth"):
+        for quantity in ("vdss", "vds", "vgs", "vth", "gm", "gmb"):
             probes[f"{device}_{quantity}"] = f"@n.xdut.xcell.{device}.nsg13_hv_nmos[{quantity}]"
     run = spice.run_decks({"headroom": operating_point(corners["tt"], (SWING_V,), probes)},
                           tmp_path_factory.mktemp("headroom"), workers=1)["headroom"]
@@ -87,8 +87,9 @@ def test_headroom_margin_against_an_operating_point(headroom_point, device, marg
 
 @pytest.mark.parametrize("device, margin", [("xm1a", "m1_margin_v"), ("xm2", "m2_margin_v"), ("xsp", "switch_margin_v")])
 def test_headroom_margin_against_hand_saturation_voltage(headroom_point, device, margin):
-    # Square law: saturation at VGS - VT. PSP puts vdss 15 to 45 mV under it here, so 60 mV
-    # holds the two together and still fails a margin that is doubled or taken from the wrong node.
-    point = {quantity: headroom_point[f"{device}_{quantity}_0"] for quantity in ("vds", "vgs", "vth")}
-    hand = point["vds"] - (point["vgs"] - point["vth"])
-    assert DESIGN["operating_points"]["tt"][margin] == pytest.approx(hand, abs=0.06)
+    # Square law with the body factor n = 1 + gmb / gm: saturation at (VGS - VT) / n. At the overdrives of
+    # 0.45 V to 0.8 V here PSP puts vdss 30 to 60 mV under it, so 70 mV holds the two together and still
+    # fails a margin that is doubled or taken from the wrong node. Without n the hand figure put M1 in triode.
+    point = {quantity: headroom_point[f"{device}_{quantity}_0"] for quantity in ("vds", "vgs", "vth", "gm", "gmb")}
+    hand = point["vds"] - (point["vgs"] - point["vth"]) / (1 + point["gmb"] / point["gm"])
+    assert DESIGN["operating_points"]["tt"][margin] == pytest.approx(hand, abs=0.07)

@@ -39,13 +39,13 @@ def test_unit_sigma_against_hand_calculation(design):
     # beta term 0.5 / 3 = 0.1667 percent, threshold term 2 * 7 mV / 3 / 0.3 V = 1.5556 percent.
     assert relations.current_mismatch(7, 0.5, 9, 0.3) == pytest.approx(math.hypot(0.1667e-2, 1.5556e-2), rel=1e-3)
 
-    # The unit of 2.9 by 2.7 um with the fitted coefficients, by hand:
-    # beta 0.489303^2 / 7.83 + (2.25698 nm / 2.9 um)^2 + (3.63113 nm / 2.7 um)^2 gives 0.2339 percent,
-    # threshold 2 * 6.9596 mV / sqrt(7.83) / 0.3 V gives 1.6581 percent, together 1.6745 percent.
+    # The unit of 0.4 by 3.3 um at 0.8 V with the fitted coefficients, by hand:
+    # beta 0.489303^2 / 1.32 + (2.25698 nm / 0.4 um)^2 + (3.63113 nm / 3.3 um)^2 gives 0.7154 percent,
+    # threshold 2 * 6.9596 mV / sqrt(1.32) / 0.8 V gives 1.5144 percent, together 1.6749 percent.
     unit = design["devices"]["unit"]
-    assert (unit["w_um"], unit["l_um"]) == (2.9, 2.7)
+    assert (unit["w_um"], unit["l_um"], design["unit"]["overdrive_v"]) == (0.4, 3.3, 0.8)
     assert design["mismatch"]["a_vt_mv_um"] == pytest.approx(6.9596)
-    assert design["unit"]["sigma_pct"] == pytest.approx(1.6745, abs=6e-4)
+    assert design["unit"]["sigma_pct"] == pytest.approx(1.6749, abs=6e-4)
 
 
 def test_each_term_alone():
@@ -80,12 +80,15 @@ def test_every_size_names_its_target(design, inputs, corners):
     assert design["unit"]["targets"] == row
     assert design["yield"]["row"] == row
 
-    # Cascode and switch claim headroom, so they are held to their margins at every locked corner.
-    assert list(design["operating_points"]) == list(corners)
+    # Cascode and switch claim headroom, so they are held to their margins at every corner and crossing.
+    everywhere = sizing.corners_of(inputs)
+    assert list(design["operating_points"]) == list(everywhere)
+    assert set(corners) < set(everywhere)
     for part, margin in (("cascode", "m2_margin_v"), ("switch", "switch_margin_v")):
-        assert design[part]["targets"] == "no yield, sized for headroom"
-        assert design[part]["overdrive_v"] == inputs[part]["overdrive_v"]
-        for corner in corners:
+        assert design[part]["targets"] == "no yield, sized with the " + ({"cascode", "switch"} - {part}).pop() + \
+            " for headroom"
+        assert design[part]["overdrive_v"] == design["search"]["chosen"][f"{part}_v"]
+        for corner in everywhere:
             assert design["operating_points"][corner][margin] >= sizing.SATURATION_MARGIN_V, (part, corner)
 
 
@@ -125,10 +128,18 @@ def test_garbled_input_refused(tmp_path):
 
 
 def test_input_without_a_key_refused(tmp_path):
-    text = (ROOT / "design" / "dac8.in.toml").read_text().replace("overdrive_v = 0.3\n", "")
+    text = (ROOT / "design" / "dac8.in.toml").read_text().replace("diode_l_um = 10\n", "")
     path = tmp_path / "short.toml"
     path.write_text(text)
-    with pytest.raises(sizing.SizingError, match=r"\[unit\] has no overdrive_v"):
+    with pytest.raises(sizing.SizingError, match=r"\[bias\] has no diode_l_um"):
+        sizing.read_inputs(path)
+
+
+def test_overdrive_as_an_answer_refused(tmp_path):
+    text = (ROOT / "design" / "dac8.in.toml").read_text().replace("[unit]\n", "[unit]\noverdrive_v = 0.3\n")
+    path = tmp_path / "answer.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=r"\[unit\] has unknown keys overdrive_v.*may only bound"):
         sizing.read_inputs(path)
 
 
@@ -158,7 +169,8 @@ def test_negative_input_refused(tmp_path):
 # headroom over corners
 def test_design_keeps_saturation_margin(design):
     margins = [row[key] for row in design["operating_points"].values() for key in row if key.endswith("margin_v")]
-    assert len(margins) == 15
+    assert len(design["operating_points"]) == 13
+    assert len(margins) == 39
     assert min(margins) >= sizing.SATURATION_MARGIN_V
 
 
@@ -213,7 +225,8 @@ def limits_file(folder, text):
     return path
 
 
-def test_corners_are_the_locked_ones(corners):
+def test_corners_are_the_locked_ones(corners, inputs):
+    assert list(sizing.corners_of(inputs))[:5] == list(corners)
     assert corners == {
         "tt": ("tt", 3.3, 27),
         "ss_hot": ("ss", 3.0, 125),
@@ -273,7 +286,8 @@ def test_dac8_numbers(inputs, corners, design):
     assert numbers["cell_current_ua"] == 64
     assert numbers["swing_v"] == pytest.approx(0.51)
     assert numbers["headroom_corner"] == "ss_hot"
-    assert numbers["stack_v"] == pytest.approx(1.05)
+    # the lowest overdrives of the search, 0.3 + 0.15 + 0.2 V, with 3 x 0.1 V of margin
+    assert numbers["stack_v"] == pytest.approx(0.95)
     assert numbers["low_output_v"] == pytest.approx(2.49)
     assert design["derived"] == numbers
 
@@ -310,18 +324,26 @@ def test_fractional_bits_refused(tmp_path, corners):
         sizing.derive(inputs, corners)
 
 
+# The old overdrives of 0.2 V and 0.25 V, now lower bounds of the search
+RAISED_BOUNDS = (("[cascode]\n", "[cascode]\nmin_overdrive_v = 0.2\n"), ("[switch]\n", "[switch]\nmin_overdrive_v = 0.25\n"))
+
+
 def test_ten_bit_at_four_microamps_refused(tmp_path, corners):
     # 500 ohm x 1023 x 4 uA = 2.046 V, leaving 0.954 V at ss_hot against 1.05 V
-    inputs = input_copy(tmp_path, ("thermometer_bits = 4", "thermometer_bits = 6"))
+    inputs = input_copy(tmp_path, ("thermometer_bits = 4", "thermometer_bits = 6"), *RAISED_BOUNDS)
     with pytest.raises(sizing.SizingError, match=r"no headroom: .*2\.046 V.*0\.954 V at ss_hot .*1\.05 V"):
         sizing.derive(inputs, corners)
+
+    # the search's own lowest overdrives leave it 4 mV to go on
+    inputs = input_copy(tmp_path, ("thermometer_bits = 4", "thermometer_bits = 6"))
+    assert sizing.derive(inputs, corners)["stack_v"] == pytest.approx(0.95)
 
 
 @pytest.mark.parametrize("low_output, refused", [(1.049, True), (1.051, False)])
 def test_headroom_bound_each_side(tmp_path, corners, low_output, refused):
     # dac8 at ss_hot: 3.0 V less a swing of load x 255 x 4 uA, against 0.3 + 0.2 + 0.25 + 3 x 0.1 = 1.05 V
     load = (3.0 - low_output) / (255 * 4e-6)
-    inputs = input_copy(tmp_path, ("load_ohm = 500", f"load_ohm = {load!r}"))
+    inputs = input_copy(tmp_path, ("load_ohm = 500", f"load_ohm = {load!r}"), *RAISED_BOUNDS)
     if refused:
         with pytest.raises(sizing.SizingError, match="no headroom"):
             sizing.derive(inputs, corners)
@@ -329,8 +351,9 @@ def test_headroom_bound_each_side(tmp_path, corners, low_output, refused):
         assert sizing.derive(inputs, corners)["low_output_v"] == pytest.approx(low_output)
 
 
-def test_lowest_supply_found_in_either_corner_order(inputs):
+def test_lowest_supply_found_in_either_corner_order(tmp_path):
     # dac8 needs 0.51 + 1.05 = 1.56 V, so a 1.5 V corner is refused and a 1.6 V one passes
+    inputs = input_copy(tmp_path, *RAISED_BOUNDS)
     high = Corner("tt", 3.3, 27)
     for low_vdd, refused in ((1.5, True), (1.6, False)):
         low = Corner("ss", low_vdd, 125)

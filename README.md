@@ -11,7 +11,7 @@ make          # build the decoder library, netlists and layouts, then signoff ru
 make test     # the same build, signoff run whole, every pytest test, then make check
 ```
 
-The first call of either makes .venv and installs the Python packages into it, and every later call uses it. The Makefile puts .venv/bin first on PATH for everything it runs, because signoff runs the benches' post scripts with the python3 it finds there. It sets PDK=ihp-sg13g2 and takes the kit from PDK_ROOT. `make size` rewrites design/dac8.json from design/dac8.in.toml with `monotrim size`, and the build only reads that file. The sizing takes its matching coefficients from design/sg13_hv_nmos_fit.json, which `make fit` rewrites from a Monte Carlo of single devices (about 90 s on two cores, see doc/matching.rst). Neither runs inside `make` or `make test`. `make check` holds the lecture's linearity relations against brute force and runs the release 1 proof in about 15 s, rewriting design/relations.json and the plots of doc/relations.rst. `make test` runs it after pytest. `make mc` runs the static bench over 500 fixed-seed mismatch samples at tt on the schematic, on every core unless `MC_WORKERS` names fewer, and writes the spread of the INL beside Monotrim's prediction to build/mc/summary.txt, in about 25 minutes on 6 cores and outside `make test`. CI holds the committed fit against a short run of the same code, and the design file against a fresh `monotrim size`. .ci/run installs the system packages that are missing and calls `make test`.
+The first call of either makes .venv and installs the Python packages into it, and every later call uses it. The Makefile puts .venv/bin first on PATH for everything it runs, because signoff runs the benches' post scripts with the python3 it finds there. It sets PDK=ihp-sg13g2 and takes the kit from PDK_ROOT. `make size` rewrites design/dac8.json from design/dac8.in.toml with `monotrim size`, and the build only reads that file. The sizing searches the unit, cascode and switch overdrives and the cascode diode for the least cell area that keeps 100 mV of saturation margin at every corner and crossing, in about 45 s on two cores (doc/dac8_msb.rst, Sizing). The sizing takes its matching coefficients from design/sg13_hv_nmos_fit.json, which `make fit` rewrites from a Monte Carlo of single devices (about 90 s on two cores, see doc/matching.rst). Neither runs inside `make` or `make test`. `make check` holds the lecture's linearity relations against brute force and runs the release 1 proof in about 15 s, rewriting design/relations.json and the plots of doc/relations.rst. `make test` runs it after pytest. `make mc` runs the static bench over 500 fixed-seed mismatch samples at tt on the schematic, on every core unless `MC_WORKERS` names fewer, and writes the spread of the INL beside Monotrim's prediction to build/mc/summary.txt, in about 25 minutes on 6 cores and outside `make test`. CI holds the committed fit against a short run of the same code, and the design file against a fresh `monotrim size`. .ci/run installs the system packages that are missing and calls `make test`.
 
 ## Tools the project needs
 
