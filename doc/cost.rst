@@ -143,6 +143,8 @@ Each static run steps 21 codes. At tt a code change now costs 69 accepted timepo
 
 A run takes about half its time before. The device count and xtrtol share the saving. The two-switch block at the old setting took 2,543 timepoints at tt in the time-step study, so the circuit change takes the cost of a timepoint down with its device count (14.5 us a device and timepoint before, 15.2 us after, at tt), and xtrtol 3 takes a quarter of the timepoints. An earlier tt run of the three-switch block took 20.4 s of analysis on a core of its own, so identical runs still vary by up to 40 percent.
 
+With the unit of the overdrive search ("dac8_msb", Sizing) the bench integrates with Gear, since the trapezoidal rule rang on the settled outputs ("dac8", Time step). On the schematic at the five corners, with ``signoff sim ... static --schematic`` on 2026-12-23 and two runs at a time, a run took 2,043 to 2,382 timepoints (2,278 at tt) and 7.7 s to 10.9 s, against 1,629 to 1,845 timepoints with the ringing trapezoidal run of the same cell. That is about 25 percent more points a run. The projection below still rests on the figures of the 0.3 V design, and we have not redone it.
+
 The staircase at tt took 23,310 timepoints and 81 s of analysis in its test, against 32,241 and 209 s to 237 s before, which brings it inside its 3 minutes.
 
 make mc
@@ -182,7 +184,7 @@ The calibrated static run of the plan steps the 21 codes, runs the calibration a
      - about 9,200
      -
 
-The merged extracted block counts about 6 bias devices, 16 cells of 4 (the tiles of a cell merged into one device, its cascode and two switches), 4 binary cells of 4, 19 drivers of 6, and about 13 trim devices for each of the 15 MSB cells with a few for the trim bias ("Monotrim and dac8", Run time). That is about 395 devices without the trim bias and 400 with it, inside the budget of 500. Without trim it is 200.
+The merged extracted block counts 6 bias devices, 16 cells of 4 (the tiles of a cell merged into one device, its cascode and two switches), 4 binary cells of 4, 19 drivers of 6, and about 13 trim devices for each of the 15 MSB cells with a few for the trim bias ("Monotrim and dac8", Run time). ``monotrim size`` now counts this from the design file and refuses a design over 500. With 2 devices for the trim bias it comes to 397, and without trim to 200, which ``tests/test_search.py`` holds against the merged count of ``netlist/dac8.spice`` (parallel devices joined and shorted dummies dropped, as LVS does).
 
 The extracted stand-in that held the time step ("dac8", Time step) is the dac8 schematic with each of the 15 MSB cells and the reference cell replaced by the cell part of Magic's netlist of dac8_msb. A scratch script took Magic's netlist from ``signoff extract signoff/dac8.toml dac8_msb``, kept the devices whose drain or source is on the cell's X or Y (the 16 tile fingers, 4 cascode fingers and 2 switches of 2 fingers) and the coupling capacitors on the cell's nets, dropped the 9 bias devices and the capacitors on bias nets, renamed IREF to VBN and Magic's vbc to VBC, and put the few capacitors to VDD on VSS, since the cell has no VDD pin. The stand-in has 523 devices and no merge, and its binary cells, bias and drivers are the schematic's. At tt it took 1,766 timepoints and 16.8 s of analysis, beside four other runs.
 

@@ -190,6 +190,8 @@ xtrtol 3 with reltol 2e-4 looked safe at tt, where it is 0.0026 LSB off, and it 
 
 We held the chosen setting once more on a stand-in of the extracted block (design review R2). It is the dac8 schematic with each of the 15 MSB cells and the reference cell replaced by the extracted cell of dac8_msb: Magic's netlist of the built layout, with the nine extracted devices of the bias and the capacitors on bias nets left out, IREF taken as VBN and Magic's vbc as VBC. The cell has no VDD pin, so its few capacitors to VDD go to VSS, which is the same node for a transient. Each such cell has 24 devices (16 tile fingers, 4 cascode fingers and 2 fingers a switch) and 41 coupling capacitors, and the stand-in has 523 devices. Its worst level over the five corners was 0.0028 LSB, at sf on code 255, and 0.0013 LSB at tt (1,766 timepoints). The staircase bench uses the same setting.
 
+The narrow unit of the overdrive search ("dac8_msb", Sizing) brought trapezoidal ringing with it. On the settled full-scale output OUTP - OUTN alternated by 0.24 mV from one time point to the next, so code 255 read 0.016 LSB off its operating point at tt and 0.0175 LSB at ff_cold, and the test failed at three corners. Dropping xtrtol 3 left two corners over the bound (0.0049 LSB at sf). With ``option method = gear`` beside xtrtol 3 the worst level over the five corners is 0.0016 LSB, at ss_hot on code 255, and a run takes 2,043 to 2,382 timepoints (2,278 at tt) against 1,629 to 1,845 with the ringing. These runs were made on 2026-12-23 on the schematic with the test's own operating points. The staircase bench uses Gear too. The stand-in of the extracted block has not been run again on the new cell.
+
 Calibration pass
 ~~~~~~~~~~~~~~~~
 
@@ -234,6 +236,49 @@ A move of the selected cell cost 66 to 79 accepted timepoints (74 at tt), and a 
 ``monotrim/measure.py`` rebuilds the 256-code transfer of OUTP - OUTN by superposition: each code is the level at 0 plus the cells that its decoder lines turn on, and each cell is the difference of two isolating levels. It rebuilds the supply current the same way. It prints ``inl_raw_lsb``, the largest endpoint INL of the rebuilt transfer, ``inl_mid_lsb``, the signed endpoint INL at code 128, and ``idd_ma``, the largest static supply current over all 256 codes, load currents included. The level measured at 255 is the endpoint and the check of the rebuild. When the rebuilt full scale differs from it by more than 10 levels' worth of error (0.04 LSB), the run prints no figure and fails. The difference itself is printed as ``rebuild_error_lsb``. This catches decoder errors that the 21 codes hide, such as binary lines dropped when the upper nibble is 15.
 
 For example, code 37 is 32 + 4 + 1. Its lines are t0, t1, b2 and b0, so its rebuilt level is L(0) + (L(32) - L(0)) + (L(4) - L(0)) + (L(1) - L(0)).
+
+Results with the searched unit
+------------------------------
+
+The overdrive search of ``monotrim size`` ("dac8_msb", Sizing) changed every cell of dac8 to the 0.4 um by 3.3 um unit at 0.8 V, with narrower cascodes and switches. These figures come from ``signoff run signoff/dac8.toml`` under ``make signoff`` in the working tree of that change on 2026-12-23, on the schematic. The result sections below it hold the 0.3 V design and were not run again, except where they say so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Searched unit
+     - 0.3 V design
+   * - supply_static
+     - at most 1.4 mA at 3.3 V
+     - 1.1095 mA to 1.1111 mA
+     - 1.1097 mA to 1.1105 mA
+   * - inl_raw over 40 samples (stretch, a note)
+     - at most 0.5 LSB
+     - 0.118 LSB to 0.392 LSB
+     - 0.110 LSB to 0.387 LSB
+   * - settle_fs
+     - at most 25 ns
+     - 1.38 ns to 2.55 ns, ss_hot
+     - up to 3.79 ns, fs
+   * - settle_mid
+     - at most 25 ns
+     - 1.27 ns to 2.33 ns, ss_hot
+     - up to 2.56 ns, ss_hot
+   * - supply_dynamic
+     - at most 1.4 mA at 3.3 V
+     - 1.1168 mA to 1.1201 mA
+     - up to 1.1213 mA
+   * - glitch_mid (a note)
+     - none
+     - 6.3 pVs to 15.7 pVs, ss_hot
+     - up to 25.1 pVs, ss_hot
+   * - array_rout
+     - at least 82 MOhm
+     - 386 MOhm, b2 at ss_hot
+     - 4665 MOhm, b0 at ff_cold
+
+The rebuild check now differs from the measured full scale by at most 0.0008 LSB over the 50 runs. The output resistance fell with the cascode's and the switches' gain, and the lowest cell is now the weight-4 cell b2 at ss_hot, whose cascode and switch are the smallest devices still at L = 0.5 um. Settling and glitch improved with the smaller switches, and we have not traced the glitch again. ``make mc`` has not been run on the new unit.
 
 Results on the schematic
 ------------------------

@@ -3,7 +3,7 @@ Design review
 
 dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell of two switches, has the decoder with its Icarus and d_cosim tests, and holds the whole dac8 on its schematic with static, dynamic and output resistance benches and the 500-sample run of ``make mc``. Trim, calibration and the array layout are open in signoff/pending.
 
-The "dac8 design review" read the plan, "Monotrim and dac8", for ordinary operation (O), limits and mode changes (L) and budgets (B). Its later sections read the landed dac8_msb as a circuit, as code and by runs at the crossings (C), and tried the next four work orders against signoff (W). A further section read the orders for the release 2 benches, the trim and the calibration (D), and the last one the two-switch cell and calibration through the output (R). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
+The "dac8 design review" read the plan, "Monotrim and dac8", for ordinary operation (O), limits and mode changes (L) and budgets (B). Its later sections read the landed dac8_msb as a circuit, as code and by runs at the crossings (C), and tried the next four work orders against signoff (W). A further section read the orders for the release 2 benches, the trim and the calibration (D), another the layout orders (E), and the last one the two-switch cell and calibration through the output (R). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
 
 Plan
 ----
@@ -196,6 +196,26 @@ Release 2 benches
      - serious
      - The sigma of inl_mid_lsb is held against the relation at code 128, and the distribution of inl_raw against the brute-force largest INL at the same unit sigma.
      - ``test_relation_against_hand_number`` and ``test_mid_sigma_is_held_against_the_relation_only`` in ``tests/test_mc.py``. The run of ``make mc MC_WORKERS=6`` on 2026-12-23 ("dac8", Monte Carlo over 500 samples) gave a ratio of 0.974 for the mid-code sigma, and 0.990, 1.017 and 1.003 for the mean, 95th percentile and share within 0.5 LSB of inl_raw.
+   * - D5, the overdrive search could draw devices outside the model
+     - serious
+     - Every device that follows from a candidate is held inside the model, the unit's 25 percent cut included. Binary cascodes and switches under 0.3 um are drawn 0.3 um wide and longer at the same W/L. The search counts the merged devices of dac8 and refuses more than 500.
+     - ``test_binary_width_floor_each_side``, ``test_unit_length_bound_each_side``, ``test_device_budget_each_side`` and ``test_device_count_against_the_netlist`` in ``tests/test_search.py``. The chosen design scales the weight-1 switch to 0.3 um by 1.5 um and counts 397 devices with the projected trim ("dac8_msb", Sizing).
+
+Layout orders
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Finding
+     - Severity
+     - Fix
+     - Shown by
+   * - E2, the chosen unit could not be drawn
+     - serious
+     - A tile of carried strips in ``layout/sg13.py``, whose Metal2 bands sit outside the Activ, and the sizing bounded by its 0.3 um floor, with the unit at 0.4 um or more so that its 25 percent cut draws.
+     - ``test_narrow_fingers_pass_drc_and_lvs`` in ``tests/test_layout.py`` runs dac8_msb with a 0.4 um and a 0.3 um unit at 3.3 um through signoff's DRC and LVS, and ``test_drawing_refusals`` refuses 0.295 um. The signed-off dac8_msb now has the 0.4 um by 3.3 um unit ("dac8_msb", Layout).
 
 Two-switch cell and calibration through the output
 --------------------------------------------------
