@@ -21,7 +21,6 @@ def size(arguments: argparse.Namespace) -> int:
     inputs = sizing.read_inputs(arguments.inputs)
     corners = sizing.corners_of(inputs)
     design = sizing.size(inputs, corners, arguments.work)
-    design["operating_points"] = sizing.headroom(design, corners, f"{arguments.work}/headroom")
     sizing.write(design, arguments.output)
     chosen = design["search"]["chosen"]
     print(f"overdrives: unit {chosen['unit_v']} V, cascode {chosen['cascode_v']} V, switch {chosen['switch_v']} V, "

@@ -371,14 +371,20 @@ def density_at(curves, length_um, overdrive_v):
     return float(np.exp(np.interp(overdrive_v, overdrive, np.log(current))))
 
 
-def unit_geometry(curves, area_um2, current_a, overdrive_v):
-    """Finger W and L with the given area that carry the current at the overdrive."""
-    positive(area_um2, "unit area")
-    positive(current_a, "unit current")
+def density_table(curves, current_a, overdrive_v):
+    """Reference lengths in um and their current density in A/um at the overdrive."""
+    positive(current_a, "finger current")
     if not curves:
         raise SizingError("no overdrive curves")
     lengths = np.array(sorted(curves))
-    areas = np.array([current_a / density_at(curves, length, overdrive_v) * length for length in lengths])
+    return lengths, np.array([density_at(curves, length, overdrive_v) for length in lengths])
+
+
+def unit_geometry(curves, area_um2, current_a, overdrive_v):
+    """Finger W and L with the given area that carry the current at the overdrive."""
+    positive(area_um2, "unit area")
+    lengths, densities = density_table(curves, current_a, overdrive_v)
+    areas = current_a / densities * lengths
     if np.any(np.diff(areas) <= 0):
         raise SizingError(f"the unit area at {overdrive_v} V does not grow with L over the reference lengths")
     if not areas[0] <= area_um2 <= areas[-1]:
@@ -417,11 +423,7 @@ def unit_floor_um():
 def length_for_width(curves, width_um, current_a, overdrive_v):
     """Finger length on the grid that carries the current at the overdrive with the given width."""
     positive(width_um, "finger width")
-    positive(current_a, "finger current")
-    if not curves:
-        raise SizingError("no overdrive curves")
-    lengths = np.array(sorted(curves))
-    densities = np.array([density_at(curves, length, overdrive_v) for length in lengths])
+    lengths, densities = density_table(curves, current_a, overdrive_v)
     if np.any(np.diff(densities) >= 0):
         raise SizingError(f"the current density at {overdrive_v} V does not fall with L over the reference lengths")
     needed = current_a / width_um
@@ -784,6 +786,7 @@ def search(inputs, numbers, corners, curves, mismatch, sigma, folder, workers=2)
 def simulate(candidates, numbers, corners, folder, workers):
     for candidate, point in zip(candidates, stack_points([c["devices"] for c in candidates], numbers, corners,
                                                          folder, workers)):
+        candidate["point"] = point
         candidate["margins"] = {corner: margins_of(values) for corner, values in point.items()}
         candidate["simulated"] = worst_margin(candidate["margins"])
 
@@ -832,6 +835,7 @@ def size(inputs, corners, folder, workers=2):
         "trim": trim,
         "device_budget": budget,
         "devices": devices,
+        "operating_points": operating_points(chosen["point"]),
     }
 
 
@@ -930,9 +934,8 @@ def margins_of(point):
     }
 
 
-def headroom(design, corners, folder, workers=2):
-    """Saturation margins of M1, M2 and the output switch at the lowest output level, every corner."""
-    point = stack_points([design["devices"]], design["derived"], corners, folder, workers)[0]
+def operating_points(point):
+    """The design file's table of one stack run, refused with any margin under 100 mV."""
     table = {}
     for corner, values in point.items():
         table[corner] = {

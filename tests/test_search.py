@@ -365,3 +365,13 @@ def test_tile_floor_is_the_drawing_library_bound():
     found = re.search(r"^TILE_MIN_FINGER = ([0-9.]+)", text, re.MULTILINE)
     assert found, "layout/sg13.py states no TILE_MIN_FINGER"
     assert float(found.group(1)) == sizing.TILE_FLOOR_UM
+
+
+def test_operating_points_of_a_hand_point():
+    point = {"x_v": 0.8, "y_v": 1.5, "out_v": 2.49, "vbc_v": 2.2, "vbn_v": 1.55, "unit_ua": 3.99264,
+             "m1_vdss_v": 0.7, "m2_vdss_v": 0.45, "switch_vdss_v": 0.5}
+    table = sizing.operating_points({"ss_hot": point})
+    assert table["ss_hot"]["m2_margin_v"] == pytest.approx(0.25)
+    assert table["ss_hot"]["unit_ua"] == 3.9926
+    with pytest.raises(sizing.SizingError, match="ss_hot m1_margin_v 0.099 V"):
+        sizing.operating_points({"ss_hot": dict(point, m1_vdss_v=0.701)})
