@@ -2,7 +2,8 @@ dac8_msb cell bench
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 16u
-Xdut VDD 0 IREF OUTP OUTN OUTP_ON OUTN_ON dac8_msb
+* trim at code 8, the code of the raw transfer
+Xdut VDD 0 IREF OUTP OUTN OUTP_ON OUTN_ON 0 0 0 VDD VDD VDD VDD 0 dac8_msb
 
 * switch gates, OUTP on
 VON_P OUTP_ON 0 {vdd}

@@ -4,9 +4,43 @@
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 16u
+* every MSB cell's trim at code 8, bit 3 set and its complement clear
+* The high trim lines take a net of their own, because with .param vdd in the deck ngspice gave the
+* VDD nodes past the 100th of this line a new node {vdd} that nothing drove.
+Vtrim_high trim_high VDD 0
 Xdut VDD 0 IREF OUTP OUTN REF
 + vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14
 + vb0 vb1 vb2 vb3
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
 + dac8
 
 * loads, REF's as well, all from VDD so that their currents count in the supply

@@ -2,7 +2,8 @@ dac8_msb headroom at full scale
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 16u
-Xdut VDD 0 IREF OUTP OUTN OUTP_ON OUTN_ON dac8_msb
+* trim at code 15, where X sits lowest
+Xdut VDD 0 IREF OUTP OUTN OUTP_ON OUTN_ON VDD VDD VDD VDD 0 0 0 0 dac8_msb
 
 * OUTP on, OUTN off
 VON_P OUTP_ON 0 {vdd}

@@ -4,9 +4,43 @@ dac8 output resistance bench, one cell at a time on OUTP or REF
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 16u
+* every MSB cell's trim at code 8, bit 3 set and its complement clear
+* The high trim lines take a net of their own, because with .param vdd in the deck ngspice gave the
+* VDD nodes past the 100th of this line a new node {vdd} that nothing drove.
+Vtrim_high trim_high VDD 0
 Xdut VDD 0 IREF OUTP OUTN REF
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + b0 b1 b2 b3
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ 0 0 0 trim_high
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
++ trim_high trim_high trim_high 0
 + dac8
 
 * switch lines, every cell on OUTN

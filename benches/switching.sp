@@ -7,7 +7,8 @@ dac8_msb switching bench
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 16u
-Xdut VDD 0 IREF OUTP OUTN OUTP_ON OUTN_ON dac8_msb
+* trim at code 8, the code of the raw transfer
+Xdut VDD 0 IREF OUTP OUTN OUTP_ON OUTN_ON 0 0 0 VDD VDD VDD VDD 0 dac8_msb
 
 * loads
 RP VDD OUTP 500

@@ -103,7 +103,7 @@ The 1,300 is a rough count, not a measurement. The 255 unit fingers, the 16 of t
 Static bench of dac8
 --------------------
 
-The schematic of dac8 has 251 devices: the bias (6), 16 cells of 7 (the 15 MSB cells and the reference cell, each with four tiles, a cascode and two switches), binary cells of 5, 4, 5 and 5, and 19 drivers of 6. ``benches/cost.py`` counts them by expanding every subcircuit instance, and ``tests/test_cost.py`` holds the count against that sum. The block had 387 devices while every MSB cell had a third switch to CAL and a driver of 14 devices, and its drivers alone were 234 of them. The one driver of six devices leaves 114.
+The schematic of dac8 has 448 devices: the bias (8, with the trim bias), 15 MSB cells of 20 (four tiles, a cascode, two switches and 13 trim devices), the reference cell of 7, binary cells of 5, 4, 5 and 5, and 19 drivers of 6. Before the trim it had 251, and the sections below that name 251 devices were measured then. ``benches/cost.py`` counts them by expanding every subcircuit instance, and ``tests/test_cost.py`` holds the count against that sum. The block had 387 devices while every MSB cell had a third switch to CAL and a driver of 14 devices, and its drivers alone were 234 of them. The one driver of six devices leaves 114.
 
 Each static run steps 21 codes. At tt a code change now costs 69 accepted timepoints against 96 before, and a settled slot still costs 2. We ran the static bench at every corner with ``taskset -c N signoff sim signoff/dac8.toml static --corner C --schematic --samples 0 -j 1`` on 2026-12-23, before in a worktree of d55c53c (three switches, reltol = 1e-4) and after in the working tree (two switches, reltol = 1e-4 with xtrtol 3, "dac8", Time step). Each run had a core of its own, with other simulations on the machine's other cores. The run time is ngspice's total elapsed time of the run, which at one thread is its CPU time.
 
@@ -184,7 +184,27 @@ The calibrated static run of the plan steps the 21 codes, runs the calibration a
      - about 9,200
      -
 
-The merged extracted block counts 6 bias devices, 16 cells of 4 (the tiles of a cell merged into one device, its cascode and two switches), 4 binary cells of 4, 19 drivers of 6, and about 13 trim devices for each of the 15 MSB cells with a few for the trim bias ("Monotrim and dac8", Run time). ``monotrim size`` now counts this from the design file and refuses a design over 500. With 2 devices for the trim bias it comes to 397, and without trim to 200, which ``tests/test_search.py`` holds against the merged count of ``netlist/dac8.spice`` (parallel devices joined and shorted dummies dropped, as LVS does).
+The merged extracted block counts 6 bias devices, 16 cells of 4 (the tiles of a cell merged into one device, its cascode and two switches), 4 binary cells of 4, 19 drivers of 6, 13 trim devices for each of the 15 MSB cells (4 sources, 8 steering switches and the push) and 2 for the trim bias ("Monotrim and dac8", Run time). ``monotrim size`` counts this from the design file and refuses a design over 500.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Merged devices
+   * - Bias
+     - 6
+   * - Reference, MSB and binary cells
+     - 80
+   * - Drivers
+     - 114
+   * - dac8 without trim
+     - 200
+   * - Trim, 15 cells of 13 and 2 for its bias
+     - 197
+   * - dac8 with trim
+     - 397, against the budget of 500
+
+``tests/test_search.py`` holds both totals against the merged count of ``netlist/dac8.spice`` (parallel devices joined and shorted dummies dropped, as LVS does), once as it is and once with its trim devices taken out.
 
 The extracted stand-in that held the time step ("dac8", Time step) is the dac8 schematic with each of the 15 MSB cells and the reference cell replaced by the cell part of Magic's netlist of dac8_msb. A scratch script took Magic's netlist from ``signoff extract signoff/dac8.toml dac8_msb``, kept the devices whose drain or source is on the cell's X or Y (the 16 tile fingers, 4 cascode fingers and 2 switches of 2 fingers) and the coupling capacitors on the cell's nets, dropped the 9 bias devices and the capacitors on bias nets, renamed IREF to VBN and Magic's vbc to VBC, and put the few capacitors to VDD on VSS, since the cell has no VDD pin. The stand-in has 523 devices and no merge, and its binary cells, bias and drivers are the schematic's. At tt it took 1,766 timepoints and 16.8 s of analysis, beside four other runs.
 

@@ -1,7 +1,36 @@
 Crossings of dac8_msb
 =====================
 
-The specification signs dac8_msb off at five corners, but its ranges allow more combinations of process, supply and temperature than those five. Before we take the corners as closed, the plan ("Monotrim and dac8", Verification) asks for one run of the short benches at the crossings that the ranges allow, with the passive corners set against the transistor corners, and for the 40 mismatch samples at ff_cold, where the trim range is tightest. This page records that run for the cell bench, the switching bench and a full-scale headroom bench. Every crossing meets both rows of dac8_msb, and no row that holds at the sign-off corners misses at a crossing. The runs below were made on 2026-12-23 on the cell of the overdrive search, with two switches and the 0.4 um by 3.3 um unit. The runs of 2026-12-22 on the cell of the 0.3 V design, with its third switch, are in the history of this page.
+The specification signs dac8_msb off at five corners, but its ranges allow more combinations of process, supply and temperature than those five. Before we take the corners as closed, the plan ("Monotrim and dac8", Verification) asks for one run of the short benches at the crossings that the ranges allow, with the passive corners set against the transistor corners, and for the 40 mismatch samples at ff_cold, where the trim range is tightest. This page records that run for the cell bench, the switching bench and a full-scale headroom bench. Every crossing meets both rows of dac8_msb, and no row that holds at the sign-off corners misses at a crossing. The runs of the sections after the next were made on 2026-12-23 on the cell of the overdrive search, with two switches and the 0.4 um by 3.3 um unit, before the trim. The runs of 2026-12-22 on the cell of the 0.3 V design, with its third switch, are in the history of this page.
+
+After the trim
+--------------
+
+The cell then gained its trim and the sizing chose a 0.55 V cascode and switch on a 0.45 um diode, so the tables below no longer hold the signed-off cell. We ran the cell bench and the headroom bench again at all 13 corners, the cell bench over 40 samples at ff_cold, and the new trim bench at all 13 corners and over 40 samples at ff_cold, with the commands of "Runs" below and the same two for the bench ``trim`` on 2026-12-23, on the extracted cell and, for the headroom bench, on the schematic. The switching bench was not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Over 13 corners
+     - 40 samples at ff_cold
+   * - msb_unit_current
+     - 4.0109 uA to 4.0258 uA, highest at ss_hot_3v6
+     - 3.9415 uA to 4.1269 uA, sample 9 highest
+   * - msb_rout
+     - 521 MOhm at ss_hot to 3469 MOhm
+     - 
+   * - Least margin, from the headroom bench at trim code 15
+     - M2 0.102 V at ss_hot and ss_hot_bcs
+     - 
+   * - trim_half_range_lsb
+     - 0.624 LSB at ss_hot to 0.647 LSB
+     - 0.603 LSB to 0.678 LSB
+   * - trim_dnl_step
+     - -0.0065 to -0.0047
+     - -0.136 to 0.148
+
+Every crossing meets the rows of dac8_msb and the project's trim rows. The headroom bench agrees with the ``operating_points`` of ``design/dac8.json`` within 0.5 mV at every corner.
 
 Corners
 -------

@@ -1,12 +1,12 @@
 dac8
 ====
 
-dac8 is the whole 8-bit DAC: 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a reference cell of 16 units, the bias and a switch driver for every cell. The 255 units of 4 uA steer into OUTP and OUTN, each loaded with 500 ohm to VDD. ``templates/dac8.spice.j2`` builds ``netlist/dac8.spice`` from ``design/dac8.json`` alone, and ``make netlist`` writes it. The block is held on its schematic until the array layout exists, so its cell in ``signoff/dac8.toml`` has a schematic and an empty layout. Every cell has two switches, to OUTP and to OUTN, and one driver of six devices. Trim and the calibration engine come later, and the schematic has no trim ports yet.
+dac8 is the whole 8-bit DAC: 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a reference cell of 16 units, the bias and a switch driver for every cell. The 255 units of 4 uA steer into OUTP and OUTN, each loaded with 500 ohm to VDD. ``templates/dac8.spice.j2`` builds ``netlist/dac8.spice`` from ``design/dac8.json`` alone, and ``make netlist`` writes it. The block is held on its schematic until the array layout exists, so its cell in ``signoff/dac8.toml`` has a schematic and an empty layout. Every cell has two switches, to OUTP and to OUTN, and one driver of six devices. Every MSB cell carries its 4-bit trim, whose bits and complements are ports of the block. The calibration engine that will drive them comes later, and until then the benches hold every trim at code 8.
 
 Circuit
 -------
 
-The MSB cells and the reference cell are ``dac8_cell``, the cell of dac8_msb, and the bias is ``dac8_bias``, the bias of dac8_msb. Both subcircuits live in ``templates/dac8_parts.spice.j2``, which the dac8_msb template and the dac8 template include, so the signed-off cell and the block share one netlist of each. Every cell has the same two switches from its node Y, one to OUTP and one to OUTN. Calibration will measure a cell through OUTP while every other cell sits on OUTN ("Monotrim and dac8", Calibration), so no cell needs a third switch.
+The MSB cells are ``dac8_cell``, the cell of dac8_msb with its trim, and the bias is ``dac8_bias``, the bias of dac8_msb. The reference cell is ``dac8_reference``, the same cell without trim, since a reference with a tied trim code would sit half a step off and put about 0.02 LSB of INL at codes 15 and 240 into every sample. The cell and the bias live in ``templates/dac8_parts.spice.j2``, which the dac8_msb template and the dac8 template include, so the signed-off cell and the block share one netlist of each. Every cell has the same two switches from its node Y, one to OUTP and one to OUTN. Calibration will measure a cell through OUTP while every other cell sits on OUTN ("Monotrim and dac8", Calibration), so no cell needs a third switch.
 
 The reference cell always steers its current to REF. Its first switch goes to REF with its gate at VDD, and its second goes to OUTN with its gate at VSS, so its Y node carries the same switch load as an MSB cell's and REF carries the whole 64 uA (design review R3). Had both switches gone to OUTP and OUTN, REF would carry only leakage.
 
@@ -109,6 +109,14 @@ Ports
    * - t0 to t14, b0 to b3
      - input
      - switch lines, 1 steers the cell to OUTP
+   * - trim0[3:0] to trim14[3:0]
+     - input
+     - trim code of each MSB cell, 3.3 V levels, netlist nets trimK_0 to trimK_3
+   * - trimn0[3:0] to trimn14[3:0]
+     - input
+     - complements of the trim bits, netlist nets trimnK_0 to trimnK_3
+
+The calibration engine will drive each cell's trim as two 4-bit ports, its trim register's Q and QB, because d_cosim passes no port wider than 32 bits. With every trim at code 8, an MSB cell carries 16 units plus half a step (0.042 LSB) plus the offset of the window's middle, 0.048 LSB at tt.
 
 Static bench
 ------------
@@ -237,46 +245,56 @@ A move of the selected cell cost 66 to 79 accepted timepoints (74 at tt), and a 
 
 For example, code 37 is 32 + 4 + 1. Its lines are t0, t1, b2 and b0, so its rebuilt level is L(0) + (L(32) - L(0)) + (L(4) - L(0)) + (L(1) - L(0)).
 
-Results with the searched unit
-------------------------------
+Results with the searched unit and the trim
+-------------------------------------------
 
-The overdrive search of ``monotrim size`` ("dac8_msb", Sizing) changed every cell of dac8 to the 0.4 um by 3.3 um unit at 0.8 V, with narrower cascodes and switches. These figures come from ``signoff run signoff/dac8.toml`` under ``make signoff`` in the working tree of that change on 2026-12-23, on the schematic. The result sections below it hold the 0.3 V design and were not run again, except where they say so.
+The overdrive search of ``monotrim size`` ("dac8_msb", Sizing) changed every cell of dac8 to the 0.4 um by 3.3 um unit at 0.8 V, with narrower cascodes and switches, and the trim added 13 devices to every MSB cell. The first column comes from ``signoff run signoff/dac8.toml`` under ``make`` in the working tree of the trim on 2026-12-23, on the schematic of 448 devices with every trim at code 8. The second column is the searched unit before the trim, from the same command in the working tree of the search. The result sections below hold the 0.3 V design and were not run again, except where they say so.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Searched unit
+     - With trim
+     - Searched unit before trim
      - 0.3 V design
    * - supply_static
      - at most 1.4 mA at 3.3 V
+     - 1.1937 mA to 1.1956 mA
      - 1.1095 mA to 1.1111 mA
      - 1.1097 mA to 1.1105 mA
    * - inl_raw over 40 samples (stretch, a note)
      - at most 0.5 LSB
+     - 0.121 LSB to 0.358 LSB
      - 0.118 LSB to 0.392 LSB
      - 0.110 LSB to 0.387 LSB
    * - settle_fs
      - at most 25 ns
+     - 1.66 ns to 2.66 ns, ss_hot
      - 1.38 ns to 2.55 ns, ss_hot
      - up to 3.79 ns, fs
    * - settle_mid
      - at most 25 ns
      - 1.27 ns to 2.33 ns, ss_hot
+     - 1.27 ns to 2.33 ns, ss_hot
      - up to 2.56 ns, ss_hot
    * - supply_dynamic
      - at most 1.4 mA at 3.3 V
+     - 1.2010 mA to 1.2048 mA
      - 1.1168 mA to 1.1201 mA
      - up to 1.1213 mA
    * - glitch_mid (a note)
      - none
+     - 7.1 pVs to 16.7 pVs, ss_hot
      - 6.3 pVs to 15.7 pVs, ss_hot
      - up to 25.1 pVs, ss_hot
    * - array_rout
      - at least 82 MOhm
+     - 474 MOhm, b2 at ss_hot
      - 386 MOhm, b2 at ss_hot
      - 4665 MOhm, b0 at ff_cold
+
+The supply rose by about 85 uA with the trim. The trim diode draws 16 steps, and every MSB cell draws all 15 steps of its sources from VDD, through the push or through its VDD switches. The static run at tt took 2,240 timepoints and 17.9 s of analysis on 448 devices, against 7.7 s to 8.0 s for the 251 devices before the trim ("Simulation cost").
 
 The rebuild check now differs from the measured full scale by at most 0.0008 LSB over the 50 runs. The output resistance fell with the cascode's and the switches' gain, and the lowest cell is now the weight-4 cell b2 at ss_hot, whose cascode and switch are the smallest devices still at L = 0.5 um. Settling and glitch improved with the smaller switches, and we have not traced the glitch again. ``make mc`` has not been run on the new unit.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell of two switches, has the decoder with its Icarus and d_cosim tests, and holds the whole dac8 on its schematic with static, dynamic and output resistance benches and the 500-sample run of ``make mc``. Trim, calibration and the array layout are open in signoff/pending.
+dac8 is an 8-bit segmented current-steering DAC with 15 thermometer cells of 16 units, binary cells of 8, 4, 2 and 1 units, a 4 uA unit and 500 ohm loads to 3.3 V, with a calibrated 4-bit trim on every MSB cell. Today the repository signs off dac8_msb, the bias with one MSB cell of two switches, has the decoder with its Icarus and d_cosim tests, and holds the whole dac8 on its schematic with static, dynamic and output resistance benches and the 500-sample run of ``make mc``. dac8_msb and the schematic of dac8 carry the 4-bit trim of every MSB cell, which ``monotrim size`` sizes. Calibration and the array layout are open in signoff/pending.
 
 The "dac8 design review" read the plan, "Monotrim and dac8", for ordinary operation (O), limits and mode changes (L) and budgets (B). Its later sections read the landed dac8_msb as a circuit, as code and by runs at the crossings (C), and tried the next four work orders against signoff (W). A further section read the orders for the release 2 benches, the trim and the calibration (D), another the layout orders (E), and the last one the two-switch cell and calibration through the output (R). This page lists each finding with the test or run that shows its fix, or says that the part that will hold it is not built yet.
 
@@ -34,8 +34,8 @@ Plan
      - ``tests/test_rebuild.py``. The msb_width_cut fault is not built yet.
    * - O5, offset and reference error out of the budgets
      - minor
-     - Trim range and INL budget carry both.
-     - Not built yet (trim sizing).
+     - The trim window covers the cell's error against the reference plus the 200 nA offset, and half a step plus the offset must stay inside the error budget's residual after calibration.
+     - ``test_window_against_hand_calculation`` and ``test_offset_just_past_the_residual_refused`` in ``tests/test_trim_sizing.py``. The window asks 0.489 LSB, 0.05 LSB of it the offset, and half a step plus the offset comes to 0.092 LSB against 0.25 LSB ("dac8_msb", Trim window). The reference cell's share of the INL budget is not checked by the sizing yet.
    * - L1, CAL switch beside an output switch
      - serious
      - The CAL switch is gone. Calibration measures a cell through OUTP with every other cell on OUTN.
@@ -54,12 +54,12 @@ Plan
      - Not built yet (array layout).
    * - B1, narrow trim sources
      - minor
-     - Trim from unit-width fingers in series.
-     - Not built yet (trim bench).
+     - The trim devices are sized from simulation, not by their drawn share. The trim PMOS devices are scaled until the simulated mean step at tt is within 2 percent of its target and the push within 2 percent of 7.5 steps. (Unit-width fingers in series, the first fix, gave way to R1.)
+     - ``test_step_tolerance_each_side`` in ``tests/test_trim_sizing.py``. The trim bench holds every step between 0 and 2 mean steps at every corner and over 40 samples (rows trim_steps and trim_steps_mc), and ``tests/test_trim_bench.py`` holds the mean step against the hand sum of the four sources' currents at tt.
    * - B2, trim range sized at tt
      - minor
-     - Range sized at ff_cold.
-     - Not built yet (trim sizing). The ff_cold samples of dac8_msb are in ``doc/crossings.rst``.
+     - The threshold share of the cell's error is grown at the corner of least overdrive, from the unit's simulated 2 Id / gm at every corner, and the step at its weakest corner.
+     - ``test_lowest_overdrive_found_either_order`` in ``tests/test_trim_sizing.py``. The growth is 1.283 at ff_cold for the 0.8 V unit. The trim rows hold the half range at every corner and over 40 samples, and the 40 samples at ff_cold ran once ("dac8_msb", Trim results).
    * - B3, stretch sizing at the wrong yield
      - minor
      - Sized for 40 of 40 samples from brute force.
@@ -86,16 +86,16 @@ dac8_msb
      - ``tests/test_drivers.py``: every crossing at VDD - 0.25 V or above at five corners (lowest margin 0.132 V, at ff_cold), and the 0.3 ns offset fails at ss_hot.
    * - C2, trim of unit-length fingers
      - serious
-     - Long series fingers, about 11 devices a cell.
-     - Not built yet (trim).
+     - Long fingers at a low overdrive from a trim diode of their own (R1), 13 devices a cell.
+     - ``test_device_count_against_the_netlist`` in ``tests/test_search.py``, and ``doc/cost.rst``.
    * - C3, LSB cells heavy
      - minor
      - LSB cascode and switches scaled to their current.
      - ``test_cells_against_the_msb_cell_bench`` in ``tests/test_static_bench.py``: every cell within 0.0015 LSB of its weight at tt, held to 0.02 LSB.
    * - C4, XMR shifts the trim push
      - minor
-     - XMR cascoded from VBC.
-     - Not built yet (trim).
+     - XMR stays without a cascode. A cascode on VBC gave the bias loop a second operating point with no current, with VBC low and that cascode off. One tt sample of the static bench settled there with IREF at 14.3 V, in a run where some trim gates of the bench also floated. The trim diode's PMOS and the push both hang from XMR now, so its excess current scales the step and the push alike and does not move the window's middle.
+     - The trim_centre row at tt, and the sizing's runs, which put the push at 7.50 to 7.57 steps over all 13 corners ("dac8_msb", Trim devices).
    * - C5, rout reads a dead cell through its current
      - minor
      - None to the locked figure. The cell note says what it measures.
@@ -122,8 +122,8 @@ dac8_msb
      - Removed in the repairs of dac8_msb.
    * - C11, B2's overdrive ratio estimated
      - minor
-     - The plan uses the measured 0.87.
-     - Not built yet (trim sizing).
+     - The sizing measures the ratio itself, from the unit's 2 Id / gm in its runs at every corner.
+     - The ``trim.window.lowest_overdrive`` section of ``design/dac8.json``. For the 0.8 V unit the ratio is 0.78 at ff_cold (0.635 V against 0.815 V), not the 0.87 of the 0.3 V unit, so the threshold share grows by 1.283.
 
 Work orders
 -----------
@@ -196,10 +196,14 @@ Release 2 benches
      - serious
      - The sigma of inl_mid_lsb is held against the relation at code 128, and the distribution of inl_raw against the brute-force largest INL at the same unit sigma.
      - ``test_relation_against_hand_number`` and ``test_mid_sigma_is_held_against_the_relation_only`` in ``tests/test_mc.py``. The run of ``make mc MC_WORKERS=6`` on 2026-12-23 ("dac8", Monte Carlo over 500 samples) gave a ratio of 0.974 for the mid-code sigma, and 0.990, 1.017 and 1.003 for the mean, 95th percentile and share within 0.5 LSB of inl_raw.
+   * - D3, trim range rows over samples could not hold
+     - serious
+     - The rows hold the half range against the asked range with the centre allowance at every corner and over 40 samples, and the window's middle against 16 units at tt only.
+     - The trim rows in ``signoff/dac8.toml``, whose limits ``tests/test_trim_rows.py`` holds equal to the ``trim.rows`` of the design file.
    * - D5, the overdrive search could draw devices outside the model
      - serious
      - Every device that follows from a candidate is held inside the model, the unit's 25 percent cut included. Binary cascodes and switches under 0.3 um are drawn 0.3 um wide and longer at the same W/L. The search counts the merged devices of dac8 and refuses more than 500.
-     - ``test_binary_width_floor_each_side``, ``test_unit_length_bound_each_side``, ``test_device_budget_each_side`` and ``test_device_count_against_the_netlist`` in ``tests/test_search.py``. The chosen design scales the weight-1 switch to 0.3 um by 1.5 um and counts 397 devices with the projected trim ("dac8_msb", Sizing).
+     - ``test_binary_width_floor_each_side``, ``test_unit_length_bound_each_side``, ``test_device_budget_each_side`` and ``test_device_count_against_the_netlist`` in ``tests/test_search.py``. The chosen design scales the weight-1 switch to 0.3 um by 1.27 um and counts 397 devices with its trim ("dac8_msb", Sizing).
 
 Layout orders
 -------------
@@ -230,8 +234,8 @@ Two-switch cell and calibration through the output
      - Shown by
    * - R1, trim over its device budget
      - serious
-     - Trim sources on a trim diode of their own at a low overdrive.
-     - Not built yet (trim).
+     - Trim sources on a trim diode of their own at a low overdrive. The 1-step source is one 1.06 um by 10 um finger and the larger steps are 2, 4 and 8 copies, so a cell's trim is 13 devices.
+     - ``test_device_count_against_the_netlist`` in ``tests/test_search.py`` counts 397 merged devices for dac8 with its trim and 200 without, against the budget of 500. The trim diode's mismatch is one of the three terms that scale the window (``test_window_against_hand_calculation``).
    * - R2, run-time estimate on an untested setting
      - serious
      - The static bench's setting is chosen by runs at every corner against operating points, and held on a stand-in of the extracted block.

@@ -1,4 +1,4 @@
-"""Layout of dac8_msb: the bias and one MSB cell, its four tiles side by side under the switch row."""
+"""Layout of dac8_msb: the bias and one MSB cell, its four tiles under the switch row and its trim rows above."""
 
 import json
 import math
@@ -22,6 +22,8 @@ INSTANCES = {
     "XMP1": "bias_pmos",
     "XMP2": "bias_pmos",
     "XMD": "cascode_diode",
+    "XMPT": "trim_bias_pmos",
+    "XMTD": "trim_diode",
     "XM1A": "tile",
     "XM1B": "tile",
     "XM1C": "tile",
@@ -29,7 +31,28 @@ INSTANCES = {
     "XM2": "cascode",
     "XSP": "switch",
     "XSN": "switch",
+    "XMT1": "trim_source_1",
+    "XMT2": "trim_source_2",
+    "XMT4": "trim_source_4",
+    "XMT8": "trim_source_8",
+    "XSX1": "trim_switch",
+    "XSV1": "trim_switch",
+    "XSX2": "trim_switch",
+    "XSV2": "trim_switch",
+    "XSX4": "trim_switch",
+    "XSV4": "trim_switch",
+    "XSX8": "trim_switch",
+    "XSV8": "trim_switch",
+    "XMTP": "trim_push",
 }
+
+# trim bits: the source, its switch into X, its switch to VDD, and their gates
+TRIM_BITS = [
+    ("XMT1", "XSX1", "XSV1", "TRIM0", "TRIMN0"),
+    ("XMT2", "XSX2", "XSV2", "TRIM1", "TRIMN1"),
+    ("XMT4", "XSX4", "XSV4", "TRIM2", "TRIMN2"),
+    ("XMT8", "XSX8", "XSV8", "TRIM3", "TRIMN3"),
+]
 
 # where each device of the switch and bias rows carries its sources and drains
 BANDS = {
@@ -40,6 +63,9 @@ BANDS = {
     "XSP": ("bottom", "top"),
     "XSN": ("bottom", "top"),
 }
+# A trim pair's T strips face each other: the switch into X has X on its left, the one to VDD has VDD on its right.
+BANDS.update({bit[1]: ("bottom", "top") for bit in TRIM_BITS})
+BANDS.update({bit[2]: ("top", "bottom") for bit in TRIM_BITS})
 
 MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "nmosHV": "nmosHV", "pmosHV": "pmosHV"}
 
@@ -52,8 +78,19 @@ GATE_TAP = 0.8
 IREF_INSET = 0.35
 DEVICE_GAP = 1.6
 WELL_EDGE = 0.7
+# labels above the last trim bar, the ring above the labels
+LABEL_RISE = 0.6
 # NWell to the switch row: the NMOS thick oxide's 0.4 um over Activ and the 0.86 um TGO.e space
 WELL_GAP = 1.3
+NTAP = 1.0
+# trim switches, Activ to Activ
+SWITCH_GAP = 0.6
+# trim rows: Activ from the ring's inner edges, the VBT strap, two devices in a row, the bars of two pairs
+TRIM_LEFT = 1.5
+TRIM_RIGHT = 1.2
+TRIM_STRAP = 0.6
+TRIM_GAP = 0.6
+TRIM_BAR_SPACE = 0.3
 
 
 def load_devices(path):
@@ -120,6 +157,47 @@ def diode(drawing, mos):
     drawing.box("Metal1", bar.left, bar.bottom, strip.right, bar.top)
 
 
+# trim rows
+
+TrimPart = namedtuple("TrimPart", "name device left")
+
+
+def trim_rows(devices, left, right):
+    """Each trim source in a row of its own, largest at the bottom and flush right, and the trim
+    diode cut into parts that fill the rows from the left, with rows of their own for the rest."""
+    trim_diode = devices["XMTD"]
+    finger = trim_diode.width / trim_diode.finger_count
+    sources = sorted((bit[0] for bit in TRIM_BITS), key=lambda name: -devices[name].finger_count)
+    for name in sources:
+        device = devices[name]
+        if abs(device.width / device.finger_count - finger) > 1e-6 or device.length != trim_diode.length:
+            raise ValueError(f"{name} has fingers of {device.width / device.finger_count:g} by {device.length:g} um "
+                             f"and XMTD of {finger:g} by {trim_diode.length:g} um; the trim rows need one finger")
+    pitch = sg13.finger_pitch(trim_diode.length)
+    ends = sg13.active_width(trim_diode.length, 0)
+
+    def part(count, x):
+        return TrimPart("XMTD", Device(trim_diode.model, sg13.snap(finger * count), trim_diode.length, count), x)
+
+    rows, left_over = [], trim_diode.finger_count
+    for name in sources:
+        width = sg13.active_width(devices[name].length, devices[name].finger_count)
+        room = right - left - width - TRIM_GAP - ends
+        count = min(left_over, max(0, int(room / pitch + 1e-6)))
+        row = [TrimPart(name, devices[name], sg13.snap(right - width))]
+        if count:
+            row.insert(0, part(count, left))
+            left_over -= count
+        rows.append(row)
+    while left_over:
+        count = min(left_over, int((right - left - ends) / pitch + 1e-6))
+        if count < 1:
+            raise ValueError(f"a trim diode finger of {trim_diode.length:g} um does not fit between x = {left:g} and {right:g} um")
+        rows.append([part(count, left)])
+        left_over -= count
+    return rows, finger
+
+
 # cell
 
 def build(devices):
@@ -130,9 +208,11 @@ def build(devices):
     finger_tile = tile.width / tile.finger_count
     row = ["XM2", "XSP", "XSN"]
     bias_row = ["XMR", "XMD", "XMBC"]
+    pmos_row = ["XMP1", "XMP2", "XMPT", "XMTP"]
+    trim_switches = [name for bit in reversed(TRIM_BITS) for name in bit[1:3]]
     finger = {name: devices[name].width / devices[name].finger_count for name in devices}
-    gate_top = max([finger[name] + sg13.CARRY for name in row + bias_row] +
-                   [finger[name] + sg13.GATE_END + sg13.GATE_BAR / 2 for name in ["XMP1", "XMP2"]])
+    gate_top = max([finger[name] + sg13.CARRY for name in row + bias_row + trim_switches] +
+                   [finger[name] + sg13.GATE_END + sg13.GATE_BAR / 2 for name in pmos_row])
 
     # heights
     # Bands keep GATE_REACH from the via pads on the X and IREF tracks as they do from a gate bar.
@@ -143,8 +223,6 @@ def build(devices):
     y_switch = y_iref + sg13.GATE_REACH + sg13.BAND_GAP + sg13.BAND
     y_vbc = y_switch + gate_top + 0.85
     y_vbp = y_vbc + TRACK_PITCH
-    y_label = y_vbp + 1.0
-    y_top = y_label + 0.8 + RING
 
     # ring, left edge
     x_ring = 0.0
@@ -182,23 +260,55 @@ def build(devices):
         cursor = mos[name].active.right + DEVICE_GAP + GATE_TAP + 0.6
     mos.update(bias)
 
-    # pmos block, right of the switch row above the tiles
-    pmos = devices["XMP1"]
-    finger_p = pmos.width / pmos.finger_count
+    # pmos block, right of the switch row above the tiles; a second ntap before XMPT keeps XMTP within LU.a
+    finger_p = max(finger[name] for name in pmos_row)
     well_left = sg13.snap(mos["XSN"].active.right + WELL_GAP)
     x_ntap = well_left + WELL_EDGE
-    x_mp1 = x_ntap + 1.0 + 1.0
-    x_mp2 = x_mp1 + sg13.active_width(pmos.length, pmos.finger_count) + GATE_TAP + DEVICE_GAP
-    well_right = x_mp2 + sg13.active_width(devices["XMP2"].length, devices["XMP2"].finger_count) + WELL_EDGE
+    x_pmos = {}
+    gap = GATE_TAP + DEVICE_GAP
+    cursor = x_ntap + NTAP + 1.0
+    for name in pmos_row:
+        if name == "XMPT":
+            x_ntap_middle = cursor - gap + 1.0
+            cursor = x_ntap_middle + NTAP + 1.0
+        x_pmos[name] = cursor
+        cursor += sg13.active_width(devices[name].length, devices[name].finger_count) + gap
+    well_right = x_pmos["XMTP"] + sg13.active_width(devices["XMTP"].length, devices["XMTP"].finger_count) + WELL_EDGE
     well = (well_left, y_switch - WELL_EDGE, well_right, y_switch + finger_p + 0.46 + WELL_EDGE)
-    x_right = max(x_tiles + 5 * pitch_x + MARGIN, well_right + MARGIN)
+
+    # trim switches right of the well, in pairs on a shared T band
+    cursor = well_right + WELL_GAP
+    for name in trim_switches:
+        mos[name] = place_carried(drawing, devices[name], cursor, y_switch, *BANDS[name])
+        cursor = mos[name].active.right + SWITCH_GAP
+    trim_left = x_inner + TRIM_LEFT
+    widest = max(sg13.active_width(devices[bit[0]].length, devices[bit[0]].finger_count) for bit in TRIM_BITS)
+    x_right = max(x_tiles + 5 * pitch_x + MARGIN, well_right + MARGIN, mos[trim_switches[-1]].active.right + MARGIN,
+                  trim_left + widest + TRIM_RIGHT)
+    x_right = sg13.snap(x_right)
+    x_outer = x_right + RING
+
+    # trim rows above the bias tracks, in pairs on a shared VSS band, bars facing outwards
+    plan, finger_trim = trim_rows(devices, trim_left, x_right - TRIM_RIGHT)
+    bars, actives = [], []
+    for index in range(len(plan)):
+        if index % 2 == 0:
+            bar = y_vbp + TRACK_PITCH if index == 0 else bars[-1] + sg13.GATE_BAR + TRIM_BAR_SPACE
+            actives.append(sg13.snap(bar + sg13.CARRY))
+        else:
+            actives.append(sg13.snap(actives[-1] + finger_trim + 2 * sg13.BAND_GAP + sg13.BAND))
+            bar = actives[-1] + finger_trim + sg13.CARRY
+        bars.append(sg13.snap(bar))
+    y_label = bars[-1] + LABEL_RISE
+    y_top = y_label + LABEL_RISE + RING
 
     # ring, thick oxide of the nmos around the well
-    x_outer = x_right + RING
     drawing.ptap_ring(x_ring, 0.0, x_outer, y_top, RING)
     oxide_space = WELL_GAP - 0.4
     drawing.thick_oxide(x_inner + 0.4, RING + 0.4, x_right - 0.4, well[1] - oxide_space)
     drawing.thick_oxide(x_inner + 0.4, RING + 0.4, well_left - oxide_space, y_top - RING - 0.4)
+    drawing.thick_oxide(well_right + oxide_space, RING + 0.4, x_right - 0.4, y_top - RING - 0.4)
+    drawing.thick_oxide(x_inner + 0.4, well[3] + oxide_space, x_right - 0.4, y_top - RING - 0.4)
     drawing.label("Metal1", "VSS", x_ring + RING / 2, y_top / 2)
 
     # tile sources to the ring on both sides
@@ -279,10 +389,11 @@ def build(devices):
     drawing.via(x_ring + RING / 2, y_vss, "Metal1", "Metal2")
 
     # VBP: XMR drain up to its track
+    x_vbp_from = xmr.drains[0].center().x
     y_vbp_from = sum(xmr.bands["top"]) / 2
-    drawing.via(xmr.drains[0].center().x, y_vbp_from, "Metal2", "Metal3")
-    router.riser(xmr.drains[0].center().x, y_vbp_from, y_vbp)
-    drawing.via(xmr.drains[0].center().x, y_vbp, "Metal2", "Metal3")
+    drawing.via(x_vbp_from, y_vbp_from, "Metal2", "Metal3")
+    router.riser(x_vbp_from, y_vbp_from, y_vbp)
+    drawing.via(x_vbp_from, y_vbp, "Metal2", "Metal3")
 
     # VBC: XMD diode and XMBC gate up to the track
     drawing.gate_contact(xmd, "top")
@@ -291,33 +402,110 @@ def build(devices):
     xmbc_gate = drawing.gate_contact(xmbc, "top", span=(xmbc.fingers[0].left - GATE_TAP, xmbc.fingers[-1].right))
     router.drop(gate_tap_x(xmbc), xmbc_gate.center().y, y_vbc)
 
-    # pmos mirror in its well
-    xmp1 = place(drawing, devices["XMP1"], x_mp1, y_switch)
-    xmp2 = place(drawing, devices["XMP2"], x_mp2, y_switch)
+    # pmos mirror, trim bias and push in their well
+    pmos = {name: place(drawing, devices[name], x_pmos[name], y_switch) for name in pmos_row}
+    xmp1, xmp2, xmpt, xmtp = (pmos[name] for name in pmos_row)
     drawing.nwell(*well)
     drawing.thick_oxide(*well)
-    drawing.ntap(x_ntap, y_switch, 1.0, finger_p)
     y_vdd = y_switch + 0.5
-    for strip in (xmp1.sources[0], xmp2.sources[0]):
-        drawing.strip_vias(strip, y_vdd - 0.3, y_vdd + 0.3)
-    drawing.via(x_ntap + 0.5, y_vdd, "Metal1", "Metal2")
-    router.track(y_vdd, x_ntap + 0.5, xmp2.sources[0].center().x)
+    for x_tap in (x_ntap, x_ntap_middle):
+        drawing.ntap(x_tap, y_switch, NTAP, finger_p)
+        drawing.via(x_tap + NTAP / 2, y_vdd, "Metal1", "Metal2")
+    for device in pmos.values():
+        drawing.strip_vias(device.sources[0], y_vdd - 0.3, y_vdd + 0.3)
+    router.track(y_vdd, x_ntap + NTAP / 2, xmtp.sources[0].center().x)
     drawing.label("Metal2", "VDD", x_ntap + 0.5, y_vdd)
 
     drawing.gate_contact(xmp1, "top")
     diode(drawing, xmp1)
     router.drop(xmp1.drains[0].center().x, xmp1.gate.center().y, y_vbp)
-    xmp2_gate = drawing.gate_contact(xmp2, "top", span=(xmp2.fingers[0].left - GATE_TAP, xmp2.fingers[-1].right))
-    router.drop(gate_tap_x(xmp2), xmp2_gate.center().y, y_vbp)
-    top = y_switch + finger_p
+    for device in (xmp2, xmpt, xmtp):
+        bar = drawing.gate_contact(device, "top", span=(device.fingers[0].left - GATE_TAP, device.fingers[-1].right))
+        router.drop(gate_tap_x(device), bar.center().y, y_vbp)
+    top = y_switch + finger["XMP2"]
     drawing.strip_vias(xmp2.drains[0], top - 0.8, top - 0.2, top="Metal3")
     router.riser(xmp2.drains[0].center().x, top - 0.5, y_vbc)
     drawing.via(xmp2.drains[0].center().x, y_vbc, "Metal2", "Metal3")
 
     ends = [xmd.drains[0].center().x, gate_tap_x(xmbc), x_vbc, xmp2.drains[0].center().x]
     router.track(y_vbc, min(ends), max(ends))
-    ends = [xmr.drains[0].center().x, xmp1.drains[0].center().x, gate_tap_x(xmp2)]
+    ends = [x_vbp_from, xmp1.drains[0].center().x] + [gate_tap_x(device) for device in (xmp2, xmpt, xmtp)]
     router.track(y_vbp, min(ends), max(ends))
+
+    # X from the push: drain down to the X track, above the VDD track
+    x_push = xmtp.drains[0].center().x
+    top = y_switch + finger["XMTP"]
+    drawing.strip_vias(xmtp.drains[0], y_vdd + 0.45, top - 0.2, top="Metal3")
+    router.riser(x_push, (y_vdd + 0.45 + top - 0.2) / 2, y_x)
+    drawing.via(x_push, y_x, "Metal2", "Metal3")
+
+    # trim switches: T on the shared band above, X and VDD down to their tracks, gates up to the labels
+    x_steer, x_supply = [], []
+    for source, into, away, control, complement in TRIM_BITS:
+        steer, supply = mos[into], mos[away]
+        y_band = steer.bands["top"]
+        drawing.box("Metal2", steer.strips[-1].left - 0.1, y_band[0], supply.strips[0].right + 0.1, y_band[1])
+        y_drain = sum(steer.bands["bottom"]) / 2
+        x_steer.append(steer.strips[0].center().x)
+        x_supply.append(supply.strips[-1].center().x)
+        router.drop(x_steer[-1], y_drain, y_x, bottom="Metal2")
+        router.drop(x_supply[-1], y_drain, y_iref, bottom="Metal2")
+        for switch, label in ((steer, control), (supply, complement)):
+            bar = drawing.gate_contact(switch, "top")
+            x_gate = sg13.snap(bar.center().x)
+            drawing.via(x_gate, bar.center().y, "Metal1", "Metal3")
+            router.riser(x_gate, bar.center().y, y_label)
+            drawing.label("Metal3", label, x_gate, y_label)
+    ends = drain_xs + [x_push] + x_steer
+    router.track(y_x, min(ends), max(ends))
+    router.drop(x_ntap_middle + NTAP / 2, y_vdd, y_iref)
+    router.track(y_iref, x_ntap_middle + NTAP / 2, max(x_supply))
+
+    # trim rows: sources to the shared VSS band, a trim source's drains on a band as long as the device,
+    # the diode's drains straight to its bar
+    x_strap = x_inner + TRIM_STRAP
+    trim = {}
+    for index, parts in enumerate(plan):
+        bar_side, vss_side = ("bottom", "top") if index % 2 == 0 else ("top", "bottom")
+        for part in parts:
+            is_diode = part.name == "XMTD"
+            device = place_carried(drawing, part.device, part.left, actives[index], vss_side, None if is_diode else bar_side)
+            bar = drawing.gate_contact(device, bar_side, span=(x_strap - TRACK / 2, device.fingers[-1].right))
+            if is_diode:
+                for strip in device.drains:
+                    if bar_side == "bottom":
+                        drawing.box("Metal1", strip.left, bar.bottom, strip.right, strip.bottom)
+                    else:
+                        drawing.box("Metal1", strip.left, strip.top, strip.right, bar.top)
+            else:
+                y1, y2 = device.bands[bar_side]
+                drawing.box("Metal2", device.strips[0].left - 0.1, y1, device.strips[-1].right + 0.1, y2)
+                trim[part.name] = (device, bar_side)
+        if index % 2 == 0:
+            y1, y2 = device.bands[vss_side]
+            drawing.box("Metal2", x_ring + 0.1, y1, x_outer - 0.1, y2)
+            for x_via in (x_ring + RING / 2, x_outer - RING / 2):
+                drawing.via(x_via, (y1 + y2) / 2, "Metal1", "Metal2")
+    drawing.wire("Metal1", x_strap, bars[0], x_strap, bars[-1], TRACK)
+
+    # T: each pair's source band up to its trim source's drain band
+    for source, into, away, _, _ in TRIM_BITS:
+        x_t = sg13.snap((mos[into].active.right + mos[away].active.left) / 2)
+        target, side = trim[source]
+        if not target.strips[0].left < x_t < target.strips[-1].right:
+            raise ValueError(f"the {source} riser at x = {x_t:g} um misses its drain band")
+        y_from = sum(mos[into].bands["top"]) / 2
+        y_to = sum(target.bands[side]) / 2
+        drawing.via(x_t, y_from, "Metal2", "Metal3")
+        router.riser(x_t, y_from, y_to)
+        drawing.via(x_t, y_to, "Metal2", "Metal3")
+
+    # VBT: trim bias drain up to the first bar
+    x_vbt = xmpt.drains[0].center().x
+    top = y_switch + finger["XMPT"]
+    drawing.strip_vias(xmpt.drains[0], top - 0.8, top - 0.2, top="Metal3")
+    router.riser(x_vbt, top - 0.5, bars[0])
+    drawing.via(x_vbt, bars[0], "Metal1", "Metal3")
 
     return drawing
 

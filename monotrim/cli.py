@@ -27,6 +27,9 @@ def size(arguments: argparse.Namespace) -> int:
           f"diode {chosen['diode_w_um']}/{design['search']['diode_l_um']} um, worst margin {chosen['worst']}")
     for step in design["search"]["one_step_higher"]:
         print(f"  {step['overdrive']} at {step['tried_v']} V: {step['found']}")
+    window, counts = design["trim"]["window"], design["device_budget"]
+    print(f"trim: step {window['step_ua']} uA ({window['step_lsb']} LSB), half range {window['half_range_lsb']} LSB "
+          f"for {window['required_lsb']} LSB asked, {counts['total']} merged devices of {counts['budget']}")
     print(f"wrote {arguments.output}: unit {design['devices']['unit']['w_um']}/{design['devices']['unit']['l_um']} um, "
           f"sigma {design['unit']['sigma_pct']} percent, cell gate area {chosen['cell_area_um2']} um2")
     return 0

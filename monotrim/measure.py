@@ -503,6 +503,119 @@ def rout_figures(stem, thermometer_bits=4, binary_bits=4):
     return {**{f"rout_{name}_mohm": figure for name, figure in figures.items()}, "rout_unit_mohm": value}, cell
 
 
+# trim window
+TRIM_BITS = 4
+TRIM_LEAST_TOGGLES = 40
+TRIM_TRACE = "i(voutp)"
+# Each level is read this long before the next code's bridge edges start.
+TRIM_SAMPLE_LEAD = 1e-9
+
+
+def trim_schedule(bits=TRIM_BITS):
+    """Trim codes of the bench, from 0 up to full scale and back down to 0, one slot each."""
+    top = 2 ** bits - 1
+    return [*range(top + 1), *range(top - 1, -1, -1)]
+
+
+def read_trim_codes(path, bits=TRIM_BITS):
+    """Times and trim codes of a d_source file that holds the bits highest first, then their complements."""
+    times, words = read_codes(path, 2 * bits)
+    mask = 2 ** bits - 1
+    codes = []
+    for time, word in zip(times, words):
+        code, complement = word >> bits, word & mask
+        if complement != mask ^ code:
+            raise MeasureError(f"{path}: at {time:g} s the complements {complement:0{bits}b} "
+                               f"do not match the bits {code:0{bits}b}")
+        codes.append(code)
+    return times, codes
+
+
+def toggles(codes):
+    """Trim bits that change from each code to the next, a bit and its complement counting once."""
+    return sum(bin(old ^ new).count("1") for old, new in zip(codes, codes[1:]))
+
+
+def checked_trim_schedule(codes, codes_file, bits=TRIM_BITS):
+    expected = trim_schedule(bits)
+    if len(codes) != len(expected):
+        raise MeasureError(f"{codes_file} holds {len(codes)} slots, the trim bench steps {len(expected)}")
+    count = toggles(codes)
+    if count < TRIM_LEAST_TOGGLES:
+        raise MeasureError(f"{codes_file} gives {count} bit toggles, fewer than the {TRIM_LEAST_TOGGLES} "
+                           f"that the bench must show")
+    if codes != expected:
+        slot = next(index for index, (code, want) in enumerate(zip(codes, expected)) if code != want)
+        raise MeasureError(f"{codes_file} holds code {codes[slot]} in slot {slot}, where the steps "
+                           f"up to {2 ** bits - 1} and back down put {expected[slot]}")
+    return count
+
+
+def design_units(design):
+    """The unit current in A and the units of an MSB cell, from the design file."""
+    data = files.read_json(design, "design file", MeasureError)
+    try:
+        unit = float(data["dac"]["unit_current_ua"]) * 1e-6
+        cell_units = float(data["derived"]["msb_cell_units"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{design}: no usable dac.unit_current_ua and derived.msb_cell_units ({error!r})") from None
+    if not (math.isfinite(unit) and unit > 0 and math.isfinite(cell_units) and cell_units > 0):
+        raise MeasureError(f"{design}: unit current {unit:g} A and {cell_units:g} units a cell are not both positive")
+    return unit, cell_units
+
+
+def trim_window(levels, unit_a, cell_units, bits=TRIM_BITS):
+    """Figures of the window from the cell current of every slot of trim_schedule, in A.
+
+    The step farthest from the mean is picked over the way up, and its ratio to the mean step
+    minus 1 is returned with the code that it steps into.
+    """
+    levels = np.asarray(levels, dtype=float)
+    top = 2 ** bits - 1
+    if levels.shape != (2 * top + 1,) or not np.all(np.isfinite(levels)):
+        raise MeasureError(f"the trim window needs {2 * top + 1} finite levels, not {levels.size}")
+    up, down = levels[:top + 1], levels[top:][::-1]
+    span = up[top] - up[0]
+    if not span > 0:
+        raise MeasureError(f"the window does not open: code {top} carries {up[top]:.6g} A "
+                           f"against {up[0]:.6g} A at code 0")
+
+    mean_step = span / top
+    code, deviation = worst(np.diff(up) / mean_step - 1, first_code=1)
+    figures = {
+        "trim_step_ua": 1e6 * mean_step,
+        "trim_half_range_lsb": span / 2 / unit_a,
+        "trim_centre_lsb": ((up[top] + up[0]) / 2 - cell_units * unit_a) / unit_a,
+        "trim_dnl_step": deviation,
+        "trim_repeat_lsb": float(np.max(np.abs(up[:top] - down[:top]))) / unit_a,
+    }
+    return figures, code
+
+
+def trim_figures(raw, codes_file, design, bits=TRIM_BITS):
+    """The window's figures and the run's cost a toggle, with the code whose step is farthest from the mean."""
+    if "SIGNOFF_DIR" not in os.environ:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    unit, cell_units = design_units(design)
+    times, codes = read_trim_codes(codes_file, bits)
+    count = checked_trim_schedule(codes, codes_file, bits)
+
+    # A run that stopped early ends before its last slot does.
+    traces = read_traces(Path(os.environ["SIGNOFF_DIR"]) / raw, ["time", TRIM_TRACE])
+    time, current = traces["time"], traces[TRIM_TRACE]
+    slot = times[1] - times[0]
+    end = times[-1] + slot
+    if time[-1] < end - GRID_TOLERANCE * slot:
+        raise MeasureError(f"{raw} ends at {time[-1]:g} s, before the end of the last slot at {end:g} s, "
+                           f"so the run stopped early")
+
+    levels = sample(time, current, times + slot - TRIM_SAMPLE_LEAD)
+    figures, code = trim_window(levels, unit, cell_units, bits)
+    figures["trim_toggles"] = count
+    figures["trim_points_per_toggle"] = int(np.count_nonzero(time >= times[1])) / count
+    return figures, code
+
+
 # command
 def parser():
     top = argparse.ArgumentParser(prog="python -m monotrim.measure", description=__doc__)
@@ -525,6 +638,11 @@ def parser():
 
     rout = commands.add_parser("rout", help="output resistance of every cell and the lowest")
     rout.add_argument("--stem", required=True, help="raw files STEM_CELL.raw, relative to $SIGNOFF_DIR")
+
+    trim = commands.add_parser("trim", help="trim window, steps and repeatability of one MSB cell")
+    trim.add_argument("--raw", required=True, help="ngspice raw file, relative to $SIGNOFF_DIR")
+    trim.add_argument("--codes", required=True, help="d_source file of the trim bits and their complements")
+    trim.add_argument("--design", required=True, help="design file with the unit current and the units of a cell")
     return top
 
 
@@ -544,6 +662,9 @@ def main(argv=None):
         elif arguments.command == "rout":
             figures, cell = rout_figures(arguments.stem)
             print(f"rout_unit_mohm is the figure of cell {cell}")
+        elif arguments.command == "trim":
+            figures, code = trim_figures(arguments.raw, arguments.codes, arguments.design)
+            print(f"trim_dnl_step is the step into code {code}")
         else:
             raise MeasureError(f"no command {arguments.command}")
     except (MeasureError, SpiceError) as error:

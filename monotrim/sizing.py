@@ -3,6 +3,7 @@
 import json
 import math
 import re
+from statistics import NormalDist
 from pathlib import Path
 from typing import NamedTuple
 
@@ -43,6 +44,19 @@ BIAS_DEVICES = 6
 CELL_DEVICES = 4
 DRIVER_DEVICES = 6
 
+# Trim of an MSB cell as templates/dac8_parts.spice.j2 draws it: sources of 1, 2, 4 and 8 steps, each
+# with two steering switches, and a push of 7.5 steps; the trim bias is a PMOS and a diode.
+TRIM_BITS = 4
+TRIM_STEPS = tuple(2 ** bit for bit in range(TRIM_BITS))
+TRIM_PUSH_STEPS = (2 ** TRIM_BITS - 1) / 2
+TRIM_DIODE_FINGERS = 16
+TRIM_CELL_DEVICES = TRIM_BITS * 3 + 1
+TRIM_BIAS_DEVICES = 2
+TRIM_ROUNDS = 8
+# rounds of the step against the corner spread that it sets
+TRIM_CORNER_ROUNDS = 4
+TRIM_CORNER_SETTLED = 0.002
+
 # Project root, for the limits file the sizing input names
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -58,7 +72,8 @@ INPUT_KEYS = {
     "cascode": ("l_um", "fingers"),
     "switch": ("l_um", "fingers"),
     "bias": ("pmos_w_um", "pmos_l_um", "diode_l_um"),
-    "trim": ("step_units", "overdrive_v", "devices_per_cell", "bias_devices"),
+    "trim": ("overdrive_v", "length_um", "switch_w_um", "switch_l_um", "comparator_offset_na",
+             "calibration_residual_lsb", "samples", "all_pass_probability", "step_tolerance", "centre_steps"),
     "driver": ("l_um", "inverter_pmos_w_um", "inverter_nmos_w_um", "pull_up_w_um", "pull_down_w_um", "pull_down_l_um"),
     "mismatch": ("fit",),
     "signoff": ("limits", "crossings"),
@@ -513,23 +528,52 @@ def cell_area(devices, numbers):
     return numbers["cell_tiles"] * area("tile") + area("cascode") + 2 * area("switch")
 
 
-# trim and device budget
-def trim_projection(inputs, curves):
-    """The one-step trim finger at the trim diode's overdrive, one finger at the longest reference length.
+# trim devices and device budget
+def trim_ports(code):
+    """dac8_msb's TRIM0 to TRIM3 and TRIMN0 to TRIMN3 for a trim code, as nets of the stack decks."""
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise SizingError(f"trim code {code} is outside 0 to {2 ** TRIM_BITS - 1}")
+    bits = [(code >> bit) & 1 for bit in range(TRIM_BITS)]
+    return " ".join(["VDD" if bit else "0" for bit in bits] + ["0" if bit else "VDD" for bit in bits])
 
-    The trim is sized from simulation once it is drawn. Until then this holds its finger inside the
-    model and its count against the budget.
-    """
+
+def trim_finger_um(inputs, curves, step_ua):
+    """Width of the one-step finger at the trim diode's overdrive and the trim length."""
     trim = inputs["trim"]
-    current = trim["step_units"] * inputs["dac"]["unit_current_ua"] * 1e-6
-    length = max(curves)
-    width = to_fine_grid(current / density_at(curves, length, trim["overdrive_v"]))
-    return {"step_ua": round(current * 1e6, 4), "overdrive_v": trim["overdrive_v"],
-            "finger": device("sg13_hv_nmos", width, length, 1, "one-step trim finger"),
-            "devices_per_cell": trim["devices_per_cell"], "bias_devices": trim["bias_devices"]}
+    if trim["length_um"] not in curves:
+        raise SizingError(f"trim length must be among the reference lengths {REFERENCE_LENGTHS_UM}")
+    width = to_fine_grid(step_ua * 1e-6 / density_at(curves, trim["length_um"], trim["overdrive_v"]))
+    check_finger(width, trim["length_um"], f"one-step trim finger for {step_ua:.4g} uA")
+    return width
 
 
-def device_budget(numbers, trim):
+def trim_parts(inputs, finger_w_um, bias_pmos_w_um, push_w_um):
+    """Trim sources, diode, switches, the PMOS that feeds the diode and the push."""
+    trim, bias = inputs["trim"], inputs["bias"]
+    nmos, pmos, length = "sg13_hv_nmos", "sg13_hv_pmos", trim["length_um"]
+    parts = {f"trim_source_{steps}": device(nmos, finger_w_um, length, steps, f"{steps}-step trim source")
+             for steps in TRIM_STEPS}
+    parts["trim_diode"] = device(nmos, finger_w_um, length, TRIM_DIODE_FINGERS, "trim diode")
+    parts["trim_switch"] = device(nmos, trim["switch_w_um"], trim["switch_l_um"], 1, "trim switch")
+    parts["trim_bias_pmos"] = device(pmos, bias_pmos_w_um, bias["pmos_l_um"], 1, "trim bias pmos")
+    parts["trim_push"] = device(pmos, push_w_um, bias["pmos_l_um"], 1, "trim push")
+    return parts
+
+
+def trim_scaled(inputs, curves, step_ua):
+    """Trim parts for a step, the PMOS widths scaled from the bias PMOS by their share of the unit."""
+    unit_ua, pmos_w = inputs["dac"]["unit_current_ua"], inputs["bias"]["pmos_w_um"]
+    return trim_parts(inputs, trim_finger_um(inputs, curves, step_ua),
+                      to_fine_grid(pmos_w * TRIM_DIODE_FINGERS * step_ua / unit_ua),
+                      to_fine_grid(pmos_w * TRIM_PUSH_STEPS * step_ua / unit_ua))
+
+
+def trim_projection(inputs, curves):
+    """Trim for the overdrive search: a step of a sixteenth of a unit, before the window is sized."""
+    return trim_scaled(inputs, curves, inputs["dac"]["unit_current_ua"] / TRIM_DIODE_FINGERS)
+
+
+def device_budget(numbers):
     """Merged devices of dac8 by part, refused over the budget."""
     cells = numbers["codes"] // numbers["msb_cell_units"]
     thermometer = cells - 1
@@ -538,7 +582,7 @@ def device_budget(numbers, trim):
         "bias": BIAS_DEVICES,
         "cells": (cells + binary) * CELL_DEVICES,
         "drivers": (thermometer + binary) * DRIVER_DEVICES,
-        "trim": thermometer * trim["devices_per_cell"] + trim["bias_devices"],
+        "trim": thermometer * TRIM_CELL_DEVICES + TRIM_BIAS_DEVICES,
     }
     counts["without_trim"] = counts["bias"] + counts["cells"] + counts["drivers"]
     counts["total"] = counts["without_trim"] + counts["trim"]
@@ -547,6 +591,276 @@ def device_budget(numbers, trim):
         raise SizingError(f"dac8 comes to {counts['total']} merged devices with its trim, over the budget of "
                           f"{DEVICE_BUDGET}")
     return counts
+
+
+# trim window from the fitted mismatch
+def instance_mismatch(mismatch, finger_w_um, l_um, fingers, overdrive_v):
+    """Relative current sigma of one multi-finger instance.
+
+    The kit draws its width and length spread once per instance, so those terms go with the finger,
+    while the area terms go with all fingers.
+    """
+    area = finger_w_um * fingers * l_um
+    beta = math.sqrt((mismatch["a_beta_pct_um"] / 100) ** 2 / area + (mismatch["width_nm"] / 1000 / finger_w_um) ** 2
+                     + (mismatch["length_nm"] / 1000 / l_um) ** 2)
+    return relations.source_mismatch(beta, mismatch["a_vt_mv_um"] / 1000 / math.sqrt(area), overdrive_v)
+
+
+def trim_yield(trim, cells):
+    """Per-sample and per-cell yields of the calibrated rows, and the sigmas that reach them."""
+    probability, samples = trim["all_pass_probability"], trim["samples"]
+    if not 0 < probability < 1:
+        raise SizingError(f"[trim] all_pass_probability = {probability} is not a yield between 0 and 1")
+    if not float(samples).is_integer() or samples < 1:
+        raise SizingError(f"[trim] samples = {samples} is not a whole number of samples")
+    per_sample = probability ** (1 / samples)
+    per_cell = per_sample ** (1 / cells)
+    return {"per_sample": per_sample, "per_cell": per_cell,
+            "cell_sigmas": NormalDist().inv_cdf(1 - (1 - per_cell) / 2),
+            "bias_sigmas": NormalDist().inv_cdf(per_sample)}
+
+
+def trim_window(inputs, numbers, mismatch, unit, overdrives, finger_w_um, corner_factor):
+    """The trim step and range for the cells' error against the reference, refused past the residual.
+
+    unit is the unit finger with its overdrive, overdrives the unit's simulated 2 Id / gm by corner,
+    and corner_factor the least step over corners against the step at tt.
+    """
+    trim, dac = inputs["trim"], inputs["dac"]
+    cells = numbers["codes"] // numbers["msb_cell_units"] - 1
+    target = trim_yield(trim, cells)
+    if not 0 < corner_factor <= 1.5:
+        raise SizingError(f"corner factor {corner_factor} of the trim step is not a ratio near 1")
+
+    # cell against the reference, threshold term grown at the lowest overdrive
+    if "tt" not in overdrives:
+        raise SizingError("the unit's overdrive at tt is missing")
+    for corner, value in overdrives.items():
+        positive(value, f"unit overdrive at {corner}")
+    lowest = min(overdrives, key=lambda corner: (overdrives[corner], corner))
+    growth = overdrives["tt"] / overdrives[lowest]
+    beta = relations.beta_mismatch(mismatch["a_beta_pct_um"], unit["w_um"], unit["l_um"], mismatch["width_nm"],
+                                   mismatch["length_nm"])
+    threshold = 2 * mismatch["a_vt_mv_um"] / 1000 / math.sqrt(unit["w_um"] * unit["l_um"]) / unit["overdrive_v"]
+    grown = math.hypot(beta, threshold * growth)
+    units = numbers["msb_cell_units"]
+    difference_lsb = math.sqrt(2 * units) * grown
+    offset_lsb = trim["comparator_offset_na"] / 1000 / dac["unit_current_ua"]
+    required_lsb = target["cell_sigmas"] * difference_lsb + offset_lsb
+
+    # common scale of a cell's steps: the unit mirror XMR, the trim diode and the cell's own sources
+    length, overdrive = trim["length_um"], trim["overdrive_v"]
+    sources = math.sqrt(sum((steps * instance_mismatch(mismatch, finger_w_um, length, steps, overdrive)) ** 2
+                            for steps in TRIM_STEPS)) / sum(TRIM_STEPS)
+    scale = {"unit_mirror": grown,
+             "trim_diode": instance_mismatch(mismatch, finger_w_um, length, TRIM_DIODE_FINGERS, overdrive),
+             "cell_sources": sources}
+    scale_sigma = math.sqrt(sum(value ** 2 for value in scale.values()))
+
+    # The window must cover the required range on both sides of a centre up to centre_steps off, with the
+    # step at its tolerance, at the weakest corner and at the trim bias's sigma of the sample yield.
+    factor = (1 - target["bias_sigmas"] * scale_sigma) * (1 - trim["step_tolerance"]) * corner_factor
+    denominator = TRIM_PUSH_STEPS * factor - trim["centre_steps"]
+    if factor <= 0 or denominator <= 0:
+        raise SizingError(f"the trim's {TRIM_BITS} bits cannot hold a centre of {trim['centre_steps']} steps at a "
+                          f"scale of {factor:.3f}")
+    step_lsb = required_lsb / denominator
+    residual = trim["calibration_residual_lsb"]
+    if step_lsb / 2 + offset_lsb > residual:
+        raise SizingError(f"half a trim step ({step_lsb / 2:.4f} LSB) and the comparator offset ({offset_lsb:.4f} LSB) "
+                          f"come to {step_lsb / 2 + offset_lsb:.4f} LSB, past the calibration residual of "
+                          f"{residual} LSB")
+
+    return {
+        "cells": cells,
+        "per_sample_yield": round(target["per_sample"], 5),
+        "per_cell_yield": round(target["per_cell"], 6),
+        "cell_sigmas": round(target["cell_sigmas"], 4),
+        "bias_sigmas": round(target["bias_sigmas"], 4),
+        "unit_beta_pct": round(beta * 100, 4),
+        "unit_threshold_pct": round(threshold * 100, 4),
+        "lowest_overdrive": {"corner": lowest, "overdrive_v": round(overdrives[lowest], 4),
+                             "tt_overdrive_v": round(overdrives["tt"], 4), "growth": round(growth, 4)},
+        "unit_sigma_grown_pct": round(grown * 100, 4),
+        "difference_sigma_lsb": round(difference_lsb, 5),
+        "comparator_offset_lsb": round(offset_lsb, 5),
+        "scale_sigma_pct": {name: round(value * 100, 4) for name, value in scale.items()} | {
+            "total": round(scale_sigma * 100, 4)},
+        "step_tolerance": trim["step_tolerance"],
+        "corner_factor": round(corner_factor, 4),
+        "centre_steps": trim["centre_steps"],
+        "scale_factor": round(factor, 5),
+        "required_lsb": round(required_lsb, 5),
+        "step_lsb": round(step_lsb, 5),
+        "step_ua": round(step_lsb * dac["unit_current_ua"], 5),
+        "half_range_lsb": round(TRIM_PUSH_STEPS * step_lsb, 5),
+        "half_step_and_offset_lsb": round(step_lsb / 2 + offset_lsb, 5),
+        "calibration_residual_lsb": residual,
+    }
+
+
+# trim devices from simulation
+def trim_deck(netlist, numbers, corner_name, corner):
+    """dac8_msb at the bottom and the top trim code, OUTP on at mid swing."""
+    process, vdd, temp = corner
+    mid = numbers["swing_v"] / 2
+    lines = [f"* dac8_msb trim window at {corner_name}",
+             f".lib cornerMOShv.lib {kits.corner_section(process)}",
+             f".temp {temp}",
+             f"VDD VDD 0 {vdd}",
+             netlist]
+    for index, code in enumerate((0, 2 ** TRIM_BITS - 1)):
+        lines += [f"IREF{index} VDD IREF{index} {numbers['iref_ua']:g}u",
+                  f"X{index} VDD 0 IREF{index} OUTP{index} OUTN{index} VDD 0 {trim_ports(code)} dac8_msb",
+                  f"VP{index} VDD OUTP{index} {mid:.4f}",
+                  f"VN{index} VDD OUTN{index} {mid:.4f}"]
+    lines += [".save " + " ".join(save_name(name) for name, _ in TRIM_PROBES), ".op", ".end", ""]
+    return "\n".join(lines)
+
+
+# Raw-file names of device values: currents as i(...), voltages as v(...), a transconductance bare.
+TRIM_PROBES = [("i(vp0)", "bottom_a"), ("i(vp1)", "top_a"),
+               ("i(@n.x1.xcell.xmtp.nsg13_hv_pmos[ids])", "push_a"),
+               ("i(@n.x1.xcell.xmt1.nsg13_hv_nmos[ids])", "one_step_a"),
+               ("i(@n.x1.xbias.xmtd.nsg13_hv_nmos[ids])", "diode_a"),
+               ("@n.x1.xbias.xmtd.nsg13_hv_nmos[gm]", "diode_gm"),
+               *((f"i(@n.x1.xcell.xm1{tile}.nsg13_hv_nmos[ids])", f"tile_{tile}_a") for tile in "abcd")]
+
+
+def save_name(name):
+    """The .save form of a raw-file name: device values without their v( or i( wrapper."""
+    if "@" in name and name[:2] in ("v(", "i(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def trim_points(netlist, numbers, corners, folder, workers=2):
+    """Mean step, push, one-step source and trim diode overdrive of a dac8_msb netlist, by corner."""
+    simulated = {}
+    for corner_name, corner in corners.items():
+        simulated.setdefault(corner, corner_name)
+    decks = {name: trim_deck(netlist, numbers, name, corner) for corner, name in simulated.items()}
+    runs = spice.run_decks(decks, folder, workers)
+    points = {}
+    for corner_name, corner in corners.items():
+        traces = runs[simulated[corner]].traces(*(name for name, _ in TRIM_PROBES))
+        values = {}
+        for name, key in TRIM_PROBES:
+            value = float(traces[name][0])
+            if not math.isfinite(value):
+                raise SizingError(f"{corner_name}: {name} is not a finite number")
+            values[key] = value
+        points[corner_name] = trim_point(values, corner_name)
+    return points
+
+
+def trim_point(values, corner):
+    """Step and push in uA from the currents of one trim run, refused where the window does not open."""
+    window = values["top_a"] - values["bottom_a"]
+    if window <= 0:
+        raise SizingError(f"{corner}: the top trim code carries {window * 1e9:.1f} nA against the bottom code, "
+                          f"not more")
+    if values["diode_gm"] <= 0:
+        raise SizingError(f"{corner}: the trim diode has no transconductance")
+    step = window / (2 ** TRIM_BITS - 1)
+    return {"step_ua": step * 1e6, "push_ua": abs(values["push_a"]) * 1e6,
+            "one_step_ua": values["one_step_a"] * 1e6, "centre_ua": (values["top_a"] + values["bottom_a"]) / 2 * 1e6,
+            "tiles_ua": sum(values[f"tile_{tile}_a"] for tile in "abcd") * 1e6,
+            "diode_overdrive_v": 2 * values["diode_a"] / values["diode_gm"]}
+
+
+def size_trim(inputs, curves, devices, numbers, step_ua, folder, workers=2):
+    """Trim parts whose simulated mean step at tt is within the tolerance of step_ua, and a push of 7.5 of them.
+
+    The step follows the PMOS that feeds the trim diode and the push its own width, so each round
+    scales both by their shortfall.
+    """
+    tolerance = inputs["trim"]["step_tolerance"]
+    parts = trim_scaled(inputs, curves, step_ua)
+    finger = parts["trim_source_1"]["finger_w_um"]
+    bias_w, push_w = parts["trim_bias_pmos"]["w_um"], parts["trim_push"]["w_um"]
+    rounds = []
+    for round_index in range(TRIM_ROUNDS):
+        parts = trim_parts(inputs, finger, bias_w, push_w)
+        netlist = build.netlist("dac8_msb", {"devices": devices | parts, "derived": numbers})
+        point = trim_points(netlist, numbers, {"tt": TYPICAL}, Path(folder) / f"round_{round_index}", workers)["tt"]
+        rounds.append({"trim_bias_pmos_w_um": bias_w, "trim_push_w_um": push_w,
+                       "step_ua": round(point["step_ua"], 5), "push_ua": round(point["push_ua"], 5)})
+        step_error = point["step_ua"] / step_ua - 1
+        push_error = point["push_ua"] / (TRIM_PUSH_STEPS * point["step_ua"]) - 1
+        if abs(step_error) <= tolerance and abs(push_error) <= tolerance:
+            return parts, point, rounds
+        bias_w = to_fine_grid(bias_w * step_ua / point["step_ua"])
+        push_w = to_fine_grid(push_w * TRIM_PUSH_STEPS * step_ua / point["push_ua"])
+    raise SizingError(f"the trim step does not come within {tolerance * 100:g} percent of {step_ua:.4g} uA in "
+                      f"{TRIM_ROUNDS} rounds: {rounds[-1]}")
+
+
+TYPICAL = Corner("tt", 3.3, 27)
+
+
+def corner_factor(points):
+    """The least step over corners against the step at tt, with its corner."""
+    if "tt" not in points:
+        raise SizingError("the trim step at tt is missing")
+    corner = min(points, key=lambda name: (points[name]["step_ua"], name))
+    return points[corner]["step_ua"] / points["tt"]["step_ua"], corner
+
+
+def trim_design(inputs, numbers, mismatch, unit, overdrives, curves, devices, corners, folder, workers=2):
+    """Window, devices and simulated steps of the trim, the step resized until the corner spread it sets holds."""
+    factor, finger = 1.0, trim_finger_um(inputs, curves, inputs["dac"]["unit_current_ua"] / TRIM_DIODE_FINGERS)
+    for round_index in range(TRIM_CORNER_ROUNDS):
+        window = trim_window(inputs, numbers, mismatch, unit, overdrives, finger, factor)
+        finger = trim_finger_um(inputs, curves, window["step_ua"])
+        window = trim_window(inputs, numbers, mismatch, unit, overdrives, finger, factor)
+        folder_round = Path(folder) / f"window_{round_index}"
+        parts, tt, rounds = size_trim(inputs, curves, devices, numbers, window["step_ua"], folder_round / "tt", workers)
+        netlist = build.netlist("dac8_msb", {"devices": devices | parts, "derived": numbers})
+        points = trim_points(netlist, numbers, corners, folder_round / "corners", workers)
+        found, weakest = corner_factor(points)
+        if abs(found - factor) <= TRIM_CORNER_SETTLED:
+            break
+        factor = found
+    else:
+        raise SizingError(f"the trim step's corner factor does not settle in {TRIM_CORNER_ROUNDS} rounds")
+    return {"devices": parts, "record": trim_record(window, points, rounds, weakest, numbers, inputs)}
+
+
+def trim_record(window, points, rounds, weakest, numbers, inputs):
+    """The design file's trim section: the window, the rows' limits and what the simulated steps reach."""
+    unit_ua = inputs["dac"]["unit_current_ua"]
+    tt, weak = points["tt"], points[weakest]
+    step_lsb = window["step_lsb"]
+    centre_lsb = window["centre_steps"] * step_lsb
+    scale = 1 - window["bias_sigmas"] * window["scale_sigma_pct"]["total"] / 100
+
+    # coverage of the weakest corner's window, with the trim bias at its sigma and the centre at its limit
+    reach_lsb = TRIM_PUSH_STEPS * weak["step_ua"] / unit_ua * scale - centre_lsb - window["comparator_offset_lsb"]
+    sigmas = reach_lsb / window["difference_sigma_lsb"]
+    per_sample = (2 * NormalDist().cdf(sigmas) - 1) ** window["cells"]
+    return {
+        "bits": TRIM_BITS,
+        "push_steps": TRIM_PUSH_STEPS,
+        "window": window,
+        "rows": {"half_range_min_lsb": round(window["required_lsb"] + centre_lsb, 4),
+                 "centre_max_lsb": round(centre_lsb, 4),
+                 "dnl_step_bounds": [-1, 1]},
+        "coverage": {"weakest_corner": weakest, "reach_lsb": round(reach_lsb, 5),
+                     "difference_sigmas": round(sigmas, 3), "per_sample_yield": round(per_sample, 5)},
+        "simulated": {
+            "rounds_at_tt": rounds,
+            "by_corner": {corner: {"step_ua": round(point["step_ua"], 5),
+                                   "half_range_lsb": round(TRIM_PUSH_STEPS * point["step_ua"] / unit_ua, 5),
+                                   "push_steps": round(point["push_ua"] / point["step_ua"], 4),
+                                   "diode_overdrive_v": round(point["diode_overdrive_v"], 4)}
+                          for corner, point in points.items()},
+            "centre_tt_lsb": round(tt["centre_ua"] / unit_ua - numbers["msb_cell_units"], 5),
+            "centre_tt_tiles_lsb": round((tt["centre_ua"] - tt["tiles_ua"]) / unit_ua, 5),
+        },
+        "devices_per_cell": TRIM_CELL_DEVICES,
+        "bias_devices": TRIM_BIAS_DEVICES,
+    }
 
 
 # overdrive search
@@ -659,10 +973,11 @@ class Parts:
         self.grid = grid
         self.diodes = {width: diode_part(inputs, width) for width in DIODE_WIDTHS_UM}
         self.bias = bias_parts(inputs)
+        self.trim = trim_projection(inputs, curves)
 
     def devices(self, unit_v, cascode_v, switch_v, diode_w):
         return (self.parts["unit"][unit_v] | self.parts["cascode"][cascode_v] | self.parts["switch"][switch_v]
-                | self.diodes[diode_w] | self.bias)
+                | self.diodes[diode_w] | self.bias | self.trim)
 
 
 def search_tables(parts, numbers, corners, folder, workers):
@@ -798,14 +1113,19 @@ def size(inputs, corners, folder, workers=2):
     mismatch = fitted_mismatch(inputs)
     target = unit_sigma_target(inputs)
     curves = overdrive_curves(Path(folder) / "reference")
-    trim = trim_projection(inputs, curves)
-    budget = device_budget(numbers, trim)
+    budget = device_budget(numbers)
 
     chosen, parts, record = search(inputs, numbers, corners, curves, mismatch, target["brute_force_sigma_pct"] / 100,
                                    Path(folder) / "search", workers)
     unit_v, cascode_v, switch_v = chosen["key"]
     unit = parts.units[unit_v]
-    devices = dict(chosen["devices"])
+
+    # trim on the chosen cell, then the headroom of the whole cell with it
+    overdrives = {corner: values["m1_overdrive_v"] for corner, values in chosen["point"].items()}
+    trim = trim_design(inputs, numbers, mismatch, unit | {"overdrive_v": unit_v}, overdrives, curves,
+                       chosen["devices"], corners, Path(folder) / "trim", workers)
+    devices = chosen["devices"] | trim["devices"]
+    point = stack_points([devices], numbers, corners, Path(folder) / "headroom", workers)[0]
     devices |= driver_devices(inputs["driver"])
     devices = {name: devices[name] for name in DEVICE_ORDER if name in devices} | devices
 
@@ -832,14 +1152,16 @@ def size(inputs, corners, folder, workers=2):
         "cascode": {"overdrive_v": cascode_v, "targets": "no yield, sized with the switch for headroom"},
         "switch": {"overdrive_v": switch_v, "targets": "no yield, sized with the cascode for headroom"},
         "search": record,
-        "trim": trim,
+        "trim": trim["record"],
         "device_budget": budget,
         "devices": devices,
-        "operating_points": operating_points(chosen["point"]),
+        "operating_points": operating_points(point),
     }
 
 
-DEVICE_ORDER = ("unit", "tile", "cascode", "bias_cascode", "switch", "bias_pmos", "cascode_diode")
+DEVICE_ORDER = ("unit", "tile", "cascode", "bias_cascode", "switch", "bias_pmos", "cascode_diode", "trim_source_1",
+                "trim_source_2", "trim_source_4", "trim_source_8", "trim_diode", "trim_switch", "trim_bias_pmos",
+                "trim_push")
 
 
 def driver_devices(driver):
@@ -855,11 +1177,13 @@ def driver_devices(driver):
 
 # headroom over corners
 STACK_PROBES = {"m1": "xm1a", "m2": "xm2", "switch": "xsp"}
+# The stacks run at the top trim code, where M2 and the switch carry the most current and X sits lowest.
+STACK_TRIM_CODE = 2 ** TRIM_BITS - 1
 CELL_NAMES = re.compile(r"\b(dac8_msb|dac8_bias|dac8_cell)\b")
 
 
 def stack_deck(netlists, numbers, name, corner):
-    """One operating point of several dac8_msb at full scale, OUTP at its lowest level and on."""
+    """One operating point of several dac8_msb at full scale and the top trim code, OUTP at its lowest level and on."""
     process, vdd, temp = corner
     lines = [f"* dac8_msb stacks at {name}",
              f".lib cornerMOShv.lib {kits.corner_section(process)}",
@@ -869,12 +1193,12 @@ def stack_deck(netlists, numbers, name, corner):
     for index, netlist in enumerate(netlists):
         lines.append(CELL_NAMES.sub(lambda match: f"{match.group(1)}_{index}", netlist))
         lines += [f"IREF{index} VDD IREF{index} {numbers['iref_ua']:g}u",
-                  f"X{index} VDD 0 IREF{index} OUTP{index} OUTN{index} VDD 0 dac8_msb_{index}",
+                  f"X{index} VDD 0 IREF{index} OUTP{index} OUTN{index} VDD 0 {trim_ports(STACK_TRIM_CODE)} "
+                  f"dac8_msb_{index}",
                   f"VP{index} VDD OUTP{index} {numbers['swing_v']:.4f}",
                   f"VN{index} VDD OUTN{index} 0"]
         saves += [name for name, _ in stack_names(index)]
-    lines += [".save " + " ".join(name.removeprefix("v(").removesuffix(")") if "@" in name else name
-                                  for name in saves), ".op", ".end", ""]
+    lines += [".save " + " ".join(save_name(name) for name in saves), ".op", ".end", ""]
     return "\n".join(lines)
 
 
@@ -885,6 +1209,7 @@ def stack_names(index):
              (f"v(x{index}.vbc)", "vbc_v"), (f"v(iref{index})", "vbn_v"), (f"i(vp{index})", "outp_a")]
     names += [(f"v(@n.{cell}.{probe}.nsg13_hv_nmos[vdss])", f"{device}_vdss_v")
               for device, probe in STACK_PROBES.items()]
+    names += [(f"i(@n.{cell}.xm1a.nsg13_hv_nmos[ids])", "m1_ids"), (f"@n.{cell}.xm1a.nsg13_hv_nmos[gm]", "m1_gm")]
     return names
 
 
@@ -920,7 +1245,10 @@ def stack_points(circuits, numbers, corners, folder, workers=2):
                     if not math.isfinite(value):
                         raise SizingError(f"{corner_name}: {name} is not a finite number")
                     point[key] = value
-                point["unit_ua"] = point.pop("outp_a") / numbers["msb_cell_units"] * 1e6
+                # The cell carries its trim as well, so the unit current is read from a tile.
+                del point["outp_a"]
+                point["unit_ua"] = point["m1_ids"] / numbers["tile_units"] * 1e6
+                point["m1_overdrive_v"] = 2 * point.pop("m1_ids") / point.pop("m1_gm")
                 points[start + index][corner_name] = point
     return points
 

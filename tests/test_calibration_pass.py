@@ -7,7 +7,8 @@ import pytest
 
 from monotrim import kit as kits
 from monotrim import measure, spice
-from test_static_bench import BLOCK, ROOT, operating_at, run_bench  # noqa: F401, operating_at is a fixture
+from test_static_bench import (  # noqa: F401, operating_at is a fixture
+    BLOCK, DESIGN, REFERENCE_TOLERANCE, ROOT, STEP_UA, TRIM_AT_CODE_8_UA, UNIT_UA, operating_at, run_bench)
 
 PASS = Path(__file__).parent / "cases" / "onehot_pass.v"
 CORNERS = ["tt", "ss_hot", "ff_cold", "sf", "fs"]
@@ -106,10 +107,12 @@ def test_each_cell_alone_on_outp(runs, operating, corner):
 
 
 def test_operating_point_is_one_cell_against_the_reference(operating):
-    # both 16 units, within the spread of their output levels
+    # Both 16 units, within the spread of their output levels, and the cell carries its trim at code 8 as
+    # well: half a step above the middle of its window, which sits centre_tt_lsb above 16 units.
     cell, reference = operating("tt")
-    assert cell == pytest.approx(16 * measure.UNIT_CURRENT_A, rel=0.05)
-    assert cell == pytest.approx(reference, rel=1e-3)
+    cell_ua = (16 + DESIGN["trim"]["simulated"]["centre_tt_lsb"]) * UNIT_UA + STEP_UA / 2
+    assert cell == pytest.approx(cell_ua * 1e-6, rel=0.05)
+    assert cell - TRIM_AT_CODE_8_UA * 1e-6 == pytest.approx(reference, rel=REFERENCE_TOLERANCE)
 
 
 def test_window_ends_fall_on_clock_edges():

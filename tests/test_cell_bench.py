@@ -58,6 +58,16 @@ def test_cell_on_outn_leaves_outp_with_leakage(tmp_path, extracted, run_bench, c
 
 
 def test_sizing_operating_point_against_the_bench(schematic):
-    # The sizing's own run at tt holds OUTP at VDD - 0.51 V, like the bench's low point.
     design = json.loads((ROOT / "design" / "dac8.json").read_text())
-    assert design["operating_points"]["tt"]["unit_ua"] == pytest.approx(schematic["i_low_ua"] / 16, rel=1e-4)
+    trim, unit_ua = design["trim"], design["dac"]["unit_current_ua"]
+    half_step_ua = trim["window"]["step_ua"] / 2
+
+    # The window's runs hold OUTP at mid swing, like the bench's unit_ua, and the bench's trim at code 8 sits
+    # half a step above the window's middle, which the sizing puts centre_tt_lsb above 16 units.
+    middle_ua = (16 + trim["simulated"]["centre_tt_lsb"]) * unit_ua
+    assert 16 * schematic["unit_ua"] - half_step_ua == pytest.approx(middle_ua, rel=1e-4)
+
+    # The sizing's own run at tt holds OUTP at VDD - 0.51 V, like the bench's low point, and reads its unit
+    # from the tiles at trim code 15. The window's middle sits centre_tt_tiles_lsb above those tiles.
+    tiles_ua = schematic["i_low_ua"] - half_step_ua - trim["simulated"]["centre_tt_tiles_lsb"] * unit_ua
+    assert design["operating_points"]["tt"]["unit_ua"] == pytest.approx(tiles_ua / 16, rel=1e-4)

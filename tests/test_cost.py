@@ -149,8 +149,8 @@ def test_missing_environment_fails():
 
 
 def test_device_count_of_the_schematic_against_hand_count():
-    # six bias devices, four tiles, the cascode and two switches
-    assert cost.device_count(ROOT / "netlist" / "dac8_msb.spice") == 6 + 4 + 1 + 2
+    # eight bias devices with the trim bias, four tiles, the cascode, two switches and 13 trim devices
+    assert cost.device_count(ROOT / "netlist" / "dac8_msb.spice") == 8 + 4 + 1 + 2 + 13
 
 
 HIERARCHY = """.subckt leaf A B
@@ -199,5 +199,6 @@ def test_device_count_refuses_what_it_cannot_count(tmp_path, change, message):
 
 
 def test_device_count_of_the_block_against_hand_count():
-    # bias 6, 16 cells of 7, binary cells of 5, 4, 5 and 5, 19 drivers of 6
-    assert cost.device_count(ROOT / "netlist" / "dac8.spice") == 6 + 16 * 7 + 5 + 4 + 5 + 5 + 19 * 6
+    # bias 8, the reference cell of 7, 15 MSB cells of 20 with their trim, binary cells of 5, 4, 5 and 5,
+    # 19 drivers of 6
+    assert cost.device_count(ROOT / "netlist" / "dac8.spice") == 8 + 7 + 15 * 20 + 5 + 4 + 5 + 5 + 19 * 6

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from monotrim import kit as kits
-from monotrim import spice
+from monotrim import sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = (ROOT / "netlist" / "dac8_msb.spice").read_text()
@@ -14,16 +14,20 @@ DESIGN = json.loads((ROOT / "design" / "dac8.json").read_text())
 SWING_V = 255 * 4e-6 * 500
 ROUT_TOLERANCE = 0.02
 
+# trim codes of the benches: 8 for the cell bench, 15 for headroom, where X sits lowest
+BENCH_TRIM_CODE = 8
+HEADROOM_TRIM_CODE = 15
 
-def operating_point(corner, levels, probes):
-    """A deck of our own: dac8_msb with OUTP on, one .op for each OUTP level below VDD.
+
+def operating_point(corner, levels, probes, code=BENCH_TRIM_CODE):
+    """A deck of our own: dac8_msb with OUTP on at a trim code, one .op for each OUTP level below VDD.
 
     The figures are printed with 12 digits, because echo keeps only six and the output
     current moves by about 1 nA in 64 uA over the swing.
     """
     lines = ["* dac8_msb operating points", f".lib cornerMOShv.lib {kits.corner_section(corner.process)}",
              f".temp {corner.temp}", NETLIST, f"VDD VDD 0 {corner.vdd}", "IREF VDD IREF 16u",
-             "Xdut VDD 0 IREF OUTP OUTN VDD 0 dac8_msb",
+             f"Xdut VDD 0 IREF OUTP OUTN VDD 0 {sizing.trim_ports(code)} dac8_msb",
              "VOUT VDD OUTP 0", "VN VDD OUTN 0", ".control", "set numdgt = 12"]
     for index, level in enumerate(levels):
         lines += [f"alter VOUT dc = {level}", "op", f"let current_{index} = i(VOUT)", f"print current_{index}"]
@@ -73,8 +77,8 @@ def headroom_point(corners, tmp_path_factory):
     for device in ("xm1a", "xm2", "xsp"):
         for quantity in ("vdss", "vds", "vgs", "vth", "gm", "gmb"):
             probes[f"{device}_{quantity}"] = f"@n.xdut.xcell.{device}.nsg13_hv_nmos[{quantity}]"
-    run = spice.run_decks({"headroom": operating_point(corners["tt"], (SWING_V,), probes)},
-                          tmp_path_factory.mktemp("headroom"), workers=1)["headroom"]
+    deck = operating_point(corners["tt"], (SWING_V,), probes, HEADROOM_TRIM_CODE)
+    run = spice.run_decks({"headroom": deck}, tmp_path_factory.mktemp("headroom"), workers=1)["headroom"]
     return run.values(*(f"{name}_0" for name in probes))
 
 

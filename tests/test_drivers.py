@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from monotrim import kit as kits
-from monotrim import spice
+from monotrim import sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = (ROOT / "netlist" / "dac8.spice").read_text()
@@ -19,7 +19,9 @@ HANDOVERS = [("n", "p"), ("p", "n"), ("n", "p"), ("p", "n")]
 STOP = 180e-9
 
 # The MSB cell has the widest switches to drive, the 1-unit cell the least current to recharge Y with.
-CELLS = {"msb": "Xcell 0 IREF VBC OUTP OUTN p n dac8_cell", "lsb1": "Xcell 0 IREF VBC OUTP OUTN p n dac8_lsb1"}
+# The MSB cell's trim sits at code 8, as in the benches.
+CELLS = {"msb": f"Xcell VDD 0 IREF VBC VBP VBT OUTP OUTN p n {sizing.trim_ports(8)} dac8_cell",
+         "lsb1": "Xcell 0 IREF VBC OUTP OUTN p n dac8_lsb1"}
 
 
 class CrossingError(ValueError):
@@ -55,7 +57,7 @@ def driver_deck(corner, cell="msb", gates=None):
     process, vdd, temp = corner
     line = [0] + [step[1] for step in STEPS]
     lines = ["* driver crossings", f".lib cornerMOShv.lib {kits.corner_section(process)}", f".temp {temp}", BLOCK,
-             f"VDD VDD 0 {vdd}", "IREF VDD IREF 16u", "Xbias VDD 0 IREF VBC dac8_bias", CELLS[cell],
+             f"VDD VDD 0 {vdd}", "IREF VDD IREF 16u", "Xbias VDD 0 IREF VBC VBP VBT dac8_bias", CELLS[cell],
              "RP VDD OUTP 500", "RN VDD OUTN 500"]
     if gates is None:
         lines += ["Xdrive VDD 0 D p n dac8_driver", f"VD D 0 {pwl(line, vdd)}"]

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -5,11 +7,26 @@ from monotrim import measure, spice
 from test_static_bench import ROOT, deck_text, run_bench
 
 SLOT = 1e-7
-# supply at code 0 by hand: 255 units in the loads, 16 in the reference cell, two bias units and IREF
-HAND_SUPPLY_MA = ((255 + 16 + 2) * 4e-6 + 16e-6) * 1e3
-# The unit sits within 0.2 percent of 4 uA at tt (doc/dac8_msb.rst), so the hand sum holds to 0.5 percent.
+DESIGN = json.loads((ROOT / "design" / "dac8.json").read_text())
+UNIT_UA = DESIGN["dac"]["unit_current_ua"]
+STEP_UA = DESIGN["trim"]["window"]["step_ua"]
+
+# At code 8, where the bench holds the trim, an MSB cell carries half a step above the middle of its
+# window, which sits centre_tt_lsb above 16 units.
+MSB_CELL_UA = (16 + DESIGN["trim"]["simulated"]["centre_tt_lsb"]) * UNIT_UA + STEP_UA / 2
+FULL_SCALE_UA = 15 * MSB_CELL_UA + 15 * UNIT_UA
+# the trim's own draw: its bias of 16 steps, and in each MSB cell the push and the 7 steps steered to VDD
+TRIM_SUPPLY_UA = (16 + 15 * (DESIGN["trim"]["push_steps"] + 7)) * STEP_UA
+
+# supply at code 0 by hand: full scale in the loads, 16 units in the reference cell, two bias units, IREF
+# and the trim
+HAND_SUPPLY_MA = (FULL_SCALE_UA + (16 + 2) * UNIT_UA + 16 + TRIM_SUPPLY_UA) * 1e-3
+# The MSB cells follow from the window to 1e-4. The 31 units of the binary and reference cells sit within
+# 0.25 percent of 4 uA at tt and the two bias units 4 percent over, 0.05 percent of the supply. The trim's
+# sources carry up to 4 percent more than the window's step (see the static bench's tests), on the 6.6
+# percent of the supply that the trim draws, 0.26 percent. So the hand sum holds to 0.5 percent.
 HAND_TOLERANCE = 5e-3
-# The drivers' gate charge adds 0.9 percent on average over the run at tt, and is positive.
+# The drivers' gate charge adds 1.1 percent on average over the run at tt, and is positive.
 SWITCHING_SHARE_MAX = 0.02
 
 
@@ -63,7 +80,7 @@ def test_settling_holds_with_slots_twice_as_long(dynamic_tt):
         assert short[name] == pytest.approx(long[name], abs=0.1), name
 
 
-# On the two-switch block the 1 ns step leaves the glitch about 0.5 pVs off a 0.2 ns run, one way with
+# On the two-switch block before the trim the 1 ns step leaves the glitch about 0.5 pVs off a 0.2 ns run, one way with
 # 100 ns slots and the other with 200 ns (15.84 and 16.80 pVs at tt). With a 0.2 ns step both slots give
 # 16.32 and 16.34 pVs, so the slot does not move the glitch, but this case misses its 5 percent.
 @pytest.mark.xfail(reason="listed miss: the 1 ns step moves the glitch by 6 percent between the slot lengths",
@@ -93,5 +110,6 @@ def test_supply_against_the_sum_of_its_branches(dynamic_tt):
 
 
 def test_lsb_is_the_unit_across_both_loads(dynamic_tt):
-    # a unit leaves one 500 ohm load for the other, so it moves the difference by 1000 ohm times 4 uA
-    assert dynamic_tt[1]["lsb_mv"] == pytest.approx(4.0, rel=HAND_TOLERANCE)
+    # A unit leaves one 500 ohm load for the other, so it moves the difference by 1000 ohm times 4 uA.
+    # The MSB cells carry their trim at code 8 as well, which puts the LSB a 255th of full scale.
+    assert dynamic_tt[1]["lsb_mv"] == pytest.approx(1000 * FULL_SCALE_UA / 255 * 1e-3, rel=HAND_TOLERANCE)

@@ -89,11 +89,7 @@ def narrow_design(path, unit_finger):
     path.write_text(json.dumps(design, indent=1))
 
 
-@pytest.mark.parametrize("variant", NARROW_UNITS)
-def test_narrow_fingers_pass_drc_and_lvs(tmp_path, variant):
-    design = tmp_path / f"{variant}.json"
-    narrow_design(design, NARROW_UNITS[variant])
-
+def assert_drc_and_lvs_pass(tmp_path, design, variant):
     netlists = tmp_path / "netlist"
     built = subprocess.run([sys.executable, "-m", "monotrim.cli", "build", str(design), "-o", str(netlists)],
                            cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
@@ -113,3 +109,48 @@ def test_narrow_fingers_pass_drc_and_lvs(tmp_path, variant):
     assert run.stdout.strip().splitlines()[-1].startswith(f"SIGNOFF PARTIAL dac8_msb_layout-{variant} "), log
     checks = json.loads((out / "report.json").read_text())["checks"]
     assert {name: checks[name]["status"] for name in ("drc", "lvs")} == {"drc": "pass", "lvs": "pass"}, log
+
+
+@pytest.mark.parametrize("variant", NARROW_UNITS)
+def test_narrow_fingers_pass_drc_and_lvs(tmp_path, variant):
+    design = tmp_path / f"{variant}.json"
+    narrow_design(design, NARROW_UNITS[variant])
+    assert_drc_and_lvs_pass(tmp_path, design, variant)
+
+
+# trim sizes moved a few percent either way: the trim finger width and the two trim pmos widths
+
+TRIM_SOURCES = ["trim_source_1", "trim_source_2", "trim_source_4", "trim_source_8", "trim_diode"]
+
+TRIM_MOVES = {"trim_narrower": (0.98, 5.16, 2.32), "trim_wider": (1.12, 5.7, 2.56)}
+
+
+def moved_trim_design(path, finger, bias_pmos_w, push_w):
+    design = json.loads((ROOT / "design" / "dac8.json").read_text())
+    for role in TRIM_SOURCES:
+        entry = design["devices"][role]
+        entry.update(w_um=round(finger * entry["ng"], 4), finger_w_um=finger)
+    for role, width in (("trim_bias_pmos", bias_pmos_w), ("trim_push", push_w)):
+        entry = design["devices"][role]
+        entry.update(w_um=width, finger_w_um=round(width / entry["ng"], 4))
+    path.write_text(json.dumps(design, indent=1))
+
+
+@pytest.mark.parametrize("variant", TRIM_MOVES)
+def test_moved_trim_sizes_pass_drc_and_lvs(tmp_path, variant):
+    design = tmp_path / f"{variant}.json"
+    moved_trim_design(design, *TRIM_MOVES[variant])
+    assert_drc_and_lvs_pass(tmp_path, design, variant)
+
+
+def test_trim_diode_finger_unlike_the_sources_refused(tmp_path):
+    design = json.loads((ROOT / "design" / "dac8.json").read_text())
+    diode = design["devices"]["trim_diode"]
+    finger = round(diode["finger_w_um"] + 0.1, 4)
+    diode.update(w_um=round(finger * diode["ng"], 4), finger_w_um=finger)
+    path = tmp_path / "unlike.json"
+    path.write_text(json.dumps(design))
+    result = klayout(ROOT / "layout" / "dac8_msb.py", design=path, output=tmp_path / "x.gds")
+    assert result.returncode != 0
+    assert "the trim rows need one finger" in result.stdout + result.stderr
+    assert not (tmp_path / "x.gds").exists()

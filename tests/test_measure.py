@@ -573,3 +573,181 @@ def test_rout_command_refusals(rout_runs, monkeypatch, capsys, scenario, message
     assert re.search(message, output.err)
     assert output.err.startswith("measure: ")
     assert output.out == ""
+
+
+# trim window
+TRIM_SLOT = 2e-7
+TRIM_STEP = 0.34e-6
+# The stand-in window sits 0.4 uA, 0.1 LSB, above 16 units of 4 uA.
+TRIM_CENTRE = 0.4e-6
+# deviations from the mean step of the steps into codes 6, 10 and 12, summing to 0
+TRIM_DEVIATIONS = {6: 0.25, 10: -0.15, 12: -0.1}
+# on the way down, 2 nA over code 3 and 6 nA under code 11
+TRIM_REPEAT = {3: 2e-9, 11: -6e-9}
+
+
+def trim_levels(deviations=TRIM_DEVIATIONS, repeat=TRIM_REPEAT):
+    """Cell current of each slot of the trim schedule, codes 0 to 15 and back down to 0."""
+    up = [64e-6 + TRIM_CENTRE - 7.5 * TRIM_STEP]
+    for code in range(1, 16):
+        up.append(up[-1] + TRIM_STEP * (1 + deviations.get(code, 0.0)))
+    down = up[14::-1]
+    for code, shift in repeat.items():
+        down[14 - code] += shift
+    return up + down
+
+
+def trim_rows(codes, slot=TRIM_SLOT, flip=None):
+    """Rows of a trim code file, bits highest first and then their complements, one complement flipped in row flip."""
+    rows = []
+    for index, code in enumerate(codes):
+        bits = [code >> bit & 1 for bit in (3, 2, 1, 0)]
+        complements = [1 - bit for bit in bits]
+        if index == flip:
+            complements[0] = 1 - complements[0]
+        rows.append(f"{index * slot:.12g} " + " ".join(f"{bit}s" for bit in bits + complements))
+    return rows
+
+
+def write_trim_raw(path, levels, trace="i(voutp)", end=None, slot=TRIM_SLOT):
+    """An ASCII raw file with each level flat over its slot, three points a slot, cut at end if given."""
+    points = []
+    for index, level in enumerate(levels):
+        start = index * slot
+        points += [(start + (2e-9 if index else 0.0), level), (start + slot / 2, level), (start + slot, level)]
+    if end is not None:
+        points = [point for point in points if point[0] < end] + [(end, levels[-1])]
+    rows = ["Title: trim stand-in", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+            "No. Variables: 2", f"No. Points: {len(points)}", "Variables:", "\t0\ttime\ttime", f"\t1\t{trace}\tcurrent",
+            "Values:"]
+    for index, (time, value) in enumerate(points):
+        rows += [f" {index}\t{time:.15e}", f"\t{value:.15e}"]
+    path.write_text("\n".join(rows) + "\n")
+
+
+# the larger repeat difference on the first and on the last code that the way down reaches twice
+@pytest.mark.parametrize("repeat", [{0: 2e-9, 14: -6e-9}, {0: -6e-9, 14: 2e-9}], ids=["larger_last", "larger_first"])
+def test_trim_window_by_hand(repeat):
+    figures, code = measure.trim_window(trim_levels(repeat=repeat), 4e-6, 16)
+    assert figures["trim_step_ua"] == pytest.approx(0.34, rel=1e-9)
+    # 15 steps of 0.34 uA over 2, in 4 uA units
+    assert figures["trim_half_range_lsb"] == pytest.approx(0.6375, rel=1e-9)
+    assert figures["trim_centre_lsb"] == pytest.approx(0.1, rel=1e-6)
+    assert (code, figures["trim_dnl_step"]) == (6, pytest.approx(0.25, rel=1e-6))
+    assert figures["trim_repeat_lsb"] == pytest.approx(6e-9 / 4e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("deviations, code, value", [
+    ({3: 0.6, 11: -0.3, 14: -0.3}, 3, 0.6),
+    ({2: 0.3, 6: 0.3, 13: -0.6}, 13, -0.6),
+], ids=["large_positive_first", "large_negative_last"])
+def test_worst_trim_step_in_either_order(deviations, code, value):
+    figures, picked = measure.trim_window(trim_levels(deviations), 4e-6, 16)
+    assert (picked, figures["trim_dnl_step"]) == (code, pytest.approx(value, rel=1e-6))
+
+
+@pytest.mark.parametrize("deviation, opens", [(-1 + 1e-6, True), (-1.0, False), (-2.0, False)],
+                         ids=["barely_open", "flat", "falling"])
+def test_trim_window_that_does_not_open(deviation, opens):
+    levels = trim_levels({code: deviation for code in range(1, 16)}, {})
+    if opens:
+        figures, _ = measure.trim_window(levels, 4e-6, 16)
+        assert figures["trim_dnl_step"] == pytest.approx(0, abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="does not open"):
+            measure.trim_window(levels, 4e-6, 16)
+
+
+def test_committed_trim_codes():
+    times, codes = measure.read_trim_codes(ROOT / "benches" / "trim_codes.txt")
+    assert codes == measure.trim_schedule() == [*range(16), *range(14, -1, -1)]
+    assert times[1] == pytest.approx(TRIM_SLOT, rel=1e-12)
+    assert measure.toggles(codes) == 52 >= measure.TRIM_LEAST_TOGGLES
+
+
+# 30 code changes, the first nine moving two bits and the rest one, for 39 and for 40 toggles
+FEW_TOGGLES = [0, 3] * 5 + [2, 3] * 10 + [2]
+ENOUGH_TOGGLES = [0, 3] * 5 + [0, 1] * 10 + [0]
+
+
+@pytest.fixture(scope="module")
+def trim_run(tmp_path_factory, cases):
+    folder = tmp_path_factory.mktemp("trim")
+    schedule = measure.trim_schedule()
+    write_trim_raw(folder / "trim.raw", trim_levels())
+    write_trim_raw(folder / "closed.raw", trim_levels({code: -1.0 for code in range(1, 16)}, {}))
+    write_trim_raw(folder / "no_trace.raw", trim_levels(), trace="i(voutn)")
+    # ends half a nanosecond short of the last slot, after the last sample time
+    write_trim_raw(folder / "early.raw", trim_levels(), end=31 * TRIM_SLOT - 0.5e-9)
+    (folder / "garbled.raw").write_bytes((cases / "garbled.raw").read_bytes())
+
+    rows = trim_rows(schedule)
+    files = {
+        "codes": rows,
+        "garbled_codes": [*rows[:5], rows[5].replace("0s", "0x", 1), *rows[6:]],
+        "flipped_codes": trim_rows(schedule, flip=7),
+        "short_codes": trim_rows(schedule[:-1]),
+        "few_codes": trim_rows(FEW_TOGGLES),
+        "unordered_codes": trim_rows(ENOUGH_TOGGLES),
+    }
+    for name, rows in files.items():
+        (folder / f"{name}.txt").write_text("* trim stand-in\n" + "\n".join(rows) + "\n")
+    (folder / "no_unit.json").write_text('{"dac": {}, "derived": {"msb_cell_units": 16}}')
+    return folder
+
+
+def test_trim_command_as_signoff_runs_it(trim_run):
+    environment = dict(os.environ, SIGNOFF_DIR=str(trim_run))
+    command = [sys.executable, "-m", "monotrim.measure", "trim", "--raw", "trim.raw",
+               "--codes", str(trim_run / "codes.txt"), "--design", "design/dac8.json"]
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    names = ["trim_step_ua", "trim_half_range_lsb", "trim_centre_lsb", "trim_dnl_step", "trim_repeat_lsb",
+             "trim_toggles", "trim_points_per_toggle"]
+    figures = spice.parse_values(done.stdout, names)
+    assert len(figure_lines(done.stdout)) == 7
+    assert "trim_dnl_step is the step into code 6" in done.stdout
+    assert figures["trim_half_range_lsb"] == pytest.approx(0.6375, rel=1e-5)
+    assert figures["trim_centre_lsb"] == pytest.approx(0.1, rel=1e-5)
+    assert figures["trim_dnl_step"] == pytest.approx(0.25, rel=1e-5)
+    assert figures["trim_repeat_lsb"] == pytest.approx(0.0015, rel=1e-4)
+    assert figures["trim_toggles"] == 52
+    # the end point of slot 0, on the first code change, and three points in each of the 30 slots after it
+    assert figures["trim_points_per_toggle"] == pytest.approx(91 / 52, rel=1e-5)
+
+
+@pytest.mark.parametrize("raw, codes, design, message", [
+    ("trim.raw", "codes", "design/dac8.json", "SIGNOFF_DIR is not set"),
+    ("nowhere.raw", "codes", "design/dac8.json", "raw file not found"),
+    ("garbled.raw", "codes", "design/dac8.json", "not an ngspice raw file"),
+    ("no_trace.raw", "codes", "design/dac8.json", r"trace i\(voutp\) not in"),
+    ("early.raw", "codes", "design/dac8.json", "before the end of the last slot at 6.2e-06 s"),
+    ("closed.raw", "codes", "design/dac8.json", "window does not open"),
+    ("trim.raw", "garbled_codes", "design/dac8.json", "line 7: bit '0x' is neither"),
+    ("trim.raw", "flipped_codes", "design/dac8.json", "at 1.4e-06 s the complements 0000 do not match the bits 0111"),
+    ("trim.raw", "short_codes", "design/dac8.json", "holds 30 slots, the trim bench steps 31"),
+    ("trim.raw", "few_codes", "design/dac8.json", "gives 39 bit toggles, fewer than the 40"),
+    ("trim.raw", "unordered_codes", "design/dac8.json", "holds code 3 in slot 1, where .* put 1"),
+    ("trim.raw", "codes", "nowhere.json", "design file not found"),
+    ("trim.raw", "codes", "no_unit.json", "no usable dac.unit_current_ua"),
+], ids=["no_signoff_dir", "missing_raw", "garbled_raw", "no_trace", "stopped_early", "closed_window",
+        "garbled_codes", "flipped_complement", "short_codes", "few_toggles", "unordered_codes", "missing_design",
+        "design_without_unit"])
+def test_trim_command_refusals(trim_run, monkeypatch, capsys, raw, codes, design, message):
+    monkeypatch.chdir(ROOT)
+    if message.startswith("SIGNOFF_DIR"):
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", str(trim_run))
+    if not design.startswith("design/"):
+        design = str(trim_run / design)
+    arguments = ["trim", "--raw", raw, "--codes", str(trim_run / f"{codes}.txt"), "--design", design]
+    assert measure.main(arguments) == 1
+    output = capsys.readouterr()
+    assert re.search(message, output.err)
+    assert output.err.startswith("measure: ")
+    assert output.out == ""
+
+
+def test_toggle_counts_of_the_refused_schedules():
+    assert (measure.toggles(FEW_TOGGLES), measure.toggles(ENOUGH_TOGGLES)) == (39, 40)

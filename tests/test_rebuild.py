@@ -39,7 +39,7 @@ def test_build_refuses_a_garbled_design(tmp_path, capsys):
 
 def cell_instances(netlist):
     counts = {}
-    for line in netlist.splitlines():
+    for line in netlist.replace("\n+", " ").splitlines():
         model = line.split()[-1] if line.startswith("X") else ""
         if model and "=" not in model:
             counts[model] = counts.get(model, 0) + 1
@@ -56,7 +56,7 @@ def test_cascode_fault_ties_one_cell_in_each_netlist(tmp_path):
     subprocess.run([sys.executable, "-m", "monotrim.cli", "build", "design/dac8.json", "-o", "netlist"],
                    cwd=copy, env=environment, check=True, timeout=120, capture_output=True)
 
-    for name, cells in (("dac8_msb.spice", 1), ("dac8.spice", 16)):
+    for name, cells in (("dac8_msb.spice", 1), ("dac8.spice", 15)):
         healthy = cell_instances((ROOT / "netlist" / name).read_text())
         tied = cell_instances((copy / "netlist" / name).read_text())
         assert tied["dac8_cell_tied"] == 1

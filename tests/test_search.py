@@ -162,10 +162,10 @@ def test_margins_of_a_hand_point():
 
 
 def test_cell_area_of_the_design_by_hand():
-    # 16 units of 0.4 by 3.3 um, a cascode of 2.2 by 0.5 um and two switches of 1.6 by 0.5 um
+    # 16 units of 0.4 by 3.3 um, a cascode of 2.0 by 0.5 um and two switches of 1.9 by 0.5 um
     design = build.read_design(ROOT / "design" / "dac8.json")
-    assert sizing.cell_area(design["devices"], design["derived"]) == pytest.approx(16 * 0.4 * 3.3 + 2.2 * 0.5 + 2 * 0.8)
-    assert design["search"]["chosen"]["cell_area_um2"] == pytest.approx(23.82)
+    assert sizing.cell_area(design["devices"], design["derived"]) == pytest.approx(16 * 0.4 * 3.3 + 2.0 * 0.5 + 2 * 0.95)
+    assert design["search"]["chosen"]["cell_area_um2"] == pytest.approx(24.02)
 
 
 # binding corner and device
@@ -251,17 +251,18 @@ def test_design_derived_devices_inside_the_model():
         sizing.check_finger(device["finger_w_um"], device["l_um"], name)
     sizing.check_finger(design["devices"]["unit"]["finger_w_um"] * sizing.WIDTH_CUT, design["devices"]["unit"]["l_um"],
                         "unit cut")
-    trim = design["trim"]["finger"]
-    sizing.check_finger(trim["finger_w_um"], trim["l_um"], "trim finger")
+    assert {f"trim_source_{steps}" for steps in (1, 2, 4, 8)} <= set(design["devices"])
 
 
-def test_trim_finger_against_hand_calculation():
-    # 0.25 uA at 0.3 V and L = 10 um: W = 0.25 uA x 10 um / (K 0.09) = 0.496 um
+def test_projected_trim_is_a_sixteenth_of_a_unit():
+    # 0.25 uA at 0.3 V and L = 10 um: W = 0.25 uA x 10 um / (K 0.09) = 0.496 um, and the diode's PMOS
+    # carries 16 steps, one unit, so it is as wide as the bias PMOS
     inputs = sizing.read_inputs(INPUTS)
     trim = sizing.trim_projection(inputs, square_law_curves())
-    assert trim["step_ua"] == 0.25
-    assert trim["finger"]["l_um"] == 10
-    assert trim["finger"]["w_um"] == pytest.approx(0.25e-6 * 10 / (K * 0.09), abs=0.006)
+    assert trim["trim_source_1"]["w_um"] == pytest.approx(0.25e-6 * 10 / (K * 0.09), abs=0.006)
+    assert trim["trim_source_8"]["ng"] == 8
+    assert trim["trim_bias_pmos"]["w_um"] == inputs["bias"]["pmos_w_um"]
+    assert trim["trim_push"]["w_um"] == pytest.approx(inputs["bias"]["pmos_w_um"] * 7.5 / 16, abs=0.006)
 
 
 # corners
@@ -307,24 +308,31 @@ def budget_numbers():
     return {"codes": 256, "msb_cell_units": 16, "binary_units": [8, 4, 2, 1]}
 
 
-@pytest.mark.parametrize("bias, refused", [(15, False), (16, True)])
-def test_device_budget_each_side(bias, refused):
-    # 6 + 20 x 4 + 19 x 6 = 200 without trim, and 15 x 19 + bias for the trim
-    trim = {"devices_per_cell": 19, "bias_devices": bias}
+@pytest.mark.parametrize("bias, refused", [(105, False), (106, True)])
+def test_device_budget_each_side(monkeypatch, bias, refused):
+    # 6 + 20 x 4 + 19 x 6 = 200 without trim, and 15 x 13 + bias for the trim
+    monkeypatch.setattr(sizing, "TRIM_BIAS_DEVICES", bias)
     if refused:
         with pytest.raises(sizing.SizingError, match="501 merged devices"):
-            sizing.device_budget(budget_numbers(), trim)
+            sizing.device_budget(budget_numbers())
     else:
-        assert sizing.device_budget(budget_numbers(), trim)["total"] == 500
+        assert sizing.device_budget(budget_numbers())["total"] == 500
+
+
+TRIM_INSTANCES = re.compile(r"^X(MT\d|SX\d|SV\d|MTP|MPT|MTD) ", re.MULTILINE)
 
 
 def test_device_count_against_the_netlist():
     design = build.read_design(ROOT / "design" / "dac8.json")
     counts = design["device_budget"]
-    assert counts == sizing.device_budget(design["derived"], design["trim"])
+    assert counts == sizing.device_budget(design["derived"])
     netlist = (ROOT / "netlist" / "dac8.spice").read_text()
-    assert build.merged_count(netlist, "dac8") == counts["without_trim"] == 200
-    assert counts["total"] == 200 + 15 * 13 + 2
+    assert build.merged_count(netlist, "dac8") == counts["total"] == 200 + 15 * 13 + 2
+
+    # the same netlist without its trim devices
+    assert len(TRIM_INSTANCES.findall(netlist)) == 13 + 2
+    bare = "\n".join(line for line in netlist.splitlines() if not TRIM_INSTANCES.match(line + " "))
+    assert build.merged_count(bare, "dac8") == counts["without_trim"] == 200
 
 
 MERGE = """.subckt pair A B C VSS

@@ -1,3 +1,4 @@
+import json
 import os
 from pathlib import Path
 
@@ -5,13 +6,45 @@ import numpy as np
 import pytest
 
 from monotrim import kit as kits
-from monotrim import measure, spice
+from monotrim import measure, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = (ROOT / "netlist" / "dac8.spice").read_text()
 MSB = (ROOT / "netlist" / "dac8_msb.spice").read_text()
+DESIGN = json.loads((ROOT / "design" / "dac8.json").read_text())
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "sf", "fs"]
+THERMOMETER_CELLS = 15
+# every MSB cell's trim at code 8, as benches/dac8_bench.inc holds it
+TRIM_CODE = 8
+
+# trim of the design, in uA
+UNIT_UA = DESIGN["dac"]["unit_current_ua"]
+STEP_UA = DESIGN["trim"]["window"]["step_ua"]
+PUSH_STEPS = DESIGN["trim"]["push_steps"]
+# one finger of the trim diode for every step
+TRIM_BIAS_STEPS = DESIGN["devices"]["trim_diode"]["ng"]
+
+# At code 8 an MSB cell carries half a step above the middle of its window. The sizing puts that middle
+# centre_tt_tiles_lsb above the cell's four tiles at code 15, so the cell bench less this is 16 units.
+TRIM_AT_CODE_8_UA = STEP_UA / 2 + DESIGN["trim"]["simulated"]["centre_tt_tiles_lsb"] * UNIT_UA
+
+# The unit so found is a tile's at code 15, where X sits lowest and the tiles carry least. The reference
+# cell's cascode carries no trim, so its X sits inside the range that X spans over the window, and its
+# tiles are off that unit by less than the tiles move over the whole window: 0.17 percent in a tt run of
+# dac8_msb at codes 0 and 15. The bench and the block hold the outputs at other levels, which moves a cell
+# by a few nA only.
+REFERENCE_TOLERANCE = 2e-3
+
+# The hand counts the trim in the window's step, which is read at OUTP. A trim source carries more: as X
+# falls with each step the tiles give 2.1 percent of it back, and a source steered to VDD sits at a higher
+# drain voltage and carries 1.4 percent more again (a tt run of dac8_msb at codes 0, 8 and 15). 4 percent
+# of the 79 uA that the trim draws is 2.7e-3 of the supply, on top of the 1e-3 that the rest held to.
+SUPPLY_TOLERANCE = 3.7e-3
+# Beside the loads, REF and IREF, the supply feeds the bias's two units, 4 percent heavy since XMR has no
+# cascode, and the trim, up to 4 percent over its steps as above. 5 percent still fails a missing trim
+# bias, which is 6 percent.
+BRANCH_TOLERANCE = 0.05
 
 # A rebuilt code draws on up to six levels, L(16 u) once, the four binary levels once and L(0) four
 # times, and the staircase on one. With each level off by up to 0.004 LSB and the errors independent,
@@ -60,10 +93,16 @@ def levels(folder, raw, codes):
             os.environ["SIGNOFF_DIR"] = previous
 
 
+def trim_nets(code=TRIM_CODE):
+    """dac8's trim ports for every MSB cell at one code, the bits of all cells first, then their complements."""
+    nets = sizing.trim_ports(code).split()
+    return " ".join(nets[:4] * THERMOMETER_CELLS + nets[4:] * THERMOMETER_CELLS)
+
+
 def operating_deck(corner, codes):
     """dac8 with its switch lines held by DC sources at each code, and one .op a code."""
     process, vdd, temp = corner
-    ports = " ".join([f"vt{j}" for j in range(15)] + [f"vb{i}" for i in range(4)])
+    ports = " ".join([f"vt{j}" for j in range(15)] + [f"vb{i}" for i in range(4)] + [trim_nets()])
     lines = ["* dac8 operating points", f".lib cornerMOShv.lib {kits.corner_section(process)}", f".temp {temp}",
              BLOCK, f"VDD VDD 0 {vdd}", "IREF VDD IREF 16u", f"Xdut VDD 0 IREF OUTP OUTN REF {ports} dac8",
              "RP VDD OUTP 500", "RN VDD OUTN 500", "RREF VDD REF 500"]
@@ -133,6 +172,22 @@ def msb_unit_ua(bench_deck, tmp_path_factory):
     return run.values("unit_ua")["unit_ua"]
 
 
+@pytest.fixture(scope="module")
+def unit_ua(msb_unit_ua):
+    """The unit without the trim: the MSB cell of the bench, at code 8, less its trim over 16."""
+    return msb_unit_ua - TRIM_AT_CODE_8_UA / 16
+
+
+def full_scale_ua(msb_unit_ua, unit_ua):
+    """Current of full scale: the MSB cells with their trim at code 8, as in the cell bench, and 15 units."""
+    return THERMOMETER_CELLS * 16 * msb_unit_ua + 15 * unit_ua
+
+
+def trim_supply_ua():
+    """The trim's draw from VDD at code 8: its bias, and in each MSB cell the push and the 7 steps steered to VDD."""
+    return (TRIM_BIAS_STEPS + THERMOMETER_CELLS * (PUSH_STEPS + 7)) * STEP_UA
+
+
 def lsb_of(output):
     return abs(output[255] - output[0]) / 255
 
@@ -147,10 +202,10 @@ def test_levels_against_operating_points(static_at, operating_at, corner):
     assert errors[worst] <= measure.LEVEL_ERROR_LSB, f"code {worst} is {errors[worst]:.4f} LSB off"
 
 
-def test_reference_carries_sixteen_units(operating_tt, msb_unit_ua):
+def test_reference_carries_sixteen_units(operating_tt, unit_ua):
     # design review R3: REF takes the whole current of the reference cell at every code
     for code in measure.isolating_codes():
-        assert operating_tt[f"reference_{code}"] == pytest.approx(16 * msb_unit_ua * 1e-6, rel=1e-3), code
+        assert operating_tt[f"reference_{code}"] == pytest.approx(16 * unit_ua * 1e-6, rel=REFERENCE_TOLERANCE), code
 
 
 def test_rebuild_against_the_staircase(static_tt, staircase_tt):
@@ -163,22 +218,24 @@ def test_rebuild_against_the_staircase(static_tt, staircase_tt):
     assert np.max(np.abs(rebuilt_dnl - dnl)) <= STAIRCASE_TOLERANCE_LSB
 
 
-def test_cells_against_the_msb_cell_bench(static_tt, msb_unit_ua):
+def test_cells_against_the_msb_cell_bench(static_tt, msb_unit_ua, unit_ua):
     # A cell's current moves 2 x 500 ohm of differential output, since it leaves one load for the other.
+    # An MSB cell carries its trim at code 8 as in the bench, a binary cell the unit without it.
     output, _ = static_tt
     lsb = lsb_of(output)
-    assert lsb == pytest.approx(1000 * msb_unit_ua * 1e-6, rel=1e-3)
+    assert lsb == pytest.approx(1000 * full_scale_ua(msb_unit_ua, unit_ua) / 255 * 1e-6, rel=1e-3)
     for line, (on, off) in measure.cells().items():
-        weight = 16 if line.startswith("t") else 2 ** int(line[1:])
+        expected_ua = 16 * msb_unit_ua if line.startswith("t") else 2 ** int(line[1:]) * unit_ua
         current_ua = (output[off] - output[on]) / 1000 * 1e6
-        assert abs(current_ua - weight * msb_unit_ua) * 1000 * 1e-6 <= CELL_TOLERANCE_LSB * lsb, line
+        assert abs(current_ua - expected_ua) * 1000 * 1e-6 <= CELL_TOLERANCE_LSB * lsb, line
 
 
-def test_supply_against_the_sum_of_its_branches(static_tt, operating_tt, msb_unit_ua):
-    # design review O2: loads, reference cell, IREF and the two bias branches of one unit each
+def test_supply_against_the_sum_of_its_branches(static_tt, operating_tt, msb_unit_ua, unit_ua):
+    # design review O2: loads, reference cell, IREF, the two bias branches of one unit each, and the trim
     _, supply = static_tt
-    hand = (255 + 16 + 2) * msb_unit_ua * 1e-6 + 16e-6
-    assert supply[0] == pytest.approx(hand, rel=1e-3)
+    hand = (full_scale_ua(msb_unit_ua, unit_ua) + (16 + 2) * unit_ua + 16 + trim_supply_ua()) * 1e-6
+    assert supply[0] == pytest.approx(hand, rel=SUPPLY_TOLERANCE)
     branches = operating_tt["load_0"] + operating_tt["reference_0"] + 16e-6
-    assert operating_tt["supply_0"] - branches == pytest.approx(2 * msb_unit_ua * 1e-6, rel=0.1)
+    rest = (2 * unit_ua + trim_supply_ua()) * 1e-6
+    assert operating_tt["supply_0"] - branches == pytest.approx(rest, rel=BRANCH_TOLERANCE)
     assert supply[0] == pytest.approx(operating_tt["supply_0"], rel=1e-5)

@@ -5,8 +5,9 @@ import pytest
 from monotrim import spice
 from monotrim.spice import SpiceError
 
-# A stand-in cell: 64 uA steered by the gate voltage into the output, CAP on each output.
+# A stand-in cell: 64 uA steered by the gate voltage into the output, CAP on each output, the trim ports open.
 STAND_IN = """.subckt dac8_msb VDD VSS IREF OUTP OUTN OUTP_ON OUTN_ON
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIMN0 TRIMN1 TRIMN2 TRIMN3
 GP OUTP VSS OUTP_ON VSS {64u / vdd}
 GN OUTN VSS OUTN_ON VSS {64u / vdd}
 CP OUTP VDD CAP

@@ -11,4 +11,4 @@ schematic = "netlist/dac8_msb.spice"
 name = "dac8_msb"
 layout = "$gds"
 schematic = "$schematic"
-ports = "VDD VSS IREF OUTP OUTN OUTP_ON OUTN_ON"
+ports = "VDD VSS IREF OUTP OUTN OUTP_ON OUTN_ON TRIM0 TRIM1 TRIM2 TRIM3 TRIMN0 TRIMN1 TRIMN2 TRIMN3"

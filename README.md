@@ -1,6 +1,6 @@
 # Monotrim and dac8
 
-Monotrim sizes segmented current-steering DACs on IHP SG13G2 with the 3.3 V devices, and this repository holds the blocks it sizes. The first block is dac8, an 8-bit DAC with 4 thermometer MSBs, 4 binary LSBs and a 4 uA unit current into 500 ohm loads. Today the repository builds dac8_msb, the bias with one 16-unit MSB cell, from sizing through layout to sign-off, and the decoder, which is tested in Icarus and in ngspice through d_cosim (doc/decoder.rst). The whole dac8 stands on its schematic, with its switch drivers, a static bench that rebuilds the 256-code transfer from 21 measured codes, a dynamic bench for settling, glitch and supply current, and an output resistance bench of every cell (doc/dac8.rst). Trim, calibration, the array layout and the rest of dac8 are listed as open in signoff/pending.
+Monotrim sizes segmented current-steering DACs on IHP SG13G2 with the 3.3 V devices, and this repository holds the blocks it sizes. The first block is dac8, an 8-bit DAC with 4 thermometer MSBs, 4 binary LSBs and a 4 uA unit current into 500 ohm loads. Today the repository builds dac8_msb, the bias with one 16-unit MSB cell, from sizing through layout to sign-off, and the decoder, which is tested in Icarus and in ngspice through d_cosim (doc/decoder.rst). The whole dac8 stands on its schematic, with its switch drivers, a static bench that rebuilds the 256-code transfer from 21 measured codes, a dynamic bench for settling, glitch and supply current, and an output resistance bench of every cell (doc/dac8.rst). Every MSB cell carries its 4-bit trim, which `monotrim size` sizes from the fitted mismatch and a trim bench holds at every corner and sample (doc/dac8_msb.rst, Trim). Calibration, the array layout and the rest of dac8 are listed as open in signoff/pending.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make          # build the decoder library, netlists and layouts, then signoff ru
 make test     # the same build, signoff run whole, every pytest test, then make check
 ```
 
-The first call of either makes .venv and installs the Python packages into it, and every later call uses it. The Makefile puts .venv/bin first on PATH for everything it runs, because signoff runs the benches' post scripts with the python3 it finds there. It sets PDK=ihp-sg13g2 and takes the kit from PDK_ROOT. `make size` rewrites design/dac8.json from design/dac8.in.toml with `monotrim size`, and the build only reads that file. The sizing searches the unit, cascode and switch overdrives and the cascode diode for the least cell area that keeps 100 mV of saturation margin at every corner and crossing, in about 45 s on two cores (doc/dac8_msb.rst, Sizing). The sizing takes its matching coefficients from design/sg13_hv_nmos_fit.json, which `make fit` rewrites from a Monte Carlo of single devices (about 90 s on two cores, see doc/matching.rst). Neither runs inside `make` or `make test`. `make check` holds the lecture's linearity relations against brute force and runs the release 1 proof in about 15 s, rewriting design/relations.json and the plots of doc/relations.rst. `make test` runs it after pytest. `make mc` runs the static bench over 500 fixed-seed mismatch samples at tt on the schematic, on every core unless `MC_WORKERS` names fewer, and writes the spread of the INL beside Monotrim's prediction to build/mc/summary.txt, in about 25 minutes on 6 cores and outside `make test`. CI holds the committed fit against a short run of the same code, and the design file against a fresh `monotrim size`. .ci/run installs the system packages that are missing and calls `make test`.
+The first call of either makes .venv and installs the Python packages into it, and every later call uses it. The Makefile puts .venv/bin first on PATH for everything it runs, because signoff runs the benches' post scripts with the python3 it finds there. It sets PDK=ihp-sg13g2 and takes the kit from PDK_ROOT. `make size` rewrites design/dac8.json from design/dac8.in.toml with `monotrim size`, and the build only reads that file. The sizing searches the unit, cascode and switch overdrives and the cascode diode for the least cell area that keeps 100 mV of saturation margin at every corner and crossing, and then the trim step, range and devices, in about 90 s on two cores (doc/dac8_msb.rst, Sizing). The sizing takes its matching coefficients from design/sg13_hv_nmos_fit.json, which `make fit` rewrites from a Monte Carlo of single devices (about 90 s on two cores, see doc/matching.rst). Neither runs inside `make` or `make test`. `make check` holds the lecture's linearity relations against brute force and runs the release 1 proof in about 15 s, rewriting design/relations.json and the plots of doc/relations.rst. `make test` runs it after pytest. `make mc` runs the static bench over 500 fixed-seed mismatch samples at tt on the schematic, on every core unless `MC_WORKERS` names fewer, and writes the spread of the INL beside Monotrim's prediction to build/mc/summary.txt, in about 25 minutes on 6 cores and outside `make test`. CI holds the committed fit against a short run of the same code, and the design file against a fresh `monotrim size`. .ci/run installs the system packages that are missing and calls `make test`.
 
 ## Tools the project needs
 
@@ -39,7 +39,7 @@ signoff/dac8.limits.toml is the locked specification, copied unchanged with `rsy
 | Folder | Contents |
 |---|---|
 | rtl/ | the decoder's Verilog, built into build/rtl by `make rtl` |
-| monotrim/ | the Python package: kit paths, ngspice runs, matching fit, brute-force Monte Carlo, relations and their check, sizing, netlist build, the measurements of the static, dynamic and output resistance benches, and the summary of `make mc` |
+| monotrim/ | the Python package: kit paths, ngspice runs, matching fit, brute-force Monte Carlo, relations and their check, sizing, netlist build, the measurements of the static, dynamic, output resistance and trim benches, and the summary of `make mc` |
 | design/ | fit, sizing and check inputs, the fit written by `monotrim fit`, the design file written by `monotrim size` and the relations written by `monotrim check` |
 | templates/ | jinja2 netlist templates |
 | netlist/ | generated schematic netlists |
