@@ -736,22 +736,11 @@ def save_name(name):
 
 def trim_points(netlist, numbers, corners, folder, workers=2):
     """Mean step, push, one-step source and trim diode overdrive of a dac8_msb netlist, by corner."""
-    simulated = {}
-    for corner_name, corner in corners.items():
-        simulated.setdefault(corner, corner_name)
+    simulated = distinct_corners(corners)
     decks = {name: trim_deck(netlist, numbers, name, corner) for corner, name in simulated.items()}
     runs = spice.run_decks(decks, folder, workers)
-    points = {}
-    for corner_name, corner in corners.items():
-        traces = runs[simulated[corner]].traces(*(name for name, _ in TRIM_PROBES))
-        values = {}
-        for name, key in TRIM_PROBES:
-            value = float(traces[name][0])
-            if not math.isfinite(value):
-                raise SizingError(f"{corner_name}: {name} is not a finite number")
-            values[key] = value
-        points[corner_name] = trim_point(values, corner_name)
-    return points
+    return {corner_name: trim_point(operating_values(runs[simulated[corner]], TRIM_PROBES, corner_name), corner_name)
+            for corner_name, corner in corners.items()}
 
 
 def trim_point(values, corner):
@@ -1220,10 +1209,7 @@ def stack_points(circuits, numbers, corners, folder, workers=2):
         models = {devices[kind]["model"] for kind in ("tile", "cascode", "switch")}
         if models != {"sg13_hv_nmos"}:
             raise SizingError(f"the stack probes read sg13_hv_nmos, and the stack holds {', '.join(sorted(models))}")
-    # A crossing that changes only the passives has the transistors of a sign-off corner, so it runs once.
-    simulated = {}
-    for corner_name, corner in corners.items():
-        simulated.setdefault(corner, corner_name)
+    simulated = distinct_corners(corners)
     chunks = range(0, len(netlists), DECK_CIRCUITS)
     decks = {}
     for corner, corner_name in simulated.items():
@@ -1237,20 +1223,36 @@ def stack_points(circuits, numbers, corners, folder, workers=2):
         for start in chunks:
             run = runs[f"{simulated[corner]}_{start // DECK_CIRCUITS}"]
             for index in range(min(DECK_CIRCUITS, len(circuits) - start)):
-                names = stack_names(index)
-                values = run.traces(*(name for name, _ in names))
-                point = {}
-                for name, key in names:
-                    value = float(values[name][0])
-                    if not math.isfinite(value):
-                        raise SizingError(f"{corner_name}: {name} is not a finite number")
-                    point[key] = value
+                point = operating_values(run, stack_names(index), corner_name)
                 # The cell carries its trim as well, so the unit current is read from a tile.
                 del point["outp_a"]
                 point["unit_ua"] = point["m1_ids"] / numbers["tile_units"] * 1e6
                 point["m1_overdrive_v"] = 2 * point.pop("m1_ids") / point.pop("m1_gm")
                 points[start + index][corner_name] = point
     return points
+
+
+def distinct_corners(corners):
+    """The first corner name of each distinct transistor corner.
+
+    A crossing that changes only the passives has the transistors of a sign-off corner, so it runs once.
+    """
+    simulated = {}
+    for corner_name, corner in corners.items():
+        simulated.setdefault(corner, corner_name)
+    return simulated
+
+
+def operating_values(run, names, corner_name):
+    """Values of one operating point by key, from (raw-file name, key) pairs, refused where not finite."""
+    traces = run.traces(*(name for name, _ in names))
+    values = {}
+    for name, key in names:
+        value = float(traces[name][0])
+        if not math.isfinite(value):
+            raise SizingError(f"{corner_name}: {name} is not a finite number")
+        values[key] = value
+    return values
 
 
 def margins_of(point):
