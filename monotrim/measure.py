@@ -1,4 +1,4 @@
-"""Static transfer, settling, glitch and output resistance of a segmented DAC from its bench runs, and the benches' code schedules."""
+"""Static transfer, settling, glitch, output resistance and trim window of a segmented DAC from its bench runs, and the benches' code schedules."""
 
 import argparse
 import math
