@@ -17,6 +17,9 @@ FIELDS = {
     "bench_iterations": r"Total iterations = (\S+)",
     "bench_timepoints": r"Transient timepoints = (\S+)",
 }
+# A node named in braces is a parameter that ngspice failed to substitute. With .param vdd in a deck,
+# it turned the VDD nodes past the 100th of a long instance line into a node {vdd} that nothing drove.
+STRAY_NODE = re.compile(r"^\s*(\{\S*\})\s", re.MULTILINE)
 # A trace must swing this much before its transitions count, so a held line gives none.
 LEAST_SWING = 1e-3
 
@@ -97,6 +100,9 @@ def rusage(log):
     if not log.is_file():
         raise CostError(f"run log not found: {log}")
     text = log.read_text(errors="replace")
+    stray = sorted(set(STRAY_NODE.findall(text)))
+    if stray:
+        raise CostError(f"{log}: the run has nodes named after parameters, {', '.join(stray)}, which nothing drives")
     figures = {}
     for name, pattern in FIELDS.items():
         found = re.findall(pattern, text)

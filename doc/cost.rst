@@ -3,7 +3,7 @@ Simulation cost
 
 dac8_msb is the bias of dac8 with one 16-unit MSB cell, its cascode and its two switches. Magic extracts one device for every finger, so its 13 drawn devices become 33 extracted ones with 55 coupling capacitors. Until 2026-12-23 the cell had a third switch to a CAL pin, 14 drawn and 35 extracted devices with 71 capacitors, and the sections on dac8_msb below were measured on that cell. The static bench of the whole dac8 will simulate hundreds of such devices about 60 times in every CI run, so we treat run time as a budget that we measure ("Monotrim and dac8", Run time). This page gives what the benches of dac8_msb cost on the extracted netlist, what CI took, and what that tells us about the static bench of dac8.
 
-Every bench ends with ``rusage all``, and its post script ``benches/cost.py`` prints the device count of the netlist it ran (``bench_devices``), the elapsed time of the run (``bench_seconds``), the time spent in the analyses (``bench_analysis_seconds``), the Newton iterations and the transient timepoints. A transient bench also writes its stimulus traces, as the simulator saw them, to a raw file in its run folder and names that file to the post script with ``--stimulus``. The post script then prints ``bench_events``, the number of moves between the lower and upper quarter of each trace's range. We count events from the simulation and not from the deck's text, because the dac8 benches drive their codes through d_cosim and dac bridges, whose edges the deck does not show. A DC bench such as the cell bench prints no event count. Each run uses one thread, so we take its elapsed time as its CPU time.
+Every bench ends with ``rusage all``, and its post script ``benches/cost.py`` prints the device count of the netlist it ran (``bench_devices``), the elapsed time of the run (``bench_seconds``), the time spent in the analyses (``bench_analysis_seconds``), the Newton iterations and the transient timepoints. A transient bench also writes its stimulus traces, as the simulator saw them, to a raw file in its run folder and names that file to the post script with ``--stimulus``. The post script then prints ``bench_events``, the number of moves between the lower and upper quarter of each trace's range. We count events from the simulation and not from the deck's text, because the dac8 benches drive their codes through d_cosim and dac bridges, whose edges the deck does not show. A DC bench such as the cell bench prints no event count. Each run uses one thread, so we take its elapsed time as its CPU time. The post script also fails a run whose log names a node in braces, such as ``{vdd}``. That is a parameter that ngspice did not substitute, and with ``.param vdd`` in the deck it turned the VDD nodes past the 100th of dac8's long instance line into a node that nothing drove, so trim gates of the static bench floated.
 
 Cell bench
 ----------

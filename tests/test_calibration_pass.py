@@ -8,7 +8,7 @@ import pytest
 from monotrim import kit as kits
 from monotrim import measure, spice
 from test_static_bench import (  # noqa: F401, operating_at is a fixture
-    BLOCK, DESIGN, REFERENCE_TOLERANCE, ROOT, STEP_UA, TRIM_AT_CODE_8_UA, UNIT_UA, operating_at, run_bench)
+    BLOCK, DESIGN, ROOT, STEP_UA, UNIT_UA, operating_at, run_bench)
 
 PASS = Path(__file__).parent / "cases" / "onehot_pass.v"
 CORNERS = ["tt", "ss_hot", "ff_cold", "sf", "fs"]
@@ -92,7 +92,7 @@ def operating(corners, operating_at):
         vdd = corners[corner].vdd
         points = operating_at(corner)
         outp_v = (2 * vdd - 500 * points["load_16"] + points["level_16"]) / 2
-        return (vdd - outp_v) / 500, points["reference_16"]
+        return (vdd - outp_v) / 500, points["reference_16"], points["trim_in_16"]
 
     return currents
 
@@ -101,18 +101,18 @@ def operating(corners, operating_at):
 def test_each_cell_alone_on_outp(runs, operating, corner):
     # A run that aborts with "Timestep too small" fails in run_bench, before any current is read.
     outp, reference = runs(corner)
-    cell, held = operating(corner)
+    cell, held, _ = operating(corner)
     assert np.max(np.abs(outp - cell)) <= CURRENT_TOLERANCE_A
     assert np.max(np.abs(reference - held)) <= CURRENT_TOLERANCE_A
 
 
 def test_operating_point_is_one_cell_against_the_reference(operating):
-    # Both 16 units, within the spread of their output levels, and the cell carries its trim at code 8 as
-    # well: half a step above the middle of its window, which sits centre_tt_lsb above 16 units.
-    cell, reference = operating("tt")
+    # Both 16 units, within the spread of their output levels. The cell carries its trim at code 8 as
+    # well, half a step above the middle of its window, and what that adds is read from its devices.
+    cell, reference, trim = operating("tt")
     cell_ua = (16 + DESIGN["trim"]["simulated"]["centre_tt_lsb"]) * UNIT_UA + STEP_UA / 2
     assert cell == pytest.approx(cell_ua * 1e-6, rel=0.05)
-    assert cell - TRIM_AT_CODE_8_UA * 1e-6 == pytest.approx(reference, rel=REFERENCE_TOLERANCE)
+    assert cell - trim == pytest.approx(reference, rel=1e-3)
 
 
 def test_window_ends_fall_on_clock_edges():

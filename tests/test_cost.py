@@ -135,6 +135,29 @@ def test_garbled_line_fails(tmp_path):
         cost.rusage(tmp_path / "run.log")
 
 
+# the node table of a run log as ngspice prints it before a transient, from the dac8 static bench
+NODES = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        3.3
+xdut.xmsb3.t1                          2.57892
+"""
+
+
+def test_run_log_of_healthy_nodes_passes(tmp_path):
+    (tmp_path / "run.log").write_text(NODES + LOG)
+    assert cost.rusage(tmp_path / "run.log")["bench_iterations"] == 399
+
+
+def test_node_named_after_a_parameter_fails(tmp_path):
+    # With .param vdd in the deck, ngspice named the VDD nodes past the 100th of a long instance line {vdd}.
+    (tmp_path / "run.log").write_text(NODES.replace("vdd      ", "{vdd}    ") + LOG)
+    with pytest.raises(cost.CostError, match=r"named after parameters, \{vdd\}"):
+        cost.rusage(tmp_path / "run.log")
+
+
 def test_netlist_without_devices_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(".subckt empty A\n.ends\n")
     with pytest.raises(cost.CostError, match="no sg13 device"):

@@ -29,21 +29,8 @@ TRIM_BIAS_STEPS = DESIGN["devices"]["trim_diode"]["ng"]
 # centre_tt_tiles_lsb above the cell's four tiles at code 15, so the cell bench less this is 16 units.
 TRIM_AT_CODE_8_UA = STEP_UA / 2 + DESIGN["trim"]["simulated"]["centre_tt_tiles_lsb"] * UNIT_UA
 
-# The unit so found is a tile's at code 15, where X sits lowest and the tiles carry least. The reference
-# cell's cascode carries no trim, so its X sits inside the range that X spans over the window, and its
-# tiles are off that unit by less than the tiles move over the whole window: 0.17 percent in a tt run of
-# dac8_msb at codes 0 and 15. The bench and the block hold the outputs at other levels, which moves a cell
-# by a few nA only.
-REFERENCE_TOLERANCE = 2e-3
-
-# The hand counts the trim in the window's step, which is read at OUTP. A trim source carries more: as X
-# falls with each step the tiles give 2.1 percent of it back, and a source steered to VDD sits at a higher
-# drain voltage and carries 1.4 percent more again (a tt run of dac8_msb at codes 0, 8 and 15). 4 percent
-# of the 79 uA that the trim draws is 2.7e-3 of the supply, on top of the 1e-3 that the rest held to.
-SUPPLY_TOLERANCE = 3.7e-3
 # Beside the loads, REF and IREF, the supply feeds the bias's two units, 4 percent heavy since XMR has no
-# cascode, and the trim, up to 4 percent over its steps as above. 5 percent still fails a missing trim
-# bias, which is 6 percent.
+# cascode, and the trim. 5 percent still fails a missing trim bias, which is 6 percent of the rest.
 BRANCH_TOLERANCE = 0.05
 
 # A rebuilt code draws on up to six levels, L(16 u) once, the four binary levels once and L(0) four
@@ -99,6 +86,23 @@ def trim_nets(code=TRIM_CODE):
     return " ".join(nets[:4] * THERMOMETER_CELLS + nets[4:] * THERMOMETER_CELLS)
 
 
+def device_ids(path):
+    """A device's drain current, as the control section reads it after an operating point."""
+    model = "nsg13_hv_pmos" if path.endswith("xmtp") else "nsg13_hv_nmos"
+    return f"abs(@n.xdut.{path}.{model}[ids])"
+
+
+# What the trim draws from VDD beside the loads at code 8: the trim diode's feed, and in each MSB cell the
+# push and the sources of 1, 2 and 4 steps, which run into VDD.
+TRIM_DRAW = " + ".join([device_ids("xbias.xmtd")] + [device_ids(f"xmsb{cell}.{device}")
+                                                       for cell in range(THERMOMETER_CELLS)
+                                                       for device in ("xmtp", "xmt1", "xmt2", "xmt4")])
+# the tiles of MSB cell 0, and what its trim adds to them through its cascode at code 8
+TILES = " + ".join(device_ids(f"xmsb0.xm1{tile}") for tile in "abcd")
+TRIM_INTO_CELL = f"{device_ids('xmsb0.xmt8')} - {device_ids('xmsb0.xmtp')}"
+OPERATING_KINDS = ("level", "supply", "load", "reference", "tiles", "trim_in", "trim_draw")
+
+
 def operating_deck(corner, codes):
     """dac8 with its switch lines held by DC sources at each code, and one .op a code."""
     process, vdd, temp = corner
@@ -113,7 +117,9 @@ def operating_deck(corner, codes):
         lines += [f"alter V{line} dc = {vdd if line in on else 0}" for line in [f"t{j}" for j in range(15)] + [f"b{i}" for i in range(4)]]
         lines += ["op", f"let level_{code} = v(outp) - v(outn)", f"let supply_{code} = -i(vdd)",
                   f"let load_{code} = (2 * {vdd} - v(outp) - v(outn)) / 500", f"let reference_{code} = ({vdd} - v(ref)) / 500",
-                  f"print level_{code} supply_{code} load_{code} reference_{code}"]
+                  f"let tiles_{code} = {TILES}", f"let trim_in_{code} = {TRIM_INTO_CELL}",
+                  f"let trim_draw_{code} = {TRIM_DRAW}",
+                  "print " + " ".join(f"{kind}_{code}" for kind in OPERATING_KINDS)]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -142,7 +148,7 @@ def operating_at(corners, tmp_path_factory):
             codes = measure.isolating_codes()
             folder = tmp_path_factory.mktemp(f"operating_{corner}")
             deck = operating_deck(corners[corner], codes)
-            names = [f"{kind}_{code}" for code in codes for kind in ("level", "supply", "load", "reference")]
+            names = [f"{kind}_{code}" for code in codes for kind in OPERATING_KINDS]
             found[corner] = spice.run_decks({"operating": deck}, folder, workers=1)["operating"].values(*names)
         return found[corner]
 
@@ -202,10 +208,11 @@ def test_levels_against_operating_points(static_at, operating_at, corner):
     assert errors[worst] <= measure.LEVEL_ERROR_LSB, f"code {worst} is {errors[worst]:.4f} LSB off"
 
 
-def test_reference_carries_sixteen_units(operating_tt, unit_ua):
-    # design review R3: REF takes the whole current of the reference cell at every code
+def test_reference_carries_sixteen_units(operating_tt):
+    # design review R3: REF takes the whole current of the reference cell at every code, as much as the
+    # 16 units of an MSB cell's tiles
     for code in measure.isolating_codes():
-        assert operating_tt[f"reference_{code}"] == pytest.approx(16 * unit_ua * 1e-6, rel=REFERENCE_TOLERANCE), code
+        assert operating_tt[f"reference_{code}"] == pytest.approx(operating_tt[f"tiles_{code}"], rel=1e-3), code
 
 
 def test_rebuild_against_the_staircase(static_tt, staircase_tt):
@@ -231,11 +238,14 @@ def test_cells_against_the_msb_cell_bench(static_tt, msb_unit_ua, unit_ua):
 
 
 def test_supply_against_the_sum_of_its_branches(static_tt, operating_tt, msb_unit_ua, unit_ua):
-    # design review O2: loads, reference cell, IREF, the two bias branches of one unit each, and the trim
+    # design review O2: loads, reference cell, IREF, the two bias branches of one unit each, and the trim's
+    # draw beside the loads, read from its devices in the operating point
     _, supply = static_tt
-    hand = (full_scale_ua(msb_unit_ua, unit_ua) + (16 + 2) * unit_ua + 16 + trim_supply_ua()) * 1e-6
-    assert supply[0] == pytest.approx(hand, rel=SUPPLY_TOLERANCE)
+    trim_ua = operating_tt["trim_draw_0"] * 1e6
+    hand = (full_scale_ua(msb_unit_ua, unit_ua) + (16 + 2) * unit_ua + 16 + trim_ua) * 1e-6
+    assert supply[0] == pytest.approx(hand, rel=1e-3)
+    assert trim_ua == pytest.approx(trim_supply_ua(), rel=0.05)
     branches = operating_tt["load_0"] + operating_tt["reference_0"] + 16e-6
-    rest = (2 * unit_ua + trim_supply_ua()) * 1e-6
+    rest = (2 * unit_ua + trim_ua) * 1e-6
     assert operating_tt["supply_0"] - branches == pytest.approx(rest, rel=BRANCH_TOLERANCE)
     assert supply[0] == pytest.approx(operating_tt["supply_0"], rel=1e-5)
