@@ -10,37 +10,37 @@ The MSB cells are ``dac8_cell``, the cell of dac8_msb with its trim, and the bia
 
 The reference cell always steers its current to REF. Its first switch goes to REF with its gate at VDD, and its second goes to OUTN with its gate at VSS, so its Y node carries the same switch load as an MSB cell's and REF carries the whole 64 uA (design review R3). Had both switches gone to OUTP and OUTN, REF would carry only leakage.
 
-Each binary cell keeps the finger geometry of the tiles. Its cascode and switches are scaled to its current at the MSB length, so that X and Y sit where they sit in an MSB cell (design review C3). The half and quarter tiles keep the tile's four fingers and tie the unused ones off as a dummy.
+Each binary cell keeps the finger geometry of the tiles, and the half and quarter tiles keep the tile's four fingers and tie the unused ones off as a dummy. In dac8_lsb8 and dac8_lsb4 the cascode and switches are the MSB cell's, scaled in width to the cell's current at the MSB length, so that X and Y sit where they sit in an MSB cell (design review C3). In dac8_lsb2 and dac8_lsb1 that width would fall under the 0.3 um floor of the sizing, so their devices sit at 0.3 um and are made longer to keep W/L. W/L sets the voltages only to first order, because the threshold moves with width and length, so X and Y of these two cells are not held to an MSB cell's.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Source
-     - Cascode W / fingers
-     - Switch W
+     - Cascode W / L / fingers
+     - Switch W / L / fingers
    * - MSB and reference
      - 4 tiles, 16 fingers
-     - 13.6 um / 4
-     - 8.3 um, 2 fingers
+     - 2.0 um / 0.5 um / 4
+     - 1.9 um / 0.5 um / 2
    * - dac8_lsb8
      - 2 tiles, 8 fingers
-     - 6.8 um / 2
-     - 4.15 um
+     - 1.0 um / 0.5 um / 2
+     - 0.95 um / 0.5 um / 1
    * - dac8_lsb4
      - 1 tile, 4 fingers
-     - 3.4 um / 1
-     - 2.08 um
+     - 0.5 um / 0.5 um / 1
+     - 0.48 um / 0.5 um / 1
    * - dac8_lsb2
      - 2 fingers, 2 dummy
-     - 1.7 um / 1
-     - 1.04 um
+     - 0.3 um / 0.6 um / 1
+     - 0.3 um / 0.64 um / 1
    * - dac8_lsb1
      - 1 finger, 3 dummy
-     - 0.85 um / 1
-     - 0.52 um
+     - 0.3 um / 1.2 um / 1
+     - 0.3 um / 1.27 um / 1
 
-Every cascode and switch is 0.5 um long and every source finger is 2.9 um by 2.7 um.
+W is the total width over all fingers, and the sizes are those of ``design/dac8.json``. The cascodes and switches of the MSB, reference, dac8_lsb8 and dac8_lsb4 cells are 0.5 um long. dac8_lsb2 and dac8_lsb1 sit at the 0.3 um minimum width with longer devices. Every source finger is 0.4 um by 3.3 um.
 
 Switch drivers
 --------------
@@ -538,7 +538,7 @@ These come from ``signoff sim signoff/dac8.toml rout --schematic --samples 0 -j 
      - 9373.0
      - 9000.2
 
-The binary cells read lower the smaller they are, b0 about 26 percent under the MSB cells at tt. Their cascodes and switches are scaled in width to their current at the MSB length, so b0 has the narrowest devices of the array (0.85 um and 0.52 um). An operating point of b0 in the block, with OUTP at mid swing and b0 alone on, shows that its OUTP switch sets most of the loss and its cascode the rest. A cell's output resistance is the source's r0 times the gains of the cascode and the switch. At tt b0's switch has a gds over its current of 0.322 per volt against 0.249 in an MSB cell, 30 percent more, for a gm over current only 4 percent higher, so its gain (gm + gmb) / gds is 29.0 against 36.4. The cascode's is 49.3 against 54.4, and the source finger is the same in both cells. Measured over the rout sweep, the switch stage gives b0 0.802 of an MSB cell's gain, the cascode 0.908 and the source 1.020, which multiply to the bench's 0.743. With the MSB cell's switch drawn at a sixteenth in b0 the cell reads 0.926 of an MSB cell, with its cascode 0.801, and with both 0.999. The ratio is the same at every corner but ss_hot (0.709), so it is a narrow-width effect of the scaled devices and not leakage. Even b0 holds the row many times over.
+The binary cells read lower the smaller they are, b0 about 26 percent under the MSB cells at tt. In the 0.3 V design their cascodes and switches were scaled in width to their current at the MSB length, so b0 had the narrowest devices of the array (0.85 um and 0.52 um). An operating point of b0 in the block, with OUTP at mid swing and b0 alone on, shows that its OUTP switch sets most of the loss and its cascode the rest. A cell's output resistance is the source's r0 times the gains of the cascode and the switch. At tt b0's switch has a gds over its current of 0.322 per volt against 0.249 in an MSB cell, 30 percent more, for a gm over current only 4 percent higher, so its gain (gm + gmb) / gds is 29.0 against 36.4. The cascode's is 49.3 against 54.4, and the source finger is the same in both cells. Measured over the rout sweep, the switch stage gives b0 0.802 of an MSB cell's gain, the cascode 0.908 and the source 1.020, which multiply to the bench's 0.743. With the MSB cell's switch drawn at a sixteenth in b0 the cell reads 0.926 of an MSB cell, with its cascode 0.801, and with both 0.999. The ratio is the same at every corner but ss_hot (0.709), so it is a narrow-width effect of the scaled devices and not leakage. Even b0 holds the row many times over.
 
 The MSB cells of the block read within 0.005 percent of the cell bench at tt, ff_cold, sf and fs, and 0.071 percent under it at ss_hot. The two benches share the cell and bias subcircuits, the held voltages and the switch gate at VDD, and the gates on the shared bias draw no DC current. What differs is the 19 OUTP switches of the other cells, which are off and hang on OUTP in the block. Their leakage grows at 125 C, which is why ss_hot differs the most, and the reference cell, which has REF to itself, reads the same as the cell bench within 0.01 percent at every corner.
 

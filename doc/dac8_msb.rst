@@ -15,7 +15,7 @@ The MSB cell is four tiles XM1A to XM1D in parallel (16 units, 64 uA), the casco
 Trim
 ~~~~
 
-Every MSB cell has a 4-bit trim on node X. Four NMOS sources XMT1, XMT2, XMT4 and XMT8 carry 1, 2, 4 and 8 steps. Each has a switch pair, XSXk into X and XSVk to VDD, whose gates are the trim bit TRIMk and its complement TRIMNk from outside the cell, so the cell holds no inverter. A source that is not steered into X still runs, into VDD, so its drain never collapses and a toggle does not kick X (kit notes, "Trim toggles in a transient"). The PMOS XMTP on VBP pushes a fixed 7.5 steps into X. At trim code c the cell carries 16 units plus (c - 7.5) steps, so code 0 takes 7.5 steps off and code 15 adds 7.5.
+Every MSB cell has a 4-bit trim on node X. Four NMOS sources XMT1, XMT2, XMT4 and XMT8 carry 1, 2, 4 and 8 steps. Each has a switch pair, XSXk into X and XSVk to VDD, whose gates are the trim bit TRIMk and its complement TRIMNk from outside the cell, so the cell holds no inverter. A source that is not steered into X still runs, into VDD, so its drain never collapses (kit notes, "Trim toggles in a transient"). A toggle still moves X and the output briefly, though. The idle source's drain sits near VDD less a threshold through its switch to VDD, well above X, and steering it into X dumps that charge onto X. So the calibration engine must compare a cell only after the output has settled from a trim change. We have not measured that settling time. The PMOS XMTP on VBP pushes a fixed 7.5 steps into X. At trim code c the cell carries 16 units plus (c - 7.5) steps, so code 0 takes 7.5 steps off and code 15 adds 7.5.
 
 The trim sources take their gate from VBT, the diode XMTD of the trim bias, and not from VBN. XMPT, a PMOS on VBP, feeds XMTD with 16 steps, and XMTD is 16 fingers of the one-step source, so each source finger copies one sixteenth of the diode's current. The diode runs at about 0.3 V of overdrive, which keeps the one-step source a single 10 um finger. At VBN it would need about 53 um of length, six fingers in series and about 21 trim devices a cell (design review R1). Because both XMPT and XMTP hang from XMR, the step and the push follow the unit current together.
 
@@ -364,7 +364,7 @@ The switching bench (``benches/switching.sp``) steers the cell between OUTP and 
 Trim results
 ~~~~~~~~~~~~
 
-``benches/trim.sp`` holds OUTP at mid swing and steps the trim code from 0 to 15 and back to 0, one 200 ns slot a code, with the bits and their complements from a d_source file through dac bridges, as the calibration engine will drive them. It runs at the static bench's reltol of 1e-4 with xtrtol 3 and Gear. Its 52 bit toggles are more than the 40 that we ask, and a run that stops early prints no figure. The post script ``python -m monotrim.measure trim`` reads the cell current at the end of each slot.
+``benches/trim.sp`` holds OUTP at mid swing and steps the trim code from 0 to 15 and back to 0, one 200 ns slot a code, with the bits and their complements from a d_source file through dac bridges, as the calibration engine will drive them. It runs at the static bench's reltol of 1e-4 with xtrtol 3 and Gear. Its 52 bit toggles are more than the 40 that we ask, and a run that stops early prints no figure. The post script ``python -m monotrim.measure trim`` reads the cell current at the end of each slot, so the bench does not look at the output during a toggle.
 
 .. list-table::
    :header-rows: 1

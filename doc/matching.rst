@@ -165,7 +165,7 @@ Current-source relation
 
 ``monotrim/relations.py`` holds the lecture's relation in two forms. Without degeneration, (dI/I)^2 = (dbeta/beta)^2 + (2 dVT / VOV)^2. With a source resistor Rs, both terms are divided by (1 + gm Rs)^2, and the resistor's own relative sigma enters with the weight (gm Rs / (1 + gm Rs))^2. We take VOV as the effective overdrive 2 Id / gm, which makes the threshold term exact to first order.
 
-We hold both against an ngspice Monte Carlo of the same source, a 2.9 by 2.7 um sg13_hv_nmos (the dac8 unit) at 1.65 V of drain-source voltage, 2,000 samples a case. The relation takes dbeta/beta and dVT from the fitted coefficients. The degenerated source uses the kit's rhigh resistor, 1 um wide, with the res_typ_mismatch section of cornerRES.lib, and its bulk is tied to its source, so gm carries no body term. The resistor's sigma is measured on the same resistor alone in the same run. Nominal copies with mm_ok=0 give the operating point, and copies at 1 mV either side of the gate give the stage transconductance, from which gm and gm Rs follow.
+We hold both against an ngspice Monte Carlo of the same source, a 2.9 by 2.7 um sg13_hv_nmos (the dac8 unit of the first sizing, at 0.3 V of overdrive) at 1.65 V of drain-source voltage, 2,000 samples a case. The relation takes dbeta/beta and dVT from the fitted coefficients. The degenerated source uses the kit's rhigh resistor, 1 um wide, with the res_typ_mismatch section of cornerRES.lib, and its bulk is tied to its source, so gm carries no body term. The resistor's sigma is measured on the same resistor alone in the same run. Nominal copies with mm_ok=0 give the operating point, and copies at 1 mV either side of the gate give the stage transconductance, from which gm and gm Rs follow.
 
 .. list-table::
    :header-rows: 1
