@@ -10,7 +10,7 @@ The MSB cells are ``dac8_cell``, the cell of dac8_msb with its trim, and the bia
 
 The reference cell always steers its current to REF. Its first switch goes to REF with its gate at VDD, and its second goes to OUTN with its gate at VSS, so its Y node carries the same switch load as an MSB cell's and REF carries the whole 64 uA (design review R3). Had both switches gone to OUTP and OUTN, REF would carry only leakage.
 
-Each binary cell keeps the finger geometry of the tiles, and the half and quarter tiles keep the tile's four fingers and tie the unused ones off as a dummy. In dac8_lsb8 and dac8_lsb4 the cascode and switches are the MSB cell's, scaled in width to the cell's current at the MSB length, so that X and Y sit where they sit in an MSB cell (design review C3). In dac8_lsb2 and dac8_lsb1 that width would fall under the 0.3 um floor of the sizing, so their devices sit at 0.3 um and are made longer to keep W/L. W/L sets the voltages only to first order, because the threshold moves with width and length, so X and Y of these two cells are not held to an MSB cell's.
+Each binary cell keeps the finger geometry of the tiles, and the half and quarter tiles keep the tile's four fingers and tie the unused ones off as a dummy. In dac8_lsb8 and dac8_lsb4 the cascode and switches are the MSB cell's, scaled in width to the cell's current at the MSB length, so that X and Y sit where they sit in an MSB cell (design review C3). In dac8_lsb2 and dac8_lsb1 that width would fall under the sizing's floor, so their devices keep W/L at a greater length instead. W/L sets the voltages only to first order, because the threshold moves with width and length, so X and Y of these two cells are not held to an MSB cell's.
 
 .. list-table::
    :header-rows: 1

@@ -495,9 +495,8 @@ def steering_parts(kind, inputs, numbers, curves, overdrive_v):
     """The MSB cell's cascode or switch at an overdrive, with its copies in the bias and the binary cells.
 
     The binary cells' devices scale with the cell's current at the MSB cell's length, so that X and Y
-    sit where they do in an MSB cell (a full MSB cascode put X 50 to 150 mV high). A device that would
-    fall under the width floor goes longer at the floor to keep W/L instead, and that cell's X and Y
-    are not held to an MSB cell's.
+    sit where they do in an MSB cell (a full MSB cascode put X 50 to 150 mV high). Under the width
+    floor scaled_down keeps W/L instead, and there X and Y are not held to an MSB cell's.
     """
     table = inputs[kind]
     if table["l_um"] not in curves:
